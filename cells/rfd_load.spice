@@ -10,26 +10,27 @@ xqap ldp xp em gnd npn13G2 Nx=1
 xqan ldn xn em gnd npn13G2 Nx=1
 
 * collector loads
-* 470 ohm carries the 1.1 mA amplifier current plus about 0.45 mA of feedback
-* current, putting ld 0.74 V below vcc for tail headroom at 3.0 V and -40 C
+* 470 ohm carries the 1.1 mA amplifier current plus about 0.3 mA of feedback
+* current, putting ld 0.71 V below vcc for tail headroom at 3.0 V and -40 C
 xrcp vcc ldp gnd rppd w=2u l=3.35u
 xrcn vcc ldn gnd rppd w=2u l=3.35u
 
 * feedback resistors and series damping
-* rfb and rdamp in series set the transimpedance, about 290 ohm. rdamp is the
-* damping resistor at the x end. At this loop gain the inner loop keeps about
-* 70 deg of margin with rdamp shorted too (loop testbench), so it does not yet
-* carry the loop's stability.
-xrfbp ldp fbmp gnd rppd w=2u l=1.6u
-xrfbn ldn fbmn gnd rppd w=2u l=1.6u
+* rfb and rdamp in series, 413 ohm, set the transimpedance. rdamp is the
+* damping resistor at the x end. At this loop gain the inner loop keeps
+* over 70 deg of margin with rdamp shorted too, so it carries no stability.
+* At about 480 ohm the locked state splits into a period-two pattern at
+* 46 GHz and 0 dBm at the slow, cold corner.
+xrfbp ldp fbmp gnd rppd w=2u l=2.25u
+xrfbn ldn fbmn gnd rppd w=2u l=2.25u
 xrdp  fbmp fbp gnd rppd w=2u l=0.4u
 xrdn  fbmn fbn gnd rppd w=2u l=0.4u
 
 * pull-ups
-* 810 ohm feeds about 1.05 mA of the quad's 1.5 mA into x, so the feedback
-* path drops about 0.14 V
-xrpup vcc xp gnd rppd w=2u l=6.1u
-xrpun vcc xn gnd rppd w=2u l=6.1u
+* 660 ohm feeds about 1.25 mA of the quad's 1.5 mA into x, so the feedback
+* path drops about 0.13 V
+xrpup vcc xp gnd rppd w=2u l=4.84u
+xrpun vcc xn gnd rppd w=2u l=4.84u
 
 * tail sink
 * 22 units for 2 mA; the emitter node sits near 1.5 V at 3.3 V

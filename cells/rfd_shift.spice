@@ -5,17 +5,23 @@
 .subckt rfd_shift vcc gnd ldp ldn lbp lbn vbnh
 
 * followers
-* one Nx=1 device a side at 1.5 mA drives the two lower-pair bases
-xqfp vcs ldp efp gnd npn13G2 Nx=1
-xqfn vcs ldn efn gnd npn13G2 Nx=1
+* three Nx=1 devices a side share 1.5 mA. One device at 1.5 mA ran so dense
+* that its ohmic drops carried the kit's 10% area mismatch into a 25 mV
+* offset on lb, which the quad chopped up to fin and which stopped division
+* in 2 of 30 mismatch samples at the slow, hot corner.
+xqfp1 vcs ldp efp gnd npn13G2 Nx=1
+xqfp2 vcs ldp efp gnd npn13G2 Nx=1
+xqfp3 vcs ldp efp gnd npn13G2 Nx=1
+xqfn1 vcs ldn efn gnd npn13G2 Nx=1
+xqfn2 vcs ldn efn gnd npn13G2 Nx=1
+xqfn3 vcs ldn efn gnd npn13G2 Nx=1
 
 * series resistors
-* 82 ohm and the lower pair's input capacitance roll the loop off above fout.
-* Without them the loop latches at the fast, cold corner into a mode with an
-* output at fin and a DC offset on ld (0 dBm, 30 GHz). At 120 ohm the
-* 46 GHz, 0 dBm case fails at the slow, cold corner.
-xrsp efp lbp gnd rppd w=2u l=0.5u
-xrsn efn lbn gnd rppd w=2u l=0.5u
+* 141 ohm and the lower pair's diffusion capacitance roll the loop off above
+* fout. The pole falls as gm rises, so it bites hardest at the fast, cold
+* corner, where the loop otherwise runs unlocked at 27 GHz and 0 dBm.
+xrsp efp lbp gnd rppd w=2u l=0.82u
+xrsn efn lbn gnd rppd w=2u l=0.82u
 
 * collector drop
 * 180 ohm drops 0.55 V at 3 mA, so Vce stays below 1.4 V with ld 0.25 V

@@ -27,25 +27,30 @@ of N units is one device of ``w = N x 10 um``, ``l = 0.5 um`` and ``2N``
 fingers. The design holds no sg13_lv device, so the plan's lv drain row in
 power-down has nothing to judge.
 
-1.2 Load output 0.74 V below vcc
+1.2 Load output 0.71 V below vcc
 ---------------------------------
 
 With 580 ohm collector loads ld sat 0.89 V below vcc, and the tail sink kept
 only 0.23 V at slow_cold (levels testbench, tail_headroom row limit 0.25 V).
-The loads were cut to 470 ohm, so ld sits about 0.74 V below vcc. The tail
-then has 0.33 V at slow_cold, 3.0 V. Over every corner at 3.0 and 3.6 V the
-quad's largest forward base-collector bias is 0.21 V (slow_hot, 3.6 V) and the
-lower pair's is 0.18 V (fast_cold, 3.0 V).
+The loads were cut to 470 ohm. Once the feedback resistance rose to 413 ohm
+and the pull-ups to 1.25 mA (note 2.7), ld sits 0.71 V below vcc at typical
+and the feedback path drops 0.13 V. Over every corner at 3.0 and 3.6 V the
+tail keeps 0.44 V (slow_cold, 3.0 V), the quad's largest forward
+base-collector bias is 0.12 V (slow_hot, 3.6 V) and the lower pair's is
+0.27 V (fast_cold, 3.0 V). The lower pair rose from 0.18 V because the three
+level-shift followers a side (note 2.5) run at a third of the current
+density, so their Vbe is smaller and lb sits higher.
 
-1.3 Damping resistors carry no stability yet
---------------------------------------------
+1.3 Damping resistors carry no stability
+----------------------------------------
 
-The load's series damping resistors (70 ohm at the x end of each 220 ohm
+The load's series damping resistors (87 ohm at the x end of each 326 ohm
 feedback resistor) do not decide the inner loop's margin at this loop gain.
-With them shorted the loop testbench still reads 69.7 deg at fast_cold and
-74 to 80 deg elsewhere, against 69.3 deg with them. The planted fault that
-shorts them therefore waits for a load with a higher inner loop gain, where
-the damping is needed (``fault_damping_short`` in signoff/pending).
+With them shorted the loop testbench reads 71.0 deg at fast_cold, 75.8 deg at
+typical and 81.4 deg at slow_hot, against 71.6, 76.5 and 82.3 deg with them.
+The planted fault that was to short them would fail nothing, so it was
+dropped. The circuit fault that must move a figure of the model is a
+different slip, built with the model.
 
 1.4 Buffer currents below budget
 ---------------------------------
@@ -70,15 +75,16 @@ DC offset of 113 mV with components at fin and 2fin (lock testbench, drift
 mode at fin won over division. Capacitive degeneration of the lower pair
 (2 kohm with 1 pF between split tails) removed the DC gain but not the mode,
 and resistive degeneration (100 to 200 ohm) lost the 40.5 GHz, -10 dBm case at
-slow_hot. The fix is an 82 ohm rppd in series with each lower-pair base in
-rfd_shift, which with the lower pair's input capacitance rolls the loop off
-above fout. With it all twelve cases of a search over fast_cold, slow_hot,
+slow_hot. The fix was an rppd of w = 2 um and l = 0.5 um in series with each
+lower-pair base in rfd_shift (100 ohm at typical, written as 82 ohm in the
+first cut's comments), which with the lower pair's input capacitance rolls
+the loop off above fout. With it all twelve cases of a search over fast_cold, slow_hot,
 slow_cold and typical divide (30, 38, 40.5 and 46 GHz). At 57 ohm the fast,
 cold case still divides, at 120 ohm the slow, cold 46 GHz, 0 dBm case fails,
 and at 147 ohm the 40.5 GHz, -10 dBm case fails at slow_hot, so the value
 sits inside a window of about 2:1. The window is narrow for a pole that the
-lower pair's own capacitance shares, and the run at the specification's
-crossings (``crossings_run`` in signoff/pending) must confirm it.
+lower pair's own capacitance shares. Note 2.6 gives the mechanisms behind
+this case and the resistor that replaced it.
 
 2.2 Operating point lost at 3.6 V and 125 C
 -------------------------------------------
@@ -95,16 +101,142 @@ and the operating point is found once.
 
 After pd fell the divider drew no current for the rest of a 9 ns run. The
 bench current charges about 3 pF of sink gates, and a 2 kohm, 1 pF filter on
-the bias line slowed it further. The filter was removed, and the supply
-current now reaches 90% of its final value about 20 ns after release. The pd
-testbench runs 30 ns and applies its start-up imbalance at 20 ns, because
-power-down leaves the circuit exactly symmetric and ngspice has no noise to
-start it.
+the bias line slowed it further. The filter was removed. The bias line now
+comes within 1% of its final value 19.8 to 23.9 ns after release over the
+four corners at 3.6 V (pd testbench, ``bias_settle_ns``), and the supply
+current within 1% about 29 ns after release at typical.
+
+Power-down leaves the circuit exactly symmetric and ngspice has no noise, so
+the pd testbench applies a start-up imbalance. A fixed kick at 20 ns came
+while the bias line was still 2.2% low at typical. The testbench now first
+runs a coarse transient with the input and the kick off, measures when the
+bias line has settled, and applies the kick 1 ns after that in the fine run.
+It stops with an error if the bias has not settled within 60 ns. In these
+runs the divider in fact starts from the simulator's rounding 11 to 16.5 ns
+after release, before the kick, so pd_release shows that the loop starts as
+soon as it has gain, and the kick is a guard for a circuit that would not.
 
 2.4 Level-shift follower Vce
 ----------------------------
 
 With a 0.36 V collector drop, a level-shift follower would reach 1.5 V Vce at
 125 C once ld swings 0.25 V below its rest. The drop is 0.55 V (180 ohm at
-3 mA), bypassed by 1 pF. The stress testbench reads 1.20 V worst at
-slow_hot, 3.6 V and 125 C while dividing.
+3 mA), bypassed by 1 pF. The stress testbench reads 1.22 V worst at
+slow_hot, 3.6 V and 125 C while dividing. The planted fault
+``tests/faults/shift_collector_on_vcc.patch`` puts the follower collectors on
+vcc, and the same run then reads 1.71 V.
+
+2.5 Mismatch samples stuck at fin with an offset
+------------------------------------------------
+
+With the lock row judged at every corner, 2 of 30 mismatch samples failed at
+slow_hot (samples 6 and 12) and 1 at fast_cold (sample 16), at 40 GHz and
+-10 dBm. The shortest run that shows it is sample 6 at slow_hot. Its
+operating point, with the input off, holds ld 51 mV apart, and the level
+shift adds 26 mV of its own, so lb sits 76 mV apart. Once the input runs, ld
+settles near balance but lb keeps the shift's 25 mV. The quad chops that
+static offset up to fin, ld then carries 145 mV peak-to-peak at fin and lb
+60 mV peak-to-peak at fin, which compresses the lower pair, and the fin/2
+mode never grows. The output holds 158 mV peak-to-peak at fin and a DC
+offset.
+
+The cause is the kit's HBT mismatch at high current density. The kit draws
+each npn13G2 instance's emitter area with a 10% standard deviation, and the
+area also scales its series resistances. A single Nx=1 follower at 1.5 mA
+runs deep in the ohmic region, so the draw moves its Vbe by tens of
+millivolts. The fix puts three followers a side in rfd_shift on the same
+sinks, at 0.5 mA each. The offset falls by about the square root of three
+from averaging and further from the lower density. All 30 samples now divide
+at every corner (lock_mismatch, worst 0.71 deg at slow_cold, sample 17).
+At -13 dBm, 3 dB below the specified power, 7 of 30 samples still fail at
+slow_hot, so the mismatch margin at that corner is below 3 dB (run
+``signoff sim signoff/divider.toml lock --corner slow_hot --at fin=40e9
+--at pin=-13 --samples 30``).
+
+2.6 Lower edge at the fast, cold corner
+---------------------------------------
+
+At fast_cold and 0 dBm three different ways of not dividing were met below
+about 30 GHz, each in a lock run with ld and lb probed.
+
+- A mode at fin with a DC offset (the first cut at 28.5 GHz). A DC
+  difference on lb is chopped to fin, and fin on lb is chopped back to DC,
+  so the pair DC and fin regenerates when the loop gain at DC times the gain
+  at fin is high. Fast_cold has both, because gm is highest when cold and the
+  poles are highest at the fast process.
+- An output dominated by 3fin/2 (a variant with the lower pair AC-coupled, at
+  25 GHz). ld carried 246 mV at 3fin/2 against 195 mV at fin/2, so the output
+  crossed zero three times a period. This is the paper's rule that the loop
+  gain at 3fin/2 must stay below one.
+- An unlocked pair near fin/2 (a variant with more transimpedance and the
+  first cut's series resistor, at 27 GHz): components at 12.5 and 14 GHz
+  in place of 13.5 GHz.
+
+All three need loop gain well above fout at the fast process, cold. The cure
+that worked is the resistor in series with each lower-pair base, now 141 ohm
+(w = 2 um, l = 0.82 um). With the lower pair's diffusion capacitance, which
+grows with gm, it makes a pole that falls as the corner gets colder, so it
+removes the most gain where there is the most. With it the divider divides
+at 27 GHz and 0 dBm at fast_cold. With 121 ohm (l = 0.67 um) the 27 GHz case
+still runs unlocked. The price is sensitivity at slow_hot, 40.5 GHz: -14 dBm
+divides with 121 ohm and not with 141 ohm.
+
+2.7 Input margin at the slow, hot corner
+----------------------------------------
+
+The first cut needed about -11.5 dBm at 40.5 GHz at slow_hot. The threshold
+follows VT divided by the loop gain at fout, as review finding G2 found. The
+open testbench (``benches/open.sp``, loop opened at the level shift, quad
+switched by a 0.4 V offset) reads the gain from the lower-pair drive to ld at
+20.25 GHz as 9.4 dB on the first cut at slow_hot and 16.0 dB at fast_cold.
+The transimpedance of the active load is the cheapest lever, because it
+raises the gain without current. The feedback resistance went from 327 to
+413 ohm, with pull-ups of 660 ohm in place of 810 ohm so that the feedback
+path still drops only 0.13 V. The gain at 20.25 GHz is now 12.3 dB at
+slow_hot, 15.7 dB at typical, 15.5 dB at slow_cold and 18.5 dB at fast_cold
+(open testbench, schematic). Attempts recorded on the way, each with the lock
+testbench at slow_hot, 40.5 GHz:
+
+- A quad with one device a position in place of two lost about 2 dB, and
+  three devices a position gained nothing. Two stay.
+- A larger input coupling capacitor (250 fF in place of 150 fF) gained under
+  0.2 dB.
+- A 4 mA mixer tail in place of 3 mA, with the pull-ups resized, lost
+  sensitivity and broke 46 GHz at slow_cold.
+- A feedback resistance of about 480 ohm reached -14.5 dBm but split the
+  locked state into a period-two pattern at slow_cold, 46 GHz, 0 dBm (the
+  output crossings alternate 15 deg apart, a component at fin/4).
+
+At slow_hot, 40.5 GHz, the design divides at -13 dBm and not at -14 dBm, so
+the 3 dB margin row holds there by less than 1 dB. ``make margins`` gives the
+searched figures.
+
+2.8 AC-coupled lower pair, tried and dropped
+--------------------------------------------
+
+Coupling the lower pair through a 384 fF cap_cmim, biased from the followers'
+common mode through 2 kohm, removes every static offset ahead of the lower
+pair and the loop's gain at DC, and with it the DC and fin mode of note 2.6.
+It was dropped for two reasons. The capacitive divider with the lower pair's
+input cost 1.7 dB of gain at 20 GHz at slow_hot. Worse, the dividing state at
+0 dBm itself carries a DC difference on ld (28 mV at slow_cold, 40 GHz, on the
+first cut). With the DC path cut, that component could not settle, and the
+loop hunted at a few hundred megahertz (drift 37 deg at slow_cold, 40 GHz,
+0 dBm). A shelf in place of the coupling (400 ohm across the capacitor, 185
+to 400 ohm to the common mode) kept part of the hunting and lost more gain.
+
+2.9 Forward base-collector bias while dividing
+----------------------------------------------
+
+The levels rows look at the input off. Dividing at 0 dBm the quad bases swing
+0.39 V a side and the quad collectors dip by up to 0.3 V, so the quad's
+base-collector junction reaches 0.64 V of forward bias (fast_cold, 30 GHz,
+qbn against xp), and the lower pair's 0.40 V. A DC sweep of one npn13G2 at
+0.4 mA of emitter current, with the base held and the collector lowered
+(ngspice, the kit's typical HBT model, outside CI), shows what that costs: at
+125 C the collector keeps 99.7% of its current at 0.6 V of forward bias,
+99.3% at 0.7 V and 94% at 0.8 V; at 27 C and -40 C it keeps over 99.5% at
+0.8 V. The charge that the junction stores is part of the same model, so the
+division and swing rows of the same runs already include it. The project
+rows on forward bias while dividing therefore bound it at 0.7 V, taken from
+the 0 dBm runs of the wide row at every corner and from the stress runs.

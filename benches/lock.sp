@@ -35,15 +35,38 @@ xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 * is gone 1 ps later
 iimb   xdut.ldn xdut.ldp pwl(0 20u 1p 0)
 
+* ----------------------------------------------------------------------------
+* Transient
+* ----------------------------------------------------------------------------
+* 5 ns holds 3 ns of settling and the 40 output periods of the lock window
+* from 40 GHz up. Lower inputs get 3 ns plus 44 output periods, because the
+* fin/2 mode grows slowly near the sensitivity limit.
+.csparam tstop = {fin >= 40e9 ? 5e-9 : 3e-9 + 88/fin}
+
 .control
 option method=gear reltol=1e-4
 save v(outp) v(outn) i(vdut)
+save v(xdut.qbp) v(xdut.qbn) v(xdut.xp) v(xdut.xn)
+save v(xdut.lbp) v(xdut.lbn) v(xdut.xcore.xmix.ep) v(xdut.xcore.xmix.en)
 set wr_singlescale
 set wr_vecnames
-tran 0.5p 5n 0 0.5p
-let outp = v(outp)
-let outn = v(outn)
+tran 0.5p $&tstop 0 0.5p
+
+* outputs and supply
+let outp    = v(outp)
+let outn    = v(outn)
 let isupply = -i(vdut)
-wrdata lock.txt outp outn isupply
+
+* quad and lower-pair junctions
+let qbp = v(xdut.qbp)
+let qbn = v(xdut.qbn)
+let xp  = v(xdut.xp)
+let xn  = v(xdut.xn)
+let lbp = v(xdut.lbp)
+let lbn = v(xdut.lbn)
+let ep  = v(xdut.xcore.xmix.ep)
+let en  = v(xdut.xcore.xmix.en)
+
+wrdata lock.txt outp outn isupply qbp qbn xp xn lbp lbn ep en
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# lock_post.py  division, swing and supply figures of the lock testbench
+# lock_post.py  division, swing, supply and junction bias of the lock testbench
 # ----------------------------------------------------------------------------
 
 import sys
@@ -15,10 +15,13 @@ def main():
     fin = meas.input_frequency()
     table = meas.read_table(meas.run_dir() / "lock.txt")
 
-    figures, notes, _ = meas.lock_figures(
+    figures, notes, (start, stop) = meas.lock_figures(
         table.real("time"), table.real("outp"), table.real("outn"), fin,
         isupply=table.real("isupply"))
-    meas.report(figures, notes)
+
+    # junction bias is reported whether or not the window divides
+    junction, junction_notes = meas.junction_figures(table, start, stop)
+    meas.report(figures | junction, notes + junction_notes)
 
 
 if __name__ == "__main__":

@@ -336,24 +336,66 @@ def kick_residual(time, outp, outn, kick):
 QUAD_PAIRS  = (("qbp", "xp"), ("qbp", "xn"), ("qbn", "xp"), ("qbn", "xn"))
 LOWER_PAIRS = (("lbp", "ep"), ("lbn", "en"))
 
+# Junction nodes under the names that 'save all' gives them
+JUNCTION_NODES = {
+    "qbp": "xdut.qbp",
+    "qbn": "xdut.qbn",
+    "xp":  "xdut.xp",
+    "xn":  "xdut.xn",
+    "lbp": "xdut.lbp",
+    "lbn": "xdut.lbn",
+    "ep":  "xdut.xcore.xmix.ep",
+    "en":  "xdut.xcore.xmix.en",
+}
+
+
+def worst_pair(pairs, voltage):
+    """Largest base-minus-collector voltage over pairs, and the pair that holds it."""
+    values = [(float(np.max(voltage(base) - voltage(collector))), f"{base}-{collector}")
+              for base, collector in pairs]
+    return max(values, key=lambda item: item[0])
+
 
 def level_figures(table):
     if table.rows != 1:
         raise MeasureError(f"{table.name} holds {table.rows} rows, one operating point expected")
 
-    def worst(pairs):
-        values = [(float(table.real(base)[0] - table.real(collector)[0]), f"{base}-{collector}")
-                  for base, collector in pairs]
-        return max(values, key=lambda item: item[0])
+    def voltage(node):
+        return table.real(node)[0]
 
-    quad, quad_pair = worst(QUAD_PAIRS)
-    lower, lower_pair = worst(LOWER_PAIRS)
+    quad, quad_pair = worst_pair(QUAD_PAIRS, voltage)
+    lower, lower_pair = worst_pair(LOWER_PAIRS, voltage)
     figures = {
         "tail_headroom_v":  float(table.real("tail")[0]),
         "vbc_quad_max_v":   quad,
         "vbc_lower_max_v":  lower,
     }
     notes = [f"worst quad pair {quad_pair}", f"worst lower pair {lower_pair}"]
+    return figures, notes
+
+
+def junction_figures(table, start, stop, columns=None):
+    """Largest forward base-collector bias of the quad and the lower pair in a window.
+
+    columns maps the node names of QUAD_PAIRS and LOWER_PAIRS to the
+    table's own column names, where these differ.
+    """
+    time = table.real("time")
+    inside = (time >= start) & (time <= stop)
+    if not inside.any():
+        raise MeasureError("no samples in the lock window")
+
+    def voltage(node):
+        return table.real(columns[node] if columns else node)[inside]
+
+    quad, quad_pair = worst_pair(QUAD_PAIRS, voltage)
+    lower, lower_pair = worst_pair(LOWER_PAIRS, voltage)
+    figures = {
+        "vbc_quad_dyn_v":   quad,
+        "vbc_lower_dyn_v":  lower,
+    }
+    notes = [f"worst quad pair {quad_pair} in the lock window",
+             f"worst lower pair {lower_pair} in the lock window"]
     return figures, notes
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# stress_post.py  largest npn13G2 Vce while dividing
+# stress_post.py  largest npn13G2 Vce and junction bias while dividing
 # ----------------------------------------------------------------------------
 
 import sys
@@ -34,6 +34,8 @@ def main():
                                 "so its Vce proves nothing")
 
     vce, device = meas.worst_vce(table, devices, start, stop)
+    junction, junction_notes = meas.junction_figures(table, start, stop,
+                                                     columns=meas.JUNCTION_NODES)
 
     notes = [f"{len(devices)} npn13G2 devices, worst {device} "
              f"(collector {devices[device][0]}, emitter {devices[device][1]})"]
@@ -41,7 +43,7 @@ def main():
         notes.append("Q devices of other models left out: " + " ".join(sorted(others)))
     meas.report({"vce_max_v": vce,
                  "phase_drift_deg": lock["phase_drift_deg"],
-                 "swing_mvpp": lock["swing_mvpp"]}, notes)
+                 "swing_mvpp": lock["swing_mvpp"]} | junction, notes + junction_notes)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,22 @@ def division(periods=60, amplitude=0.2):
     return time, 2.4 + diff / 2, 2.4 - diff / 2
 
 
+def junction_nodes(time):
+    """Quad and lower-pair nodes whose largest bias is qbn-xp 0.33 V and lbn-en 0.22 V."""
+    output = np.cos(2 * np.pi * time / T)
+    carrier = np.cos(4 * np.pi * time / T)
+    return {
+        "qbp": 2.45 - 0.10 * carrier,
+        "qbn": 2.45 + 0.10 * carrier,
+        "xp":  2.37 - 0.15 * output,
+        "xn":  2.39 - 0.15 * output,
+        "lbp": 1.30 - 0.08 * output,
+        "lbn": 1.30 + 0.08 * output,
+        "ep":  1.20 - 0.03 * carrier,
+        "en":  1.19 - 0.03 * carrier,
+    }
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled data, every script
 # ----------------------------------------------------------------------------
@@ -87,20 +103,30 @@ def test_garbled_data_file_fails(tmp_path, script, data, args):
 # lock_post.py
 # ----------------------------------------------------------------------------
 
-def lock_record(folder, **options):
+def lock_record(folder, settling=None, drop=None, **options):
     time, outp, outn = division(**options)
-    write_wrdata(folder / "lock.txt", {"time": time, "outp": outp, "outn": outn,
-                                       "isupply": 0.0243 + 0 * time})
+    columns = {"time": time, "outp": outp, "outn": outn, "isupply": 0.0243 + 0 * time}
+    columns |= junction_nodes(time)
+    if settling is not None:
+        columns["xp"] = columns["xp"] - settling * (time < 10 * T)
+    if drop is not None:
+        del columns[drop]
+    write_wrdata(folder / "lock.txt", columns)
 
 
 def test_lock_command(tmp_path):
     lock_record(tmp_path)
     result, figures = run("lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert set(figures) == {"phase_drift_deg", "period_error_pct", "swing_mvpp", "supply_ma"}
+    assert set(figures) == {"phase_drift_deg", "period_error_pct", "swing_mvpp", "supply_ma",
+                            "vbc_quad_dyn_v", "vbc_lower_dyn_v"}
     assert figures["phase_drift_deg"] < 0.01
     assert figures["swing_mvpp"] == pytest.approx(400, rel=0.01)
     assert figures["supply_ma"] == pytest.approx(24.3)
+    assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["vbc_lower_dyn_v"] == pytest.approx(0.22, abs=1e-3)
+    assert "worst quad pair qbn-xp in the lock window" in result.stdout
+    assert "worst lower pair lbn-en in the lock window" in result.stdout
 
 
 def test_lock_command_reports_no_division(tmp_path):
@@ -109,6 +135,34 @@ def test_lock_command_reports_no_division(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["phase_drift_deg"] == 360
     assert figures["period_error_pct"] == 100
+    assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["vbc_lower_dyn_v"] == pytest.approx(0.22, abs=1e-3)
+
+
+def test_lock_command_ignores_bias_while_settling(tmp_path):
+    lock_record(tmp_path, settling=0.5)
+    result, figures = run("lock_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
+
+
+@pytest.mark.parametrize("column", ["qbp", "xn", "lbn", "ep"])
+def test_lock_command_without_junction_column(tmp_path, column):
+    lock_record(tmp_path, drop=column)
+    result, _ = run("lock_post.py", tmp_path)
+    assert_failed(result, f"no column '{column}'")
+
+
+def test_lock_command_with_garbled_junction_column(tmp_path):
+    lock_record(tmp_path)
+    path = tmp_path / "lock.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[300].split()
+    fields[-1] = fields[-1].replace("e", "x")
+    lines[300] = " " + " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    result, _ = run("lock_post.py", tmp_path)
+    assert_failed(result, "garbled")
 
 
 def test_lock_command_with_garbled_file(tmp_path):
@@ -202,7 +256,19 @@ LISTING = """\
 """
 
 
-def stress_record(folder, first, second, amplitude=0.2):
+SAVED_NODES = {
+    "qbp": "xdut.qbp",
+    "qbn": "xdut.qbn",
+    "xp":  "xdut.xp",
+    "xn":  "xdut.xn",
+    "lbp": "xdut.lbp",
+    "lbn": "xdut.lbn",
+    "ep":  "xdut.xcore.xmix.ep",
+    "en":  "xdut.xcore.xmix.en",
+}
+
+
+def stress_record(folder, first, second, amplitude=0.2, drop=None):
     time, outp, outn = division(amplitude=amplitude)
     ripple = np.sin(2 * np.pi * FIN * time)
     columns = {"time": time, "outp": outp, "outn": outn,
@@ -210,6 +276,10 @@ def stress_record(folder, first, second, amplitude=0.2):
                "xdut.c2": 1.0 + (second - 1.0) * ripple}
     for device in ("x1", "x2"):
         columns[f"q.xdut.{device}.xq1.qnpn13g2#collci"] = 0 * time
+    for node, values in junction_nodes(time).items():
+        columns[SAVED_NODES[node]] = values
+    if drop is not None:
+        del columns[drop]
     write_wrdata(folder / "stress.txt", columns)
     (folder / "run.log").write_text(LISTING)
 
@@ -224,7 +294,17 @@ def test_stress_command(tmp_path, first, second, device):
     assert result.returncode == 0, result.stderr
     assert figures["vce_max_v"] == pytest.approx(1.45, rel=1e-3)
     assert figures["phase_drift_deg"] < 0.01
+    assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
+    assert figures["vbc_lower_dyn_v"] == pytest.approx(0.22, abs=1e-3)
     assert f"worst {device} " in result.stdout
+    assert "worst quad pair qbn-xp in the lock window" in result.stdout
+    assert "worst lower pair lbn-en in the lock window" in result.stdout
+
+
+def test_stress_command_without_junction_column(tmp_path):
+    stress_record(tmp_path, 1.45, 1.25, drop="xdut.xcore.xmix.en")
+    result, _ = run("stress_post.py", tmp_path)
+    assert_failed(result, "no column 'xdut.xcore.xmix.en'")
 
 
 def test_stress_command_refuses_a_silent_divider(tmp_path):

@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------------
+# simpoint.py  one testbench point through signoff sim
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from datetime import date
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+POINT_TIMEOUT_S = 3600
+FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
+
+
+class PointError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Points
+# ----------------------------------------------------------------------------
+
+def format_value(value):
+    """Text of a parameter as passed to --at, and as the run folder shows it."""
+    return f"{value:.6g}"
+
+
+@dataclass(frozen=True)
+class Point:
+    bench:  str
+    corner: str
+    at:     tuple = ()
+
+    @property
+    def name(self):
+        parts = [self.corner, self.bench]
+        parts += [f"{key}{format_value(value)}" for key, value in self.at]
+        return "_".join(parts).replace("+", "")
+
+    def where(self):
+        text = " ".join(f"{key}={format_value(value)}" for key, value in self.at)
+        return f"{self.bench} {self.corner} {text}".strip()
+
+
+def point(bench, corner, **at):
+    return Point(bench, corner, tuple(at.items()))
+
+
+@dataclass
+class Result:
+    point:   Point
+    figures: dict = field(default_factory=dict)
+    seconds: float = 0.0
+    folder:  Path | None = None
+
+
+# ----------------------------------------------------------------------------
+# Output of signoff sim
+# ----------------------------------------------------------------------------
+
+def parse_figures(text, bench, corner):
+    """Figures from the line 'BENCH CORNER where: a=1, b=2' that signoff sim prints.
+
+    A run that failed prints its reason after the colon in place of the
+    figures, and that reason is raised.
+    """
+    lines = [line for line in text.splitlines()
+             if line.startswith(f"{bench} {corner} ") or line.startswith(f"{bench} {corner}:")]
+    if not lines:
+        raise PointError(f"signoff sim printed no figures for {bench} at {corner}")
+    if len(lines) > 1:
+        raise PointError(f"signoff sim printed {len(lines)} runs of {bench} at {corner}, "
+                         "one expected")
+
+    _, _, body = lines[0].partition(": ")
+    figures = {}
+    for item in body.split(", "):
+        match = FIGURE.match(item.strip())
+        if not match:
+            raise PointError(body.strip() or "the run printed no figures")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise PointError(body.strip()) from None
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def sim_command(config, point, folder):
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", str(config), point.bench,
+               "--corner", point.corner]
+    for key, value in point.at:
+        command += ["--at", f"{key}={format_value(value)}"]
+    return command + ["--samples", "0", "-j", "1", "--out", str(folder)]
+
+
+def run_point(config, point, out_root, timeout=POINT_TIMEOUT_S):
+    folder = Path(out_root) / point.name
+    command = sim_command(config, point, folder)
+    started = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                                timeout=timeout)
+    except FileNotFoundError:
+        raise PointError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise PointError(f"{point.where()} timed out after {timeout} s") from None
+    seconds = time.monotonic() - started
+
+    # exit 1 also means a row was missed, which is no concern here
+    if result.returncode not in (0, 1):
+        tail = (result.stderr.strip() or result.stdout.strip()).splitlines()[-3:]
+        raise PointError(f"{point.where()}: signoff sim exited with {result.returncode}: "
+                         + " | ".join(tail))
+    try:
+        figures = parse_figures(result.stdout, point.bench, point.corner)
+    except PointError as error:
+        raise PointError(f"{point.where()}: {error}") from None
+    return Result(point, figures, seconds, folder)
+
+
+class Runner:
+    """Pool of signoff sim processes with one result per distinct point.
+
+    With stop_on_error, points not yet started are refused after the first
+    error, so a search stops within one run time instead of finishing the queue.
+    """
+
+    def __init__(self, config, out_root, jobs, log=print, stop_on_error=True):
+        self.config = config
+        self.stop_on_error = stop_on_error
+        self.out_root = Path(out_root)
+        self.pool = ThreadPoolExecutor(max_workers=jobs)
+        self.log = log
+        self.results = {}
+        self.futures = {}
+        self.lock = threading.Lock()
+        self.stopped = threading.Event()
+        self.error = None
+
+    def _run(self, point):
+        if self.stopped.is_set():
+            raise PointError("stopped after an earlier error")
+        try:
+            result = run_point(self.config, point, self.out_root)
+        except PointError as error:
+            with self.lock:
+                self.error = self.error or error
+            self.log(f"failed: {error}")
+            if self.stop_on_error:
+                self.stopped.set()
+            raise
+        with self.lock:
+            self.results[point] = result
+        self.log(f"{point.where()}: {describe(result.figures)} ({result.seconds:.1f} s)")
+        return result
+
+    def submit(self, point):
+        with self.lock:
+            if point not in self.futures:
+                self.futures[point] = self.pool.submit(self._run, point)
+            return self.futures[point]
+
+    def run(self, points):
+        futures = [self.submit(point) for point in points]
+        return [future.result() for future in futures]
+
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
+
+def describe(figures):
+    return ", ".join(f"{name}={value:.5g}" for name, value in figures.items())
+
+
+def load_config(path, root=ROOT):
+    """Corners and rows of a configuration and of every file that it includes."""
+    with open(Path(root) / path, "rb") as handle:
+        data = tomllib.load(handle)
+    corners, rows = list(data.get("corner", [])), list(data.get("spec", []))
+    included = data.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = load_config(name, root)
+        corners += more_corners
+        rows += more_rows
+    return corners, rows
+
+
+# ----------------------------------------------------------------------------
+# Generated documents
+# ----------------------------------------------------------------------------
+
+def commit():
+    try:
+        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise PointError("git is not installed") from None
+    if result.returncode != 0 or not result.stdout.strip():
+        raise PointError(f"git describe failed: {result.stderr.strip()}")
+    return result.stdout.strip()
+
+
+def generated_header(command, revision, day=None):
+    day = day or date.today().isoformat()
+    return [f".. Generated by `{command}` from commit {revision} on {day}.",
+            ".. Do not edit: run the command again.",
+            ""]
+
+
+def rst_table(headers, rows):
+    """A simple reStructuredText table, every cell as text."""
+    rows = [[str(cell) for cell in row] for row in rows]
+    for row in rows:
+        if len(row) != len(headers):
+            raise ValueError(f"table row has {len(row)} cells, {len(headers)} expected")
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headers, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(f"{cell:<{width}}" for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(headers), rule, *map(line, rows), rule]

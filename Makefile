@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FIN ?= 40e9
 PIN ?= -10
 
-.PHONY: all sim test check signoff lock-copy clean
+.PHONY: all sim test check pending signoff lock-copy clean
 
 all: sim
 
@@ -27,16 +27,31 @@ sim:
 test:
 	$(PYTHON) -m pytest -q tests
 
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
 signoff:
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
 	done
 
-check: test signoff
+check: test pending signoff
 
 lock-copy:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# ----------------------------------------------------------------------------
+# Margins and crossings, outside CI
+# ----------------------------------------------------------------------------
+.PHONY: margins crossings
+
+margins:
+	$(PYTHON) scripts/margins.py $(if $(CORNER),--corner $(CORNER))
+
+crossings:
+	$(PYTHON) scripts/crossings.py $(if $(CORNER),--corner $(CORNER))
 
 clean:
 	rm -rf build

@@ -155,3 +155,141 @@ design with the shortest run that shows it.
        fails otherwise.
      - stress_division and stress_swing rows; tests/test_stress.py.
      - Met: see the README's table.
+
+3. Review of the first cut
+==========================
+
+The first cut was reviewed by reading its netlists and testbenches and by
+running its lock testbench outside CI over a grid of input frequency and
+power, the sensitivity at 40.5 GHz, the band edges and 30 mismatch samples at
+each corner. Each finding below gives the failing case, its severity, the fix,
+the run that covers it and the result on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - The mismatch row ran at the typical corner only. At 40 GHz and
+       -10 dBm, 2 of 30 samples failed at slow_hot and 1 at fast_cold.
+     - high
+     - The locked row names all four corners. The cause was a 25 mV offset
+       of the single level-shift follower a side, chopped to fin by the quad;
+       three followers a side (design notes 2.5).
+     - lock_mismatch at every corner.
+     - Met: 30 of 30 at every corner, worst 0.71 deg (slow_cold).
+   * - F2
+     - The lowest dividing power at 40.5 GHz at slow_hot was -11.5 dBm, 1.5 dB
+       of margin.
+     - high
+     - Feedback resistance of the active load from 327 to 413 ohm, pull-ups
+       resized (design notes 2.7).
+     - margin_power row (38 and 40.5 GHz at -13 dBm, every corner);
+       ``make margins``.
+     - See the margins table in the README. Met at -13 dBm at every corner,
+       by under 1 dB at slow_hot, 40.5 GHz.
+   * - F3
+     - The 0 dBm lower edge at fast_cold was 29 GHz, 3% below the wide row's
+       30 GHz.
+     - high
+     - Three mechanisms found (design notes 2.6); the lower-pair series
+       resistor raised from 100 to 141 ohm.
+     - margin_low row (27 GHz, 0 dBm, every corner); ``make margins``;
+       ``make crossings``.
+     - Met: 27 GHz divides at every corner.
+   * - F4
+     - CI never printed the unmet rows and the parts not yet built.
+     - medium
+     - ``make check`` prints signoff/pending before the sign-off.
+     - CI's log.
+     - Done.
+   * - F5
+     - The quad's base-collector junction reached 0.60 V of forward bias
+       while dividing at 0 dBm, unseen by the levels rows.
+     - medium
+     - The lock and stress post scripts measure it in the lock window; a DC
+       sweep of the kit's npn13G2 shows under 1% of collector current lost
+       at 0.7 V and 125 C, so the bound is 0.7 V (design notes 2.9).
+     - quad_forward_bias_dividing, lower_forward_bias_dividing,
+       stress_quad_forward_bias, stress_lower_forward_bias rows;
+       tests/test_junction.py.
+     - Met: 0.64 V worst (fast_cold, 30 GHz).
+   * - F6
+     - The 5 ns lock record held fewer than 40 output periods below 16 GHz.
+     - low
+     - Below 40 GHz the record is 3 ns plus 44 output periods.
+     - ``make margins`` band searches down to 10 GHz.
+     - Done.
+   * - F7
+     - The damping resistors carry no stability, so the planned fault that
+       shorts them fails nothing.
+     - low
+     - The fault is dropped; the circuit fault that moves a figure of the
+       model is another slip (design notes 1.3).
+     - The model's fault, not built yet (``fault_core_model`` in
+       signoff/pending).
+     - Shorted: 71.0 deg against 71.6 deg at fast_cold.
+
+4. Review of the work after the first cut
+=========================================
+
+The plan for closing corners and mismatch was reviewed once more by reading
+and by hand calculation against the first cut's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 24 20 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - G1
+     - Core currents that follow VT/R make every load drop follow VT, which
+       breaks both forward-bias bounds.
+     - high
+     - No bias change. The gain came from the feedback resistance, a ratio
+       of rppd resistors (design notes 2.7).
+     - levels rows at every corner, 3.0 and 3.6 V; ``make crossings``
+       (ff, 125 C among them).
+     - Met: quad 0.12 V and lower pair 0.27 V worst with the input off.
+   * - G2
+     - The slow_hot threshold follows the quad's VT law, so a VT/R bias
+       recovers only the last dB.
+     - high
+     - More loop gain at fout from the transimpedance. More quad devices, a
+       larger coupling capacitor and more tail current were tried and gained
+       nothing (design notes 2.7).
+     - margin_power row; ``make margins``.
+     - Met by under 1 dB at slow_hot, 40.5 GHz.
+   * - G3
+     - The lower edge tracks process and passives, not temperature.
+     - medium
+     - The series resistor's pole falls with gm, so it removes gain where
+       the fast process has most (design notes 2.6).
+     - margin_low row at every corner; ``make crossings`` (passives against
+       devices).
+     - Met at the four corners; see the crossings table.
+   * - G4
+     - Forward bias while dividing is worst away from the stress runs.
+     - medium
+     - The dynamic figures come from the 0 dBm runs of the wide row at every
+       corner as well as from the stress runs.
+     - quad_forward_bias_dividing and lower_forward_bias_dividing at every
+       corner.
+     - Worst 0.64 V at fast_cold, 30 GHz, inside 0.7 V.
+   * - G5
+     - A fixed start-up kick could come before a slower bias has settled.
+     - medium
+     - The pd testbench measures the bias settling in a first transient and
+       places its kick after it. No self-biased cell is used.
+     - pd_release and pd_current rows.
+     - Met at every corner.

@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -260,38 +259,20 @@ def crossing_corners(config):
     return corners
 
 
-def jobs_default():
-    value = os.environ.get("CROSSINGS_JOBS", "").strip()
-    if not value:
-        return os.cpu_count() or 1
-    if not value.isdigit() or int(value) < 1:
-        raise SystemExit(f"crossings.py: CROSSINGS_JOBS must be a positive whole number, "
-                         f"not {value!r}")
-    return int(value)
-
-
 def main():
     parser = argparse.ArgumentParser(
         description="Every testbench of the divider at the crossings of the specified ranges.")
-    parser.add_argument("--corner", action="append",
-                        help="crossing to run (repeat or separate with commas); default every one")
-    parser.add_argument("--netlist", default="schematic",
-                        help="word that names the netlist simulated (default schematic)")
-    parser.add_argument("-j", "--jobs", type=int, default=jobs_default(),
-                        help="simulations at a time (default $CROSSINGS_JOBS, else nproc)")
+    simpoint.add_run_options(parser, "CROSSINGS_JOBS", "crossings.py",
+                             "crossing to run (repeat or separate with commas); default every one")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     try:
         corners = crossing_corners(CONFIG)
-        if args.corner:
-            chosen = [name for text in args.corner for name in text.split(",") if name]
-            known = [corner["name"] for corner in corners]
-            unknown = sorted(set(chosen) - set(known))
-            if unknown:
-                parser.error(f"unknown crossing {', '.join(unknown)} (known: {', '.join(known)})")
-            corners = [corner for corner in corners if corner["name"] in chosen]
+        chosen = simpoint.chosen_names(parser, args.corner,
+                                       [corner["name"] for corner in corners], "crossing")
+        corners = [corner for corner in corners if corner["name"] in chosen]
         divider_corners, rows = simpoint.load_config(LIMITS)
         limits = limits_of(rows, divider_corners)
         revision = simpoint.commit()

@@ -6,7 +6,6 @@
 import argparse
 import csv
 import math
-import os
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -333,36 +332,17 @@ def write_points(runner, path):
                              result.folder.relative_to(simpoint.ROOT)])
 
 
-def jobs_default():
-    value = os.environ.get("MARGINS_JOBS", "").strip()
-    if not value:
-        return os.cpu_count() or 1
-    if not value.isdigit() or int(value) < 1:
-        raise SystemExit(f"margins.py: MARGINS_JOBS must be a positive whole number, not {value!r}")
-    return int(value)
-
-
 def main():
     parser = argparse.ArgumentParser(
         description="Lowest dividing input power and locking band at each corner.")
-    parser.add_argument("--corner", action="append",
-                        help="corner to search (repeat or separate with commas); default every corner")
-    parser.add_argument("--netlist", default="schematic",
-                        help="word that names the netlist simulated (default schematic)")
-    parser.add_argument("-j", "--jobs", type=int, default=jobs_default(),
-                        help="simulations at a time (default $MARGINS_JOBS, else nproc)")
+    simpoint.add_run_options(parser, "MARGINS_JOBS", "margins.py",
+                             "corner to search (repeat or separate with commas); default every corner")
     args = parser.parse_args()
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
 
     try:
-        corners = corners_of(CONFIG)
-        if args.corner:
-            chosen = [name for text in args.corner for name in text.split(",") if name]
-            unknown = sorted(set(chosen) - set(corners))
-            if unknown:
-                parser.error(f"unknown corner {', '.join(unknown)} (known: {', '.join(corners)})")
-            corners = [name for name in corners if name in chosen]
+        corners = simpoint.chosen_names(parser, args.corner, corners_of(CONFIG), "corner")
         revision = simpoint.commit()
     except (PointError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"margins.py: {error}", file=sys.stderr)

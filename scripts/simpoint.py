@@ -197,6 +197,38 @@ def load_config(path, root=ROOT):
 
 
 # ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def jobs_default(variable, program):
+    value = os.environ.get(variable, "").strip()
+    if not value:
+        return os.cpu_count() or 1
+    if not value.isdigit() or int(value) < 1:
+        raise SystemExit(f"{program}: {variable} must be a positive whole number, not {value!r}")
+    return int(value)
+
+
+def add_run_options(parser, variable, program, corner_help):
+    parser.add_argument("--corner", action="append", help=corner_help)
+    parser.add_argument("--netlist", default="schematic",
+                        help="word that names the netlist simulated (default schematic)")
+    parser.add_argument("-j", "--jobs", type=int, default=jobs_default(variable, program),
+                        help=f"simulations at a time (default ${variable}, else nproc)")
+
+
+def chosen_names(parser, choices, known, what):
+    """Names picked by --corner (repeated or comma separated), in known order."""
+    if not choices:
+        return list(known)
+    chosen = [name for text in choices for name in text.split(",") if name]
+    unknown = sorted(set(chosen) - set(known))
+    if unknown:
+        parser.error(f"unknown {what} {', '.join(unknown)} (known: {', '.join(known)})")
+    return [name for name in known if name in chosen]
+
+
+# ----------------------------------------------------------------------------
 # Generated documents
 # ----------------------------------------------------------------------------
 

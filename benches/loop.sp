@@ -50,6 +50,9 @@ set wr_singlescale
 set wr_vecnames
 
 * levels for the second shift
+* With ff devices, wcs passives, 125 C and 3.0 V every operating-point method
+* fails. A 1 Tohm shunt on every node lets it converge and moves no figure.
+option rshunt=1e12
 op
 let rest = (v(ldp) + v(ldn)) / 2
 alter vlevp dc = $&rest

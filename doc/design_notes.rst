@@ -207,9 +207,9 @@ testbench at slow_hot, 40.5 GHz:
   locked state into a period-two pattern at slow_cold, 46 GHz, 0 dBm (the
   output crossings alternate 15 deg apart, a component at fin/4).
 
-At slow_hot, 40.5 GHz, the design divides at -13 dBm and not at -14 dBm, so
-the 3 dB margin row holds there by less than 1 dB. ``make margins`` gives the
-searched figures.
+``make margins`` at commit ece2cbf finds the lowest dividing power at
+slow_hot to be -14.0 dBm at 38 GHz and -13.5 dBm at 40.5 GHz, so the 3 dB
+margin row holds there by 0.5 dB. The other corners reach -19.5 dBm or lower.
 
 2.8 AC-coupled lower pair, tried and dropped
 --------------------------------------------
@@ -240,3 +240,45 @@ qbn against xp), and the lower pair's 0.40 V. A DC sweep of one npn13G2 at
 division and swing rows of the same runs already include it. The project
 rows on forward bias while dividing therefore bound it at 0.7 V, taken from
 the 0 dBm runs of the wide row at every corner and from the stress runs.
+
+2.10 Gap in the 0 dBm band at the slow, cold corner
+---------------------------------------------------
+
+``make margins`` at commit ece2cbf finds the 0 dBm band at slow_cold to be
+18.0 to 46.0 GHz and again 53.9 to 62.6 GHz. Between them the locked state
+splits into the period-two pattern of note 2.7: at 46.4 GHz the drift is
+20.8 deg and at 48.3 GHz 23.3 deg, with alternate output crossings about
+15 deg apart, while 50.6 GHz divides again (0.6 deg). The wide row at 46 GHz
+therefore holds less than 1% from the gap. The pattern appears as the loop
+gain rises: with 379 ohm of feedback resistance and a 100 ohm series resistor
+46 GHz read 0.89 deg, with 413 and 141 ohm 1.17 deg, and with about 480 ohm
+45.8 deg. A lower feedback resistance gives back the sensitivity gained at
+slow_hot (note 2.7), so the two pull against each other at this loop
+bandwidth. The project row at 48.3 GHz keeps the gap visible and stands in
+signoff/pending until the loop's gain and phase at fin/4 and 3fin/4 are
+separated from those at fin/2.
+
+3. Crossings
+============
+
+``make crossings`` at commit b2d5284 ran every testbench once at the four
+combinations of the specified ranges that the sign-off corners leave out, and
+wrote every figure to ``doc/crossings.rst``. The crossings are ss devices at
+-40 C and 3.6 V, ff devices at 125 C and 3.0 V, ss devices with bcs
+passives at -40 C and 3.0 V, and ff devices with wcs passives at 125 C and
+3.0 V. Division at 38 and 40.5 GHz with -10 dBm and at 30 and 46 GHz with
+0 dBm, swing, Vce, the kick, the loop's phase margin and power-down hold at
+all four.
+
+Two cases needed attention. The loop testbench could not find its operating
+point at ff devices with wcs passives, 125 C and 3.0 V: gmin stepping, source
+stepping and the transient operating point all failed. A 1 Tohm shunt on every
+node (``option rshunt=1e12`` in that deck) lets it converge, and the margin
+there is 73.5 deg. At ss devices with bcs passives, -40 C and 3.0 V the
+lower pair's forward base-collector bias with the input off is 0.31 V,
+over the project's 0.3 V bound. The low resistors lift ld while the input
+follower's Vbe is at its coldest. At -40 C that bias costs the lower pair no
+measurable current (note 2.9), and lowering ld by about 30 mV would cure it at
+the cost of the quad's bias at slow_hot, so the case is listed in
+signoff/pending (``crossing_lower_forward_bias``) rather than mended in this
+step.

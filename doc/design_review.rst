@@ -192,8 +192,10 @@ the run that covers it and the result on the schematic.
        resized (design notes 2.7).
      - margin_power row (38 and 40.5 GHz at -13 dBm, every corner);
        ``make margins``.
-     - See the margins table in the README. Met at -13 dBm at every corner,
-       by under 1 dB at slow_hot, 40.5 GHz.
+     - Met at -13 dBm at every corner. Lowest power at 40.5 GHz -13.5 dBm at
+       slow_hot (``make margins``, commit ece2cbf), so 0.5 dB beyond the row
+       and 3.5 dB beyond the specification; 7 of 30 mismatch samples fail at
+       -13 dBm there.
    * - F3
      - The 0 dBm lower edge at fast_cold was 29 GHz, 3% below the wide row's
        30 GHz.
@@ -202,7 +204,10 @@ the run that covers it and the result on the schematic.
        resistor raised from 100 to 141 ohm.
      - margin_low row (27 GHz, 0 dBm, every corner); ``make margins``;
        ``make crossings``.
-     - Met: 27 GHz divides at every corner.
+     - Met: 27 GHz divides at every corner. The fast_cold band at 0 dBm
+       starts at 26.9 GHz, 0.4% below the row (``make margins``). A gap in
+       the slow_cold band above 46 GHz was found on the way (design notes
+       2.10, ``margin_gap`` in signoff/pending).
    * - F4
      - CI never printed the unmet rows and the parts not yet built.
      - medium
@@ -260,7 +265,9 @@ and by hand calculation against the first cut's figures.
        of rppd resistors (design notes 2.7).
      - levels rows at every corner, 3.0 and 3.6 V; ``make crossings``
        (ff, 125 C among them).
-     - Met: quad 0.12 V and lower pair 0.27 V worst with the input off.
+     - Met at the corners: quad 0.12 V and lower pair 0.27 V worst with the
+       input off. At ss devices with bcs passives, -40 C and 3.0 V the lower
+       pair reaches 0.31 V (``make crossings``), listed in signoff/pending.
    * - G2
      - The slow_hot threshold follows the quad's VT law, so a VT/R bias
        recovers only the last dB.

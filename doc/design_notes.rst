@@ -254,9 +254,29 @@ gain rises: with 379 ohm of feedback resistance and a 100 ohm series resistor
 46 GHz read 0.89 deg, with 413 and 141 ohm 1.17 deg, and with about 480 ohm
 45.8 deg. A lower feedback resistance gives back the sensitivity gained at
 slow_hot (note 2.7), so the two pull against each other at this loop
-bandwidth. The project row at 48.3 GHz keeps the gap visible and stands in
-signoff/pending until the loop's gain and phase at fin/4 and 3fin/4 are
-separated from those at fin/2.
+bandwidth. Further attempts, each run with the lock testbench at slow_cold
+46.4 and 48.3 GHz and 0 dBm, fast_cold 26 and 27 GHz and 0 dBm, and slow_hot
+40.5 GHz at -14 dBm, and the best with 30 mismatch samples at slow_hot:
+
+- Emitter degeneration of the lower pair with a bypass, the tail split into
+  two 1.5 mA sinks with 50 ohm and 315 fF between them, closes the gap
+  (0.15 and 0.16 deg). It loses 27 GHz at fast_cold (8539 deg), and in the
+  mismatch samples the dividing state carries a DC difference on ld that
+  cuts the output swing to 264 mVpp (drift 2.9 deg, sample 19).
+- The same with 490 ohm of feedback and a 185 ohm series resistor closes the
+  gap and divides at -14 dBm at slow_hot and at 26 GHz at fast_cold. In the
+  mismatch samples at slow_hot, sample 24 divides with 82 mV of DC on ld and
+  an output that never crosses zero, so lock_mismatch fails.
+- 100 ohm of degeneration behaves like 50 ohm. 200 ohm brings the gap back
+  (62 deg at 46.4 GHz).
+- Three lower-pair devices a side divide at 26 GHz and at -14 dBm, but run
+  unlocked at 46.4 GHz (1829 deg).
+
+The design keeps 413 ohm without degeneration, whose mismatch samples keep
+at least 368 mVpp of swing at slow_hot. The project row at 48.3 GHz keeps the
+gap visible and stands in signoff/pending until the loop's gain at DC and
+fin/4 can be cut without the DC difference that the dividing state then
+carries.
 
 3. Crossings
 ============

@@ -264,9 +264,7 @@ def main():
         description="Every testbench of the divider at the crossings of the specified ranges.")
     simpoint.add_run_options(parser, "CROSSINGS_JOBS", "crossings.py",
                              "crossing to run (repeat or separate with commas); default every one")
-    args = parser.parse_args()
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
+    args = simpoint.parse_run_options(parser)
 
     try:
         corners = crossing_corners(CONFIG)

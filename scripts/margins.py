@@ -337,9 +337,7 @@ def main():
         description="Lowest dividing input power and locking band at each corner.")
     simpoint.add_run_options(parser, "MARGINS_JOBS", "margins.py",
                              "corner to search (repeat or separate with commas); default every corner")
-    args = parser.parse_args()
-    if args.jobs < 1:
-        parser.error("--jobs must be at least 1")
+    args = simpoint.parse_run_options(parser)
 
     try:
         corners = simpoint.chosen_names(parser, args.corner, corners_of(CONFIG), "corner")

@@ -209,6 +209,14 @@ def jobs_default(variable, program):
     return int(value)
 
 
+def parse_run_options(parser):
+    """Parse the command line, refusing fewer than one simulation at a time."""
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    return args
+
+
 def add_run_options(parser, variable, program, corner_help):
     parser.add_argument("--corner", action="append", help=corner_help)
     parser.add_argument("--netlist", default="schematic",

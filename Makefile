@@ -4,6 +4,8 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# the Python with the klayout module, for the layout script
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -11,14 +13,30 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FIN ?= 40e9
 PIN ?= -10
 
-.PHONY: all sim test check pending signoff lock-copy clean
+.PHONY: all sim test check pending signoff lock-copy clean layout layout-png
 
 all: sim
 
 # ----------------------------------------------------------------------------
+# The drawn core
+# ----------------------------------------------------------------------------
+GDS := build/gds/rfd_core.gds
+
+layout: $(GDS)
+
+$(GDS): layout/rfd_core.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE (Python with klayout) is not set" >&2; exit 1; }
+	@mkdir -p $(dir $@)
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/rfd_core.py $@
+
+# the committed picture of the drawn core
+layout-png: $(GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/rfd_core_layout.png --width 640
+
+# ----------------------------------------------------------------------------
 # The divider at typical
 # ----------------------------------------------------------------------------
-sim:
+sim: $(GDS)
 	$(SIGNOFF) sim signoff/divider.toml lock --corner tt --at fin=$(FIN) --at pin=$(PIN) --samples 0 -j 1
 
 # ----------------------------------------------------------------------------
@@ -31,7 +49,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-signoff:
+signoff: $(GDS)
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config -j $(JOBS); \
@@ -47,10 +65,10 @@ lock-copy:
 # ----------------------------------------------------------------------------
 .PHONY: margins crossings
 
-margins:
+margins: $(GDS)
 	$(PYTHON) scripts/margins.py $(if $(CORNER),--corner $(CORNER))
 
-crossings:
+crossings: $(GDS)
 	$(PYTHON) scripts/crossings.py $(if $(CORNER),--corner $(CORNER))
 
 clean:

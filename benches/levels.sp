@@ -25,15 +25,15 @@ xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 
 .control
 op
-let tail = v(xdut.xcore.xmix.tail)
+let tail = v(xdut.xcore.xmix_tail)
 let qbp  = v(xdut.qbp)
 let qbn  = v(xdut.qbn)
 let xp   = v(xdut.xp)
 let xn   = v(xdut.xn)
 let lbp  = v(xdut.lbp)
 let lbn  = v(xdut.lbn)
-let ep   = v(xdut.xcore.xmix.ep)
-let en   = v(xdut.xcore.xmix.en)
+let ep   = v(xdut.xcore.xmix_ep)
+let en   = v(xdut.xcore.xmix_en)
 set wr_singlescale
 set wr_vecnames
 wrdata levels.txt tail qbp qbn xp xn lbp lbn ep en

@@ -26,6 +26,12 @@ rsrcn  srcn  inn 50
 * Divider and next stage
 * ----------------------------------------------------------------------------
 .include cells/rfd_div2.spice
+* the leaf cells, for configurations that do not list them all; signoff
+* drops the copies of the cells that a configuration lists
+.include cells/rfd_bias.spice
+.include cells/rfd_inbuf.spice
+.include cells/rfd_shift.spice
+.include cells/rfd_outbuf.spice
 xdut   vcc  0 inp inn outp outn iref pd          rfd_div2
 xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
@@ -47,7 +53,7 @@ iimb   xdut.ldn xdut.ldp pwl(0 20u 1p 0)
 option method=gear reltol=1e-4
 save v(outp) v(outn) i(vdut)
 save v(xdut.qbp) v(xdut.qbn) v(xdut.xp) v(xdut.xn)
-save v(xdut.lbp) v(xdut.lbn) v(xdut.xcore.xmix.ep) v(xdut.xcore.xmix.en)
+save v(xdut.lbp) v(xdut.lbn) v(xdut.xcore.xmix_ep) v(xdut.xcore.xmix_en)
 set wr_singlescale
 set wr_vecnames
 tran 0.5p $&tstop 0 0.5p
@@ -64,8 +70,8 @@ let xp  = v(xdut.xp)
 let xn  = v(xdut.xn)
 let lbp = v(xdut.lbp)
 let lbn = v(xdut.lbn)
-let ep  = v(xdut.xcore.xmix.ep)
-let en  = v(xdut.xcore.xmix.en)
+let ep  = v(xdut.xcore.xmix_ep)
+let en  = v(xdut.xcore.xmix_en)
 
 wrdata lock.txt outp outn isupply qbp qbn xp xn lbp lbn ep en
 .endc

@@ -38,8 +38,8 @@ xrison  qbn  dn   gnd  rppd        w=4u   l=4u
 
 * sinks
 * 25 units give 2.8 mA at 1.6 V drain, where a unit carries 112 uA
-xmp     dp   vbnh gnd  gnd  sg13_hv_nmos  w=250u l=0.5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
-xmn     dn   vbnh gnd  gnd  sg13_hv_nmos  w=250u l=0.5u ng=50 as=49p ad=47.5p ps=279.6u pd=269u
+xmp     dp   vbnh gnd  gnd  sg13_hv_nmos  w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.80u pd=139.80u
+xmn     dn   vbnh gnd  gnd  sg13_hv_nmos  w=125u l=0.5u ng=25 as=24.5p ad=24.5p ps=139.80u pd=139.80u
 
 * wire loads
 xwbp    bp   gnd       cparasitic  c=4f

@@ -17,14 +17,14 @@ xrcn vcc ldn gnd rppd w=2u l=3.35u
 
 * feedback resistors and series damping
 * rfb and rdamp in series, 413 ohm, set the transimpedance. rdamp is the
-* damping resistor at the x end. At this loop gain the inner loop keeps
+* damping resistor at the x end, at the kit's shortest drawn rppd (0.5 um). At this loop gain the inner loop keeps
 * over 70 deg of margin with rdamp shorted too, so it carries no stability.
 * At about 480 ohm the locked state splits into a period-two pattern at
 * 46 GHz and 0 dBm at the slow, cold corner.
-xrfbp ldp fbmp gnd rppd w=2u l=2.25u
-xrfbn ldn fbmn gnd rppd w=2u l=2.25u
-xrdp  fbmp fbp gnd rppd w=2u l=0.4u
-xrdn  fbmn fbn gnd rppd w=2u l=0.4u
+xrfbp ldp fbmp gnd rppd w=2u l=2.15u
+xrfbn ldn fbmn gnd rppd w=2u l=2.15u
+xrdp  fbmp fbp gnd rppd w=2u l=0.5u
+xrdn  fbmn fbn gnd rppd w=2u l=0.5u
 
 * pull-ups
 * 660 ohm feeds about 1.25 mA of the quad's 1.5 mA into x, so the feedback
@@ -33,14 +33,9 @@ xrpup vcc xp gnd rppd w=2u l=4.84u
 xrpun vcc xn gnd rppd w=2u l=4.84u
 
 * tail sink
-* 22 units for 2 mA; the emitter node sits near 1.5 V at 3.3 V
-xtail em vbnh gnd gnd sg13_hv_nmos w=220u l=0.5u ng=44 as=43.3p ad=41.8p ps=247.3u pd=236.7u
-
-* wire loads
-xwldp ldp  gnd cparasitic c=6f
-xwldn ldn  gnd cparasitic c=6f
-xwfbp fbmp gnd cparasitic c=2f
-xwfbn fbmn gnd cparasitic c=2f
-xwem  em   gnd cparasitic c=4f
+* 22 units for 2 mA in two halves of 11 fingers, 5 um each, one a side of
+* the axis; the emitter node sits near 1.5 V at 3.3 V
+xtail1 em vbnh gnd gnd sg13_hv_nmos w=55u l=0.5u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u
+xtail2 em vbnh gnd gnd sg13_hv_nmos w=55u l=0.5u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u
 
 .ends rfd_load

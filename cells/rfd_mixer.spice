@@ -23,18 +23,9 @@ xqb3 xn qbp en gnd npn13G2 Nx=1
 xqb4 xn qbp en gnd npn13G2 Nx=1
 
 * tail sink
-* 32 units for 3 mA: the drain sits near 0.3 V at 3.0 V and -40 C, where a unit gives 86%
-xtail tail vbnh gnd gnd sg13_hv_nmos w=320u l=0.5u ng=64 as=62.3p ad=60.8p ps=354.9u pd=344.3u
-
-* wire loads
-xwep   ep   gnd cparasitic c=4f
-xwen   en   gnd cparasitic c=4f
-xwtail tail gnd cparasitic c=6f
-xwxp   xp   gnd cparasitic c=5f
-xwxn   xn   gnd cparasitic c=5f
-xwqbp  qbp  gnd cparasitic c=6f
-xwqbn  qbn  gnd cparasitic c=6f
-xwlbp  lbp  gnd cparasitic c=3f
-xwlbn  lbn  gnd cparasitic c=3f
+* 32 units for 3 mA in two halves of 16 fingers, 5 um each: the drain sits
+* near 0.3 V at 3.0 V and -40 C, where a unit gives 86%
+xtail1 tail vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xtail2 tail vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 .ends rfd_mixer

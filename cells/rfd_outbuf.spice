@@ -21,7 +21,7 @@ xqpn    pcp  ldn  tp   gnd  npn13G2  Nx=1
 
 * pre-amplifier sink
 * 19 units give 2.1 mA at 1.6 V drain
-xmpre   tp   vbnh gnd  gnd  sg13_hv_nmos  w=190u l=0.5u ng=38 as=37.6p ad=36.1p ps=215.04u pd=204.44u
+xmpre   tp   vbnh gnd  gnd  sg13_hv_nmos  w=95u l=0.5u ng=19 as=18.8p ad=18.8p ps=107.52u pd=107.52u
 
 * output pair
 * 3 devices per side carry 2 mA each when fully switched, within 10% of peak fT
@@ -40,7 +40,7 @@ xrln    vcc  outn gnd  rppd        w=4u   l=1.66u
 
 * output sink
 * 52 units give 6.0 mA at 1.8 V drain
-xmout   to   vbnh gnd  gnd  sg13_hv_nmos  w=520u l=0.5u ng=104 as=100.3p ad=98.8p ps=570.12u pd=559.52u
+xmout   to   vbnh gnd  gnd  sg13_hv_nmos  w=260u l=0.5u ng=52 as=50.9p ad=49.4p ps=290.36u pd=279.76u
 
 * wire loads
 xwcm    cm   gnd       cparasitic  c=3f

@@ -17,11 +17,14 @@ xqfn2 vcs ldn efn gnd npn13G2 Nx=1
 xqfn3 vcs ldn efn gnd npn13G2 Nx=1
 
 * series resistors
-* 141 ohm and the lower pair's diffusion capacitance roll the loop off above
+* 183 ohm and the lower pair's diffusion capacitance roll the loop off above
 * fout. The pole falls as gm rises, so it bites hardest at the fast, cold
-* corner, where the loop otherwise runs unlocked at 27 GHz and 0 dBm.
-xrsp efp lbp gnd rppd w=2u l=0.82u
-xrsn efn lbn gnd rppd w=2u l=0.82u
+* corner, where the loop otherwise runs as an unlocked pair of tones at
+* 27 GHz and 0 dBm. The drawn core, with its lighter tail, needed 183 ohm
+* where the schematic core needed 141 ohm; 170 ohm still ran unlocked and
+* 200 ohm lost division at -13 dBm at the slow, hot corner.
+xrsp efp lbp gnd rppd w=2u l=1.15u
+xrsn efn lbn gnd rppd w=2u l=1.15u
 
 * collector drop
 * 180 ohm drops 0.55 V at 3 mA, so Vce stays below 1.4 V with ld 0.25 V
@@ -31,8 +34,8 @@ xccs vcs gnd cap_cmim w=26u l=26u
 
 * sinks
 * 16 units a side for 1.5 mA; the emitters sit near 1.6 V
-xsinkp efp vbnh gnd gnd sg13_hv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
-xsinkn efn vbnh gnd gnd sg13_hv_nmos w=160u l=0.5u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u
+xsinkp efp vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xsinkn efn vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * wire loads
 xwvcs vcs gnd cparasitic c=4f

@@ -302,3 +302,95 @@ measurable current (note 2.9), and lowering ld by about 30 mV would cure it at
 the cost of the quad's bias at slow_hot, so the case is listed in
 signoff/pending (``crossing_lower_forward_bias``) rather than mended in this
 step.
+
+4. The drawn core
+=================
+
+``layout/rfd_core.py`` draws rfd_core (``make layout``); its floor plan and
+the matching it keeps are stated at the top of the script and beside the
+code that draws each part. In short: the quad is a 2 by 4 array of the kit's
+npn13G2 cell in which the two devices of each position mirror through the
+array's centre (common centroid), the two rows face their collectors into
+one channel, the lower pair is one row in ABBA order under the quad's
+emitter columns, and every p net on the left has its n partner mirrored on
+the right. ``signoff extract`` reports 1654 um2 and 126.7 fF of wiring
+capacitance. The figures in this section are extracted unless a line says
+schematic.
+
+4.1 Changes that drawing forced
+-------------------------------
+
+- The damping resistor was 0.4 um long; the kit's rppd PCell draws 0.5 um at
+  the least. It is now 0.5 um and the feedback resistor 2.15 um in place of
+  2.25 um, which keeps the series pair at 412.5 ohm at typical (ngspice
+  operating point of both pairs).
+- Each tail sink is two PCell instances, one a side of the axis, and the
+  schematic lists the same two instances, so that LVS compares like with
+  like.
+- The wire loads of rfd_mixer and rfd_load are gone: the extracted netlist
+  carries the wiring.
+
+4.2 The first extraction lost 5 dB at the slow, hot corner
+----------------------------------------------------------
+
+The first layout passed DRC and LVS, but core_lock failed at slow_hot: no
+division at 38 to 40.5 GHz and -10 dBm (``signoff run signoff/core.toml``).
+The lowest dividing power at 40.5 GHz at slow_hot was about -8.5 dBm on the
+extracted netlist and -14.5 dBm with every wiring capacitor removed from the
+same netlist (lock testbench run by hand, capacitors edited out). Two causes
+were found by removing groups of capacitors:
+
+- Coupling between the two nets of a pair. The partner tracks ran 0.4 um
+  apart: ep to en 3.5 fF, xp to xn 2.6 fF, lbp to lbn 2.8 fF and qbp to qbn
+  5.7 fF. A capacitor between partners loads each side twice for a
+  differential signal. Removing the loop nets' couplings (ep, x, lb) gave
+  back about 3 dB; the qb coupling, which loads the input buffer rather than
+  the loop, made no difference to the threshold.
+- The tail node's wiring, 33 fF, most of it in the sink PCells' own Metal1
+  strips beside their sources and gates. Removing it gave back about 2.5 dB:
+  the lower pair's common emitter swings at fin while it divides, and that
+  capacitance takes current from the pair.
+
+Fixes:
+
+- The x tracks now run 1.4 um apart, the ep and en ties 1.3 um apart, and
+  the lb tracks 1.4 um apart, each only as long as its taps need. The
+  couplings fell to 1.3, 1.2 and 0.6 fF.
+- The bias unit is now 5 um wide in place of 10 um (rfd_bias and every sink).
+  A DC sweep of one hv nmos at ss and -40 C (ngspice, outside CI) shows the
+  half-width unit at 100 uA giving 81.4 uA at 0.25 V of drain against
+  83.2 uA for the full-width one, so the headroom is nearly unchanged, while
+  every sink's drain junction and strip capacitance halves. The tail's
+  wiring is now 20.5 fF.
+
+With both, slow_hot divides at 40.5 GHz down to -14 dBm, better than the
+schematic's -13.5 dBm before the change.
+
+4.3 The lower edge at the fast, cold corner moved up
+----------------------------------------------------
+
+The lighter tail raised the loop's gain at every corner, and the full
+sign-off then failed margin_low: at fast_cold, 27 GHz and 0 dBm the loop ran
+as an unlocked pair of tones at 16.5 and 10.5 GHz (drift 8796 deg); the edge
+lay between 27.75 and 28 GHz. The open testbench shows why: at fast_cold the
+loop's gain is flat, 19.1 dB at 13.5 GHz and 18.0 dB at 25.3 GHz, so a pair
+of tones that sum to fin finds as much gain as fin/2 itself. Attempts, each
+with the lock testbench at fast_cold, 27 GHz, 0 dBm and at slow_hot,
+40.5 GHz, -13 dBm:
+
+- 170 ohm in series with each lower-pair base: still unlocked at 27 GHz
+  (6840 deg); divides at -13 dBm.
+- 200 ohm: divides at 27 GHz, but slow_hot no longer divides at -13 dBm.
+- 183 ohm: divides at 27 GHz (0.07 deg) and at -13 dBm (0.04 deg); 26 GHz
+  runs unlocked. The 30 mismatch samples' worst at slow_hot (sample 9) went
+  from 0.99 to 1.70 deg.
+
+The design keeps 183 ohm. The two margin rows now pull against each other
+through this resistor, and neither has much to spare.
+
+4.4 The gap at the slow, cold corner closed
+-------------------------------------------
+
+On the extracted core the period-two pattern of note 2.10 is gone:
+48.3 GHz at slow_cold and 0 dBm divides with 1.05 deg of drift, so that row
+left signoff/pending.

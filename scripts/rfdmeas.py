@@ -336,7 +336,8 @@ def kick_residual(time, outp, outn, kick):
 QUAD_PAIRS  = (("qbp", "xp"), ("qbp", "xn"), ("qbn", "xp"), ("qbn", "xn"))
 LOWER_PAIRS = (("lbp", "ep"), ("lbn", "en"))
 
-# Junction nodes under the names that 'save all' gives them
+# Junction nodes under the names that 'save all' gives them; the core is
+# the extracted netlist, flat, where the mixer's inner net ep is xmix_ep
 JUNCTION_NODES = {
     "qbp": "xdut.qbp",
     "qbn": "xdut.qbn",
@@ -344,8 +345,8 @@ JUNCTION_NODES = {
     "xn":  "xdut.xn",
     "lbp": "xdut.lbp",
     "lbn": "xdut.lbn",
-    "ep":  "xdut.xcore.xmix.ep",
-    "en":  "xdut.xcore.xmix.en",
+    "ep":  "xdut.xcore.xmix_ep",
+    "en":  "xdut.xcore.xmix_en",
 }
 
 

@@ -263,8 +263,8 @@ SAVED_NODES = {
     "xn":  "xdut.xn",
     "lbp": "xdut.lbp",
     "lbn": "xdut.lbn",
-    "ep":  "xdut.xcore.xmix.ep",
-    "en":  "xdut.xcore.xmix.en",
+    "ep":  "xdut.xcore.xmix_ep",
+    "en":  "xdut.xcore.xmix_en",
 }
 
 
@@ -302,9 +302,9 @@ def test_stress_command(tmp_path, first, second, device):
 
 
 def test_stress_command_without_junction_column(tmp_path):
-    stress_record(tmp_path, 1.45, 1.25, drop="xdut.xcore.xmix.en")
+    stress_record(tmp_path, 1.45, 1.25, drop="xdut.xcore.xmix_en")
     result, _ = run("stress_post.py", tmp_path)
-    assert_failed(result, "no column 'xdut.xcore.xmix.en'")
+    assert_failed(result, "no column 'xdut.xcore.xmix_en'")
 
 
 def test_stress_command_refuses_a_silent_divider(tmp_path):

@@ -162,8 +162,8 @@ def test_missing_saved_node_fails():
     nodes = divider_nodes(sampled())
     saved = {"time": nodes["time"]}
     saved |= {meas.JUNCTION_NODES[node]: nodes[node] for node in meas.JUNCTION_NODES}
-    del saved["xdut.xcore.xmix.ep"]
-    with pytest.raises(meas.MeasureError, match="no column 'xdut.xcore.xmix.ep'"):
+    del saved["xdut.xcore.xmix_ep"]
+    with pytest.raises(meas.MeasureError, match="no column 'xdut.xcore.xmix_ep'"):
         meas.junction_figures(junction_table(saved), 0, STOP, columns=meas.JUNCTION_NODES)
 
 

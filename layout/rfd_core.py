@@ -1,0 +1,422 @@
+"""rfd_core.py  draws rfd_core, the mixer quad, lower pair and active load.
+
+Run by `make layout` with $PYTHON_EXE: python layout/rfd_core.py OUT.gds
+
+Floor plan, bottom to top, all symmetric about the vertical axis x = 0
+(the p half on the left, the n half on the right):
+
+  load tail      two nmosHV, flipped so that their sources face the shared
+                 ground tie above
+  ground tie     one substrate tie and Metal1 bar for both tails
+  mixer tail     two nmosHV
+  lb channel     lbp and lbn tracks on Metal3
+  lower pair     P N N P in one row (ABBA)
+  C2 channel     qbn and qbp tracks of row 2 on Metal3; ep and en ties on Metal5
+  quad row 2     normal
+  x channel      xp and xn tracks on Metal3, over the shared substrate ring
+  quad row 1     flipped about x, so that both rows' collectors face the
+                 x channel and their bases face outward
+  C1 channel     qbp and qbn tracks of row 1 on Metal3
+  load pair      qap left, qan right
+  resistors      rc, rfb, rdamp and rpup a side, vcc rail above
+
+Horizontal tracks are Metal3, vertical straps Metal4; devices leave on Metal2
+stubs. HBTs are the kit's fixed npn13G2 cell; resistors and MOS are the kit's
+PCells, one instance at a time.
+"""
+
+import os
+import sys
+
+KLAYOUT_TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT_TECH, "python"))
+sys.path.append(os.path.join(KLAYOUT_TECH, "python", "pycell4klayout-api", "source", "python"))
+
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401  (the kit's PCell library imports it)
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds",
+                       "sg13g2_pr.gds")
+
+# layer numbers: drawing datatype 0, pin datatype 2
+ACTIV, GATPOLY, PSD, CONT = 1, 5, 14, 6
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
+VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+VIA_W, VIA_PITCH, PAD = 0.19, 0.41, 0.40
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# Column pitch 5.8 um makes neighbouring npn13G2 cells share one substrate
+# ring; row pitch 6.66 um does the same between the two quad rows.
+XC = [-8.7, -2.9, 2.9, 8.7]
+Y_ROW2, Y_ROW1 = 0.0, 6.66        # quad rows, row 1 flipped
+Y_LOWER = -7.5                    # lower pair, pSD kept 0.39 um from row 2's
+Y_PAIR = 13.7                     # load pair, pSD kept 0.36 um from row 1's
+
+# quad: (row y, flipped, [(emitter, base, collector) for each column])
+# Each position (A_p, A_n, B_p, B_n) has one device in each row, at columns
+# that mirror through the array's centre, so the two devices of a position
+# share the centroid of the whole quad (common centroid). Every emitter
+# column is one node: ep at the outer columns, en at the inner ones.
+A_P = ("ep", "qbp", "xp")
+A_N = ("ep", "qbn", "xn")
+B_P = ("en", "qbn", "xp")
+B_N = ("en", "qbp", "xn")
+QUAD = [
+    (Y_ROW1, True, [A_P, B_N, B_P, A_N]),
+    (Y_ROW2, False, [A_N, B_P, B_N, A_P]),
+]
+# lower pair ABBA: the P devices (collector ep, base lbp) at the outer
+# columns under the ep emitter straps, the N devices under en
+LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
+
+# tracks (Metal3 unless stated); the x channel and the two qb channels are
+# mirror images about y = 3.33 with p and n exchanged, so each net of a pair
+# sees the same track, stub lengths and crossings as its partner
+T_XP, T_XN = 2.43, 4.23
+T_C1 = {"qbp": 9.66, "qbn": 10.46}
+T_C2 = {"qbn": -3.0, "qbp": -3.8}
+T_TIE = {"ep": -4.6, "en": -6.3}          # Metal5, both span the same width
+T_LB = {"lbp": -10.5, "lbn": -12.3}
+Y_XLOAD = 11.3                            # x to the load pair's bases
+Y_VCC = 24.3
+X_QB = 12.6                               # qb straps at the array's sides
+X_EM = 14.2                               # load tail straps
+X_VBNH = 15.3
+X_GNDSIDE = 15.9
+Y_TIEBAR = -12.7                          # Metal1 bar joining the rings
+
+# tails: origin y of the PCell (Activ 0..FW in its own frame)
+FW = 5.0                                  # finger width, as the bias unit's
+Y_MTAIL = -18.8
+Y_GNDBAR = Y_MTAIL - 1.35
+Y_LTAIL = Y_GNDBAR - 1.35                 # flipped
+MT_W, LT_W = 14.38, 9.98                  # Activ widths of the two tail cells
+FINGER_PITCH = 0.88
+
+ly = db.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+top = ly.create_cell("rfd_core")
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2, datatype=0):
+    top.shapes(ly.layer(layer, datatype)).insert(
+        db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def hwire(metal, x1, x2, y, w=0.4):
+    box(METAL[metal], x1, y - w / 2, x2, y + w / 2)
+
+
+def vwire(metal, x, y1, y2, w=0.4):
+    box(METAL[metal], x - w / 2, y1, x + w / 2, y2)
+
+
+def stack(x, y, lo, hi, n=1, along="x"):
+    """Vias from metal lo up to metal hi at (x, y), n in a line, 0.1 um pads."""
+    span = (n - 1) * VIA_PITCH
+    dx, dy = (span, 0) if along == "x" else (0, span)
+    for m in range(lo, hi + 1):
+        if m == 1 and lo == 1:
+            # Metal1 stubs are drawn by the caller
+            pass
+        else:
+            box(METAL[m], x - dx / 2 - PAD / 2, y - dy / 2 - PAD / 2,
+                x + dx / 2 + PAD / 2, y + dy / 2 + PAD / 2)
+    for m in range(lo, hi):
+        for i in range(n):
+            cx = x - dx / 2 + (i * VIA_PITCH if along == "x" else 0)
+            cy = y - dy / 2 + (i * VIA_PITCH if along == "y" else 0)
+            box(VIA[m], cx - VIA_W / 2, cy - VIA_W / 2, cx + VIA_W / 2, cy + VIA_W / 2)
+
+
+def label(metal, x, y, text):
+    top.shapes(ly.layer(METAL[metal], 2)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+kit = db.Layout()
+kit.read(KIT_GDS)
+npn = ly.create_cell("npn13G2")
+npn.copy_tree(kit.cell("npn13G2"))
+
+
+def place(cell, x, y, flip=False):
+    trans = db.DTrans(db.DTrans.M0 if flip else db.DTrans.R0, db.DVector(x, y))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+
+def pcell(name, **params):
+    return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
+
+
+def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, base_y=None):
+    """One npn13G2 with its base and collector brought out on Metal2.
+
+    The base and collector bars are Metal1; a Metal1 stub runs from each bar
+    away from the emitter to a Via1 inside the ring, and Metal2 runs on to
+    the track at base_to / coll_to (global y, or None to stop at the via).
+    """
+    place(npn, x, y, flip)
+    s = -1.0 if flip else 1.0
+    # base: bar at local y -1.26..-1.02
+    vwire(1, x, y - s * 1.02, y - s * 2.35, 0.3)
+    stack(x, y - s * 2.2, 1, 2)
+    if base_to is not None:
+        vwire(2, x, y - s * 2.2, base_to, 0.3)
+    # collector: bar at local y 1.01..1.25
+    cx = x + coll_dx
+    top_y = 2.35 + (coll_vias - 1) * VIA_PITCH
+    vwire(1, cx, y + s * 1.01, y + s * top_y, 0.3)
+    cy = y + s * (2.2 + (coll_vias - 1) * VIA_PITCH / 2)
+    if coll_to is not None:
+        stack(cx, cy, 1, 2, coll_vias, "y")
+        vwire(2, cx, cy, coll_to, 0.3)
+    return cy
+
+
+def ring_ties(x_bounds, y, flip):
+    """Contacts and Metal1 on the vertical segments of the substrate rings."""
+    s = -1.0 if flip else 1.0
+    for xb in x_bounds:
+        ly_ = -2.4
+        while ly_ <= 2.8:
+            yy = y + s * ly_
+            box(CONT, xb - 0.08, yy - 0.08, xb + 0.08, yy + 0.08)
+            ly_ += 0.4
+
+
+# ---- quad ------------------------------------------------------------------
+# Collector stubs sit 0.45 um off the column centre, row 2 towards the
+# array's edge and row 1 towards the axis, mirrored in the right half, so
+# the two rows' stubs of one column pass each other in the x channel.
+tracks_x = {"xp": T_XP, "xn": T_XN}
+for row_y, flip, devices in QUAD:
+    for k, (emitter, base, coll) in enumerate(devices):
+        x = XC[k]
+        side = -1.0 if k < 2 else 1.0
+        dx = 0.45 * side if not flip else -0.45 * side
+        base_track = (T_C1 if flip else T_C2)[base]
+        npn_at(x, row_y, flip, base_track, tracks_x[coll], coll_dx=dx)
+        stack(x + dx, tracks_x[coll], 2, 3)
+        stack(x, base_track, 2, 3)
+        # emitter: two Via2 and two Via3 on the cell's Metal2 pad
+        stack(x, row_y, 2, 4, 2, "y")
+    ring_ties([XC[0] - 2.9, XC[1] - 2.9, 0.0, XC[2] + 2.9, XC[3] + 2.9], row_y, flip)
+
+hwire(3, -9.4, 9.4, T_XP)
+hwire(3, -9.4, 9.4, T_XN)
+for net, y in list(T_C1.items()) + list(T_C2.items()):
+    hwire(3, -X_QB - 0.2, X_QB + 0.2, y)
+
+# qb straps: qbp on the left joins its row-1 track and its row-2 track,
+# qbn on the right likewise; the two straps have the same length
+vwire(4, -X_QB, T_C2["qbp"] - 0.2, T_C1["qbp"] + 0.2)
+stack(-X_QB, T_C2["qbp"], 3, 4)
+stack(-X_QB, T_C1["qbp"], 3, 4)
+vwire(4, X_QB, T_C2["qbn"] - 0.2, T_C1["qbn"] + 0.2)
+stack(X_QB, T_C2["qbn"], 3, 4)
+stack(X_QB, T_C1["qbn"], 3, 4)
+label(4, -X_QB, 3.0, "qbp")
+label(4, X_QB, 3.0, "qbn")
+
+# ---- lower pair ------------------------------------------------------------
+# Its collectors carry 0.75 mA each: two vias a level.
+for k, (coll, base) in enumerate(LOWER):
+    x = XC[k]
+    cy = npn_at(x, Y_LOWER, False, T_LB[base], None, coll_vias=2)
+    stack(x, cy, 1, 4, 2, "y")
+    stack(x, T_LB[base], 2, 3)
+    stack(x, Y_LOWER, 2, 4, 2, "y")
+ring_ties([XC[0] - 2.9, XC[1] - 2.9, 0.0, XC[2] + 2.9, XC[3] + 2.9], Y_LOWER, False)
+# lbp taps the outer columns and leaves on the left, lbn the inner ones and
+# leaves on the right; each track spans its taps and its port, the two are
+# drawn the same length, and 1.4 um apart
+hwire(3, -X_QB - 0.2, XC[3] + 0.2, T_LB["lbp"])
+hwire(3, XC[0] - 0.2, X_QB + 0.2, T_LB["lbn"])
+label(3, -X_QB, T_LB["lbp"], "lbp")
+label(3, X_QB, T_LB["lbn"], "lbn")
+
+# emitter straps, one per column, from the row-1 emitter to the lower-pair
+# collector; ep at the outer columns, en at the inner ones
+Y_LC = Y_LOWER + 2.2 + VIA_PITCH / 2
+for k, x in enumerate(XC):
+    bottom = T_TIE["en"] - 0.2 if k in (1, 2) else Y_LC - 0.4
+    vwire(4, x, bottom, Y_ROW1 + 0.4)
+# ties on Metal5: ep joins the outer straps, en the inner ones, 1.3 um apart
+# so that the two emitter nodes barely couple; en is drawn as wide as ep so
+# that both carry the same wire
+for net, y in T_TIE.items():
+    hwire(5, XC[0] - 0.2, XC[3] + 0.2, y)
+for x in (XC[0], XC[3]):
+    stack(x, T_TIE["ep"], 4, 5)
+for x in (XC[1], XC[2]):
+    stack(x, T_TIE["en"], 4, 5)
+
+# ---- x channel to the load pair ----------------------------------------------
+# xp rises at -5.8 and xn at +5.8, over the rings between columns; each strap
+# crosses the other net's track once
+for sgn, net in ((-1, "xp"), (1, "xn")):
+    x = sgn * 5.8
+    vwire(4, x, T_XP - 0.6, Y_XLOAD + 0.2)
+    stack(x, tracks_x[net], 3, 4)
+    stack(x, Y_XLOAD, 3, 4)
+
+# ---- load pair ---------------------------------------------------------------
+for sgn, net in ((-1, "xp"), (1, "xn")):
+    x = sgn * 2.9
+    npn_at(x, Y_PAIR, False, Y_XLOAD, 18.22)
+    stack(x, Y_XLOAD, 2, 3)
+    stack(x, Y_PAIR, 2, 3, 2, "y")                   # em
+    hwire(3, x, sgn * 10.7, Y_XLOAD)                 # x to the pull-up
+    label(3, sgn * 8.0, Y_XLOAD, net)
+ring_ties([-5.8, 0.0, 5.8], Y_PAIR, False)
+hwire(3, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
+
+# ---- resistors ---------------------------------------------------------------
+# A side from the axis out: rc (ld to vcc), rfb (ld to fbm), rdamp (fbm to
+# fb), rpup (vcc to x). Bodies are vertical, w = 2 um, on a 3 um pitch.
+R_BOT = 18.5
+res = {
+    "rc": (1.7, 3.35, R_BOT),
+    "rfb": (4.7, 2.15, R_BOT),
+    "rdamp": (7.7, 0.5, R_BOT + 2.15 - 0.5),          # tops of rfb and rdamp level
+    "rpup": (10.7, 4.84, R_BOT),
+}
+for name, (xc, length, y0) in res.items():
+    cell = pcell("rppd", w="2u", l=f"{length}u")
+    for sgn in (-1, 1):
+        place(cell, sgn * xc - 1.0, y0)
+
+for sgn, side in ((-1, "p"), (1, "n")):
+    # ld: load-pair collector, rc and rfb bottoms
+    hwire(2, sgn * 0.72, sgn * 5.68, 18.22, 0.3)
+    for name in ("rc", "rfb"):
+        xc = sgn * res[name][0]
+        stack(xc, 18.22, 1, 2, 3)
+    label(2, sgn * 4.0, 18.22, "ld" + side)
+    # fbm: rfb top to rdamp top
+    box(METAL[1], sgn * 3.72, 20.78, sgn * 8.68, 21.08)
+    # fb: rdamp bottom
+    y_fb = res["rdamp"][2] - 0.28
+    box(METAL[1], sgn * 6.72, y_fb - 0.15, sgn * 8.68, y_fb + 0.15)
+    label(1, sgn * 7.7, y_fb, "fb" + side)
+    # x: rpup bottom down to the x horizontal
+    xr = sgn * 10.7
+    box(METAL[1], xr - 0.98, 18.07, xr + 0.98, 18.37)
+    stack(xr, 18.22, 1, 4)
+    vwire(4, xr, Y_XLOAD - 0.2, 18.42)
+    stack(xr, Y_XLOAD, 3, 4)
+    # vcc: rc and rpup tops
+    for name in ("rc", "rpup"):
+        xc, length, y0 = res[name]
+        yt = y0 + length + 0.28
+        box(METAL[1], sgn * xc - 0.98, yt - 0.15, sgn * xc + 0.98, yt + 0.15)
+        stack(sgn * xc, yt, 1, 2)
+        vwire(2, sgn * xc, yt, Y_VCC, 0.4)
+        stack(sgn * xc, Y_VCC, 2, 3)
+hwire(3, -12.2, 12.2, Y_VCC)
+label(3, 0.0, Y_VCC, "vcc")
+
+# ---- substrate ties --------------------------------------------------------------
+# Metal1 on the vertical ring segments, down to a bar under the lb channel
+for xb in (-5.8, 0.0, 5.8):
+    vwire(1, xb, Y_TIEBAR, Y_PAIR + 2.9, 0.3)
+for xb in (-11.6, 11.6):
+    vwire(1, xb, Y_TIEBAR, Y_ROW1 + 2.9, 0.3)
+hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_TIEBAR, 0.4)
+for sgn in (-1, 1):
+    vwire(1, sgn * X_GNDSIDE, Y_GNDBAR, Y_TIEBAR, 0.3)
+
+# ---- tails ---------------------------------------------------------------------------
+mtail = pcell("nmosHV", w="80u", l="0.5u", ng=16)
+ltail = pcell("nmosHV", w="55u", l="0.5u", ng=11)
+
+
+def tail(cell, width, ng, x0, y0, flip, drain_net_y):
+    """One nmosHV: gate bar, sources to the ground bar, drains on Metal2."""
+    place(cell, x0, y0, flip)
+    s = -1.0 if flip else 1.0
+
+    def gy(local):
+        return y0 + s * local
+
+    # gate: poly bar over the finger ends, contacts, Metal1 bar
+    box(GATPOLY, x0 + 0.34, gy(FW + 0.18), x0 + 0.34 + (ng - 1) * FINGER_PITCH + 0.5, gy(FW + 0.5))
+    xx = x0 + 0.5
+    while xx <= x0 + (ng - 1) * FINGER_PITCH + 0.68:
+        box(CONT, xx - 0.08, gy(FW + 0.26), xx + 0.08, gy(FW + 0.42))
+        xx += 0.36
+    # strips: even ones are sources, odd ones drains
+    stripes = [1.25, 3.75]
+    for i in range(ng + 1):
+        sx = x0 + 0.07 + i * FINGER_PITCH + 0.08
+        if i % 2 == 0:
+            vwire(1, sx, gy(0.1), Y_GNDBAR, 0.16)
+        else:
+            for ys in stripes:
+                box(METAL[1], sx - 0.145, gy(ys) - 0.145, sx + 0.145, gy(ys) + 0.145)
+                stack(sx, gy(ys), 1, 2)
+    for ys in stripes:
+        hwire(2, x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16,
+              gy(ys))
+    return [gy(ys) for ys in stripes]
+
+
+# mixer tail: two halves of 80 um, sources down to the ground bar
+m_stripes = []
+for x0 in (-0.2 - MT_W, 0.2):
+    m_stripes = tail(mtail, MT_W, 16, x0, Y_MTAIL, False, None)
+hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_MTAIL + FW + 0.34, 0.26)
+# the drain stripes run on across the axis, so that both halves and all four
+# lower-pair emitters are one tail node
+for ys in m_stripes:
+    hwire(2, -0.2 - MT_W + 0.07 + FINGER_PITCH, 0.2 + 0.07 + 15 * FINGER_PITCH + 0.16, ys)
+# tail straps from the lower-pair emitters through the drain stripes
+for x in XC:
+    vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.4)
+    for ys in m_stripes:
+        stack(x, ys, 2, 4)
+
+# load tail: two halves of 55 um, flipped so that the sources rise to the bar
+l_stripes = []
+for x0 in (-0.2 - LT_W, 0.2):
+    l_stripes = tail(ltail, LT_W, 11, x0, Y_LTAIL, True, None)
+hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
+# em: straps at both sides down to a Metal3 bar on the middle drain stripe
+y_em = l_stripes[0]
+hwire(3, -X_EM - 0.2, X_EM + 0.2, y_em)
+for x in (-8.0, -4.0, 4.0, 8.0):
+    stack(x, y_em, 2, 3)
+for sgn in (-1, 1):
+    vwire(4, sgn * X_EM, y_em - 0.2, Y_PAIR + 0.2)
+    stack(sgn * X_EM, y_em, 3, 4)
+    stack(sgn * X_EM, Y_PAIR, 3, 4)
+
+# vbnh: both gate bars, joined at both sides on Metal2
+for sgn in (-1, 1):
+    vwire(2, sgn * X_VBNH, Y_LTAIL - FW - 0.54, Y_MTAIL + FW + 0.54)
+    stack(sgn * X_VBNH, Y_MTAIL + FW + 0.34, 1, 2)
+    stack(sgn * X_VBNH, Y_LTAIL - FW - 0.34, 1, 2)
+label(2, -X_VBNH, Y_GNDBAR + 1.0, "vbnh")
+
+# ground: one substrate tie and Metal1 bar between the two tails
+box(ACTIV, -15.0, Y_GNDBAR - 0.2, 15.0, Y_GNDBAR + 0.2)
+box(PSD, -15.05, Y_GNDBAR - 0.3, 15.05, Y_GNDBAR + 0.3)
+xx = -14.8
+while xx <= 14.8:
+    box(CONT, xx - 0.08, Y_GNDBAR - 0.08, xx + 0.08, Y_GNDBAR + 0.08)
+    xx += 0.4
+hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_GNDBAR, 0.5)
+label(1, 0.0, Y_GNDBAR, "gnd")
+
+top.write(sys.argv[1])

@@ -219,8 +219,8 @@ def parse_run_options(parser):
 
 def add_run_options(parser, variable, program, corner_help):
     parser.add_argument("--corner", action="append", help=corner_help)
-    parser.add_argument("--netlist", default="schematic",
-                        help="word that names the netlist simulated (default schematic)")
+    parser.add_argument("--netlist", default="extracted-core",
+                        help="words that name the netlist simulated (default extracted-core: the drawn core extracted, the other blocks schematic)")
     parser.add_argument("-j", "--jobs", type=int, default=jobs_default(variable, program),
                         help=f"simulations at a time (default ${variable}, else nproc)")
 

@@ -7,8 +7,10 @@ RFD2 Design Notes
 =====================
 
 Each note records a failure met while the divider was brought up, its cause
-and its fix. Figures are schematic, from ngspice runs through ``signoff sim``
-or ``signoff run`` on ``signoff/divider.toml`` unless a note says otherwise.
+and its fix. Figures in sections 1 to 3 are schematic and those in section 4
+extracted (the drawn core extracted, the other blocks schematic), from
+ngspice runs through ``signoff sim`` or ``signoff run`` on
+``signoff/divider.toml`` unless a note says otherwise.
 
 1. Departures from the plan
 ===========================
@@ -23,8 +25,9 @@ toward vcc, so every sink drain in the divider rises above 1.5 V in power-down
 followers and both output-buffer tails sit above 1.5 V even when the divider
 runs. Every sink is therefore sg13_hv_nmos on the one line ``vbnh``, and the
 ``vbn`` pin is gone from rfd_mixer, rfd_core, rfd_outbuf and rfd_bias. A sink
-of N units is one device of ``w = N x 10 um``, ``l = 0.5 um`` and ``2N``
-fingers. The design holds no sg13_lv device, so the plan's lv drain row in
+of N units is one device of ``w = N x 5 um``, ``l = 0.5 um`` and N fingers
+of 5 um (the unit was 10 um until the core was drawn, note 4.2); the two
+tails of the core are two such devices each. The design holds no sg13_lv device, so the plan's lv drain row in
 power-down has nothing to judge.
 
 1.2 Load output 0.71 V below vcc
@@ -363,8 +366,9 @@ Fixes:
   every sink's drain junction and strip capacitance halves. The tail's
   wiring is now 20.5 fF.
 
-With both, slow_hot divides at 40.5 GHz down to -14 dBm, better than the
-schematic's -13.5 dBm before the change.
+With both, slow_hot divides at 40.5 GHz down to -14 dBm (lock testbench,
+``signoff sim``), better than the schematic's -13.5 dBm before the change;
+note 4.3 then gave part of it back.
 
 4.3 The lower edge at the fast, cold corner moved up
 ----------------------------------------------------
@@ -392,5 +396,6 @@ through this resistor, and neither has much to spare.
 -------------------------------------------
 
 On the extracted core the period-two pattern of note 2.10 is gone:
-48.3 GHz at slow_cold and 0 dBm divides with 1.05 deg of drift, so that row
-left signoff/pending.
+48.3 GHz at slow_cold and 0 dBm divides with 0.77 deg of drift and 46 GHz
+with 0.80 deg (``make signoff`` at commit 3343fe3), so that row left
+signoff/pending.

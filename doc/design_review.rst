@@ -93,8 +93,8 @@ yet says so.
      - medium
      - fbp/fbn are separate pins of rfd_core, joined in rfd_div2.
      - load_phase_margin row, which instantiates rfd_core.
-     - Pins kept apart. The core is not drawn yet, so the row runs on the
-       schematic (``drawn_core`` in signoff/pending).
+     - Pins kept apart. On the extracted core the row is met: 75.0 deg worst
+       (fast_cold), see section 5.
    * - R9
      - The input followers slew at 46 GHz and 0 dBm with a 2 mA sink.
      - low
@@ -299,4 +299,99 @@ and by hand calculation against the first cut's figures.
      - The pd testbench measures the bias settling in a first transient and
        places its kick after it. No self-biased cell is used.
      - pd_release and pd_current rows.
+     - Met at every corner.
+
+5. Results on the extracted core
+================================
+
+Once the core was drawn, every row ran again with the extracted core in
+every testbench (``make signoff`` at commit 3343fe3: ``signoff run`` on
+``signoff/core.toml`` and ``signoff/divider.toml``; the other blocks stay
+schematic). The table gives each finding's result there; the tables above
+keep the schematic results they were closed with.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Covered by
+     - Result on the extracted core
+   * - R1
+     - model_agreement row, the fit's unit test
+     - Not built yet (``model``, ``edge``, ``divider:spec:model_agreement``
+       in signoff/pending).
+   * - R2
+     - wide and lock_phase rows at every corner
+     - Met: wide 0.80 deg worst (slow_cold, 46 GHz), lock_phase 0.07 deg
+       (fast_cold, 39.25 GHz).
+   * - R3
+     - vce row
+     - Met: 1.20 V worst (slow_hot, 3.6 V, 125 C).
+   * - R4
+     - tail_headroom, quad_forward_bias, lower_forward_bias rows
+     - Met: 0.45 V, 0.11 V and 0.28 V worst.
+   * - R5
+     - tests/test_lock.py
+     - Passed (``make test``); the test does not depend on the netlist.
+   * - R6
+     - pd_current and pd_release rows
+     - Met: 0.61 uA and 0.04 deg worst.
+   * - R7
+     - load_phase_margin row, six cases
+     - Met: 75.0 deg worst (fast_cold).
+   * - R8
+     - load_phase_margin row on rfd_core
+     - Met on the extracted core, 75.0 deg; fbp/fbn and xp/xn are separate
+       labelled pins of the layout.
+   * - R9
+     - wide row at 46 GHz; supply_current row
+     - Met: 46 GHz at every corner; 22.2 mA at typical.
+   * - S1
+     - levels rows at both supplies
+     - Met at the corners; the crossings are in section 3's G1 row.
+   * - S2
+     - model rule
+     - Not built yet (``model`` in signoff/pending).
+   * - S3
+     - model rule
+     - Not built yet (``model`` in signoff/pending).
+   * - S4
+     - stress_division and stress_swing rows
+     - Met: 0.14 deg and 420 mVpp worst.
+   * - F1
+     - lock_mismatch at every corner
+     - Met: 30 of 30 at every corner, worst 1.70 deg (slow_hot, sample 9).
+   * - F2
+     - margin_power row; ``make margins``
+     - @@F2@@
+   * - F3
+     - margin_low row; ``make margins``
+     - @@F3@@
+   * - F4
+     - CI's log
+     - Done; the list no longer holds the drawn core or its fault.
+   * - F5
+     - forward-bias rows while dividing and in the stress runs
+     - Met: quad 0.64 V and lower pair 0.44 V worst (fast_cold, 30 GHz).
+   * - F6
+     - ``make margins`` band searches
+     - Done.
+   * - F7
+     - ``fault_core_model`` in signoff/pending
+     - Not built yet.
+   * - G1
+     - levels rows; ``make crossings``
+     - @@G1@@
+   * - G2
+     - margin_power row; ``make margins``
+     - @@G2@@
+   * - G3
+     - margin_low row; ``make crossings``
+     - @@G3@@
+   * - G4
+     - forward-bias rows while dividing
+     - Met: 0.64 V worst (fast_cold, 30 GHz).
+   * - G5
+     - pd_release and pd_current rows
      - Met at every corner.

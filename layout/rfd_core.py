@@ -53,7 +53,7 @@ VIA_W, VIA_PITCH, PAD = 0.19, 0.41, 0.40
 XC = [-8.7, -2.9, 2.9, 8.7]
 Y_ROW2, Y_ROW1 = 0.0, 6.66        # quad rows, row 1 flipped
 Y_LOWER = -7.5                    # lower pair, pSD kept 0.39 um from row 2's
-Y_PAIR = 13.7                     # load pair, pSD kept 0.36 um from row 1's
+Y_PAIR = 13.7                     # load pair, pSD kept 0.38 um from row 1's
 
 # quad: (row y, flipped, [(emitter, base, collector) for each column])
 # Each position (A_p, A_n, B_p, B_n) has one device in each row, at columns
@@ -123,13 +123,9 @@ def stack(x, y, lo, hi, n=1, along="x"):
     """Vias from metal lo up to metal hi at (x, y), n in a line, 0.1 um pads."""
     span = (n - 1) * VIA_PITCH
     dx, dy = (span, 0) if along == "x" else (0, span)
-    for m in range(lo, hi + 1):
-        if m == 1 and lo == 1:
-            # Metal1 stubs are drawn by the caller
-            pass
-        else:
-            box(METAL[m], x - dx / 2 - PAD / 2, y - dy / 2 - PAD / 2,
-                x + dx / 2 + PAD / 2, y + dy / 2 + PAD / 2)
+    for m in range(max(lo, 2), hi + 1):        # Metal1 is the caller's stub or bar
+        box(METAL[m], x - dx / 2 - PAD / 2, y - dy / 2 - PAD / 2,
+            x + dx / 2 + PAD / 2, y + dy / 2 + PAD / 2)
     for m in range(lo, hi):
         for i in range(n):
             cx = x - dx / 2 + (i * VIA_PITCH if along == "x" else 0)
@@ -159,20 +155,20 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
-def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, base_y=None):
+def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1):
     """One npn13G2 with its base and collector brought out on Metal2.
 
     The base and collector bars are Metal1; a Metal1 stub runs from each bar
     away from the emitter to a Via1 inside the ring, and Metal2 runs on to
-    the track at base_to / coll_to (global y, or None to stop at the via).
+    the track at y = base_to / coll_to. With coll_to None the collector stub
+    stops, and the caller stacks its vias; the stub's via centre is returned.
     """
     place(npn, x, y, flip)
     s = -1.0 if flip else 1.0
     # base: bar at local y -1.26..-1.02
     vwire(1, x, y - s * 1.02, y - s * 2.35, 0.3)
     stack(x, y - s * 2.2, 1, 2)
-    if base_to is not None:
-        vwire(2, x, y - s * 2.2, base_to, 0.3)
+    vwire(2, x, y - s * 2.2, base_to, 0.3)
     # collector: bar at local y 1.01..1.25
     cx = x + coll_dx
     top_y = 2.35 + (coll_vias - 1) * VIA_PITCH
@@ -185,7 +181,10 @@ def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, base_y=None):
 
 
 def ring_ties(x_bounds, y, flip):
-    """Contacts and Metal1 on the vertical segments of the substrate rings."""
+    """Contacts on the vertical segments of the substrate rings.
+
+    The Metal1 over them is drawn with the ground strips below.
+    """
     s = -1.0 if flip else 1.0
     for xb in x_bounds:
         ly_ = -2.4
@@ -247,7 +246,10 @@ label(3, -X_QB, T_LB["lbp"], "lbp")
 label(3, X_QB, T_LB["lbn"], "lbn")
 
 # emitter straps, one per column, from the row-1 emitter to the lower-pair
-# collector; ep at the outer columns, en at the inner ones
+# collector; ep at the outer columns, en at the inner ones. All four cross
+# the same tracks; the en straps run 1 um further down to their tie, and
+# the two nets differ otherwise only in their neighbours (the array's edge
+# for ep, the axis for en).
 Y_LC = Y_LOWER + 2.2 + VIA_PITCH / 2
 for k, x in enumerate(XC):
     bottom = T_TIE["en"] - 0.2 if k in (1, 2) else Y_LC - 0.4
@@ -272,6 +274,9 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
     stack(x, Y_XLOAD, 3, 4)
 
 # ---- load pair ---------------------------------------------------------------
+# qap at -2.9 and qan at +2.9 share the ring on the axis; every wire of the p
+# half below is drawn again mirrored for the n half, so each load output and
+# each x node carries the same wiring as its partner.
 for sgn, net in ((-1, "xp"), (1, "xn")):
     x = sgn * 2.9
     npn_at(x, Y_PAIR, False, Y_XLOAD, 18.22)
@@ -342,7 +347,7 @@ mtail = pcell("nmosHV", w="80u", l="0.5u", ng=16)
 ltail = pcell("nmosHV", w="55u", l="0.5u", ng=11)
 
 
-def tail(cell, width, ng, x0, y0, flip, drain_net_y):
+def tail(cell, ng, x0, y0, flip):
     """One nmosHV: gate bar, sources to the ground bar, drains on Metal2."""
     place(cell, x0, y0, flip)
     s = -1.0 if flip else 1.0
@@ -375,7 +380,7 @@ def tail(cell, width, ng, x0, y0, flip, drain_net_y):
 # mixer tail: two halves of 80 um, sources down to the ground bar
 m_stripes = []
 for x0 in (-0.2 - MT_W, 0.2):
-    m_stripes = tail(mtail, MT_W, 16, x0, Y_MTAIL, False, None)
+    m_stripes = tail(mtail, 16, x0, Y_MTAIL, False)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_MTAIL + FW + 0.34, 0.26)
 # the drain stripes run on across the axis, so that both halves and all four
 # lower-pair emitters are one tail node
@@ -390,7 +395,7 @@ for x in XC:
 # load tail: two halves of 55 um, flipped so that the sources rise to the bar
 l_stripes = []
 for x0 in (-0.2 - LT_W, 0.2):
-    l_stripes = tail(ltail, LT_W, 11, x0, Y_LTAIL, True, None)
+    l_stripes = tail(ltail, 11, x0, Y_LTAIL, True)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
 # em: straps at both sides down to a Metal3 bar on the middle drain stripe
 y_em = l_stripes[0]

@@ -31,7 +31,7 @@ $(GDS): layout/rfd_core.py
 
 # the committed picture of the drawn core
 layout-png: $(GDS)
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/rfd_core_layout.png --width 640
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/rfd_core_layout.png --width 400
 
 # ----------------------------------------------------------------------------
 # The divider at typical

@@ -399,3 +399,20 @@ On the extracted core the period-two pattern of note 2.10 is gone:
 48.3 GHz at slow_cold and 0 dBm divides with 0.77 deg of drift and 46 GHz
 with 0.80 deg (``make signoff`` at commit 3343fe3), so that row left
 signoff/pending.
+
+4.5 Crossings and margins on the extracted core
+-----------------------------------------------
+
+``make crossings`` at commit bab36a6 ran every testbench again at the four
+crossings with the extracted core. Everything that held on the schematic
+holds; the loop's phase margin is 76.8 deg or more. The lower pair's forward
+bias with the input off at ss devices with bcs passives, -40 C and 3.0 V is
+0.32 V in place of 0.31 V, still over the project's 0.3 V bound, and stays in
+signoff/pending (``crossing_lower_forward_bias``).
+
+``make margins`` at commit 5b4f3dc finds the lowest dividing power at
+slow_hot to be -13.5 dBm at 38 GHz and -12.5 dBm at 40.5 GHz, where -13 dBm
+still divides with 288 mVpp of swing, just under the 300 mVpp that the
+search counts. The fast_cold band at 0 dBm starts at 26.9 GHz. Both
+project margin rows are therefore met with little to spare, while the
+specification's rows keep 2.5 dB and 10%.

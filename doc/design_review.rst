@@ -364,10 +364,15 @@ keep the schematic results they were closed with.
      - Met: 30 of 30 at every corner, worst 1.70 deg (slow_hot, sample 9).
    * - F2
      - margin_power row; ``make margins``
-     - @@F2@@
+     - Met at -13 dBm at every corner (0.10 deg worst, fast_cold, 38 GHz).
+       ``make margins`` (commit 5b4f3dc) reads the lowest power at 40.5 GHz
+       at slow_hot as -12.5 dBm, because at -13 dBm the swing is 288 mVpp:
+       2.5 dB beyond the specification by the swing, 3 dB by the drift.
    * - F3
      - margin_low row; ``make margins``
-     - @@F3@@
+     - Met: 27 GHz divides at every corner (0.07 deg at fast_cold). The
+       fast_cold band at 0 dBm starts at 26.9 GHz, 0.4% below the row,
+       after the series resistor went to 183 ohm (design notes 4.3).
    * - F4
      - CI's log
      - Done; the list no longer holds the drawn core or its fault.
@@ -382,13 +387,19 @@ keep the schematic results they were closed with.
      - Not built yet.
    * - G1
      - levels rows; ``make crossings``
-     - @@G1@@
+     - Met at the corners: quad 0.11 V and lower pair 0.28 V worst with the
+       input off. At ss devices with bcs passives, -40 C and 3.0 V the lower
+       pair reaches 0.32 V (``make crossings``, commit bab36a6), listed in
+       signoff/pending.
    * - G2
      - margin_power row; ``make margins``
-     - @@G2@@
+     - Met by under 1 dB at slow_hot: the drawn core lost about 5 dB to
+       partner coupling and tail wiring, and gained it back by spacing and a
+       5 um bias unit (design notes 4.2).
    * - G3
      - margin_low row; ``make crossings``
-     - @@G3@@
+     - Met at the four corners; the crossings are in ``doc/crossings.rst``
+       (``make crossings``, see G1).
    * - G4
      - forward-bias rows while dividing
      - Met: 0.64 V worst (fast_cold, 30 GHz).

@@ -124,7 +124,47 @@ at slow_hot, to coupling between partner tracks and to the tail's wiring;
 design notes 4 record the causes, the fixes and what the drawing changed in
 the circuit.
 
-@@MARGINS@@
+### 2.2 Margins
+
+The row figures show that each point divides, not how far it is from the
+edge. The margins below come from `make margins` at commit 5b4f3dc (the
+circuit of 3343fe3), which searches the lock testbench at each corner with
+the extracted core and no mismatch, and writes `doc/margins.rst`. A point
+divides when its drift is at most 5 deg and its swing at least 300 mVpp. The
+lowest power is the lowest input power that divides, to 0.5 dB; the bands
+are the lowest and highest dividing input frequency, to 1%.
+
+| Corner | Lowest power at 38 GHz | Lowest power at 40.5 GHz | Band at -10 dBm | Band at 0 dBm | Input margin at -10 dBm |
+|---|---|---|---|---|---|
+| tt | -20.0 dBm | -19.5 dBm | 22.9 to 81.1 GHz | 21.2 to 71.2 GHz | 9.5 dB |
+| slow_hot | -13.5 dBm | -12.5 dBm | 20.5 to 49.3 GHz | 22.2 to 68.5 GHz, also at 19.0 GHz | 2.5 dB |
+| slow_cold | -19.5 dBm | -19.0 dBm | 20.7 to 77.1 GHz | 19.0 to 65.8 GHz | 9.0 dB |
+| fast_cold | -23.0 dBm | -23.5 dBm | 29.4 to 95.1 GHz | 26.9 to 86.1 GHz | 13.0 dB |
+
+Against the specification every corner keeps at least 2.5 dB of input power
+at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
+46 GHz. The gap that the schematic core had in the slow_cold band above
+46 GHz is gone. Two of the project's own margin rows are met but thin:
+
+- At slow_hot, 40.5 GHz, -13 dBm the divider still locks (drift 0.04 deg,
+  the margin_power row), but its swing is 288 mVpp, under the 300 mVpp that
+  the search counts as dividing, so the search reads -12.5 dBm. The
+  specification's -10 dBm keeps 2.5 dB.
+- At fast_cold the 0 dBm band starts at 26.9 GHz, 0.4% below the 27 GHz
+  margin row; the specification's 30 GHz keeps 10%. The series resistor of
+  design notes 4.3 trades the one against the other.
+
+`make crossings` at commit bab36a6 (the same circuit) runs every testbench
+at the four crossings of the specified ranges that the corners leave out,
+with the extracted core, and writes `doc/crossings.rst`. Every division,
+swing, Vce, kick, phase-margin and power-down figure holds there. The lower
+pair's forward bias with the input off reaches 0.32 V at ss devices with bcs
+passives, -40 C and 3.0 V, over the project's 0.3 V bound, and is listed in
+`signoff/pending` (design notes 3).
+
+Not built yet, and listed in `signoff/pending`: the real-number model and its
+edge and model testbenches, the resistive-load peer, the circuit fault that
+moves a figure of the model, and the datasheet.
 
 ## 3 Tools
 
@@ -159,7 +199,7 @@ Run the tests, print the pending list and run the whole sign-off:
 Both draw the core first (`make layout`, into `build/gds/`). Testbenches are
 plain ngspice decks in `benches/`, and their post scripts are in `scripts/`.
 `make layout-png` redraws `doc/rfd_core_layout.png` from the GDS.
-`make margins` and `make crossings` run outside CI (@@MTIME@@ on 8 cores)
+`make margins` and `make crossings` run outside CI (about 23 and 6 minutes on 8 cores)
 and rewrite `doc/margins.rst` and `doc/crossings.rst`. The review of the plan is in `doc/design_review.rst`,
 and each design failure met so far, with cause and fix, in
 `doc/design_notes.rst`.

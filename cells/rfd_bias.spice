@@ -8,8 +8,8 @@
 * 2 units of 100 uA (w=5u l=0.5u ng=1 each), so every sink is a ratio of units.
 * A unit of 5 um in place of 10 um halves every sink's drain and wiring
 * capacitance for about 2% of current at 0.3 V drain. The sink gates, about
-* 1.5 pF, are the line's only filter: a series resistor
-* would slow the release from power-down further.
+* 1.5 pF, are the line's only filter: a series resistor would slow the
+* release from power-down further.
 xmaster vbnh vbnh gnd gnd sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xwire   iref vbnh gnd rppd w=4u l=0.5u
 

@@ -17,10 +17,11 @@ xrcn vcc ldn gnd rppd w=2u l=3.35u
 
 * feedback resistors and series damping
 * rfb and rdamp in series, 413 ohm, set the transimpedance. rdamp is the
-* damping resistor at the x end, at the kit's shortest drawn rppd (0.5 um). At this loop gain the inner loop keeps
-* over 70 deg of margin with rdamp shorted too, so it carries no stability.
-* At about 480 ohm the locked state splits into a period-two pattern at
-* 46 GHz and 0 dBm at the slow, cold corner.
+* damping resistor at the x end, drawn at the kit's shortest rppd (0.5 um).
+* At this loop gain the inner loop keeps over 70 deg of margin with rdamp
+* shorted too, so it carries no stability. On the schematic core, about
+* 480 ohm split the locked state into a period-two pattern at 46 GHz and
+* 0 dBm at the slow, cold corner.
 xrfbp ldp fbmp gnd rppd w=2u l=2.15u
 xrfbn ldn fbmn gnd rppd w=2u l=2.15u
 xrdp  fbmp fbp gnd rppd w=2u l=0.5u

@@ -416,3 +416,19 @@ still divides with 288 mVpp of swing, just under the 300 mVpp that the
 search counts. The fast_cold band at 0 dBm starts at 26.9 GHz. Both
 project margin rows are therefore met with little to spare, while the
 specification's rows keep 2.5 dB and 10%.
+
+4.6 Smaller failures while drawing
+----------------------------------
+
+- The first DRC run (``signoff run signoff/core.toml --only drc,lvs``) found
+  16 Metal2 spacing errors (M2.b): three single vias side by side on each
+  resistor head left 0.1 um between their pads. One pad over a row of three
+  vias mended it.
+- The first LVS run found ten npn13G2 against eight and three nmos against
+  two: the two mixer-tail halves each joined only their own two lower-pair
+  emitters, so the tail was two nets. The drain stripes now run across the
+  axis and join both halves.
+- The lock and levels testbenches stopped with "no such vector ep": the
+  extracted netlist is flat, so the mixer's inner nets are xmix_ep, xmix_en
+  and xmix_tail inside the core, not xmix.ep. The probes, and the junction
+  table of the measurement scripts with their tests, use the flat names.

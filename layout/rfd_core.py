@@ -51,6 +51,8 @@ VIA_W, VIA_PITCH, PAD = 0.19, 0.41, 0.40
 # Column pitch 5.8 um makes neighbouring npn13G2 cells share one substrate
 # ring; row pitch 6.66 um does the same between the two quad rows.
 XC = [-8.7, -2.9, 2.9, 8.7]
+RING_X = [XC[0] - 2.9, XC[1] - 2.9, 0.0, XC[2] + 2.9, XC[3] + 2.9]   # ring segments
+PAIR_RING_X = RING_X[1:4]                 # the load pair's, on columns 1 and 2
 Y_ROW2, Y_ROW1 = 0.0, 6.66        # quad rows, row 1 flipped
 Y_LOWER = -7.5                    # lower pair, pSD kept 0.39 um from row 2's
 Y_PAIR = 13.7                     # load pair, pSD kept 0.38 um from row 1's
@@ -93,8 +95,8 @@ FW = 5.0                                  # finger width, as the bias unit's
 Y_MTAIL = -18.8
 Y_GNDBAR = Y_MTAIL - 1.35
 Y_LTAIL = Y_GNDBAR - 1.35                 # flipped
-MT_W, LT_W = 14.38, 9.98                  # Activ widths of the two tail cells
 FINGER_PITCH = 0.88
+MT_NG, LT_NG = 16, 11                     # fingers of each tail half
 
 ly = db.Layout()
 ly.technology_name = "sg13g2"
@@ -210,7 +212,7 @@ for row_y, flip, devices in QUAD:
         stack(x, base_track, 2, 3)
         # emitter: two Via2 and two Via3 on the cell's Metal2 pad
         stack(x, row_y, 2, 4, 2, "y")
-    ring_ties([XC[0] - 2.9, XC[1] - 2.9, 0.0, XC[2] + 2.9, XC[3] + 2.9], row_y, flip)
+    ring_ties(RING_X, row_y, flip)
 
 hwire(3, -9.4, 9.4, T_XP)
 hwire(3, -9.4, 9.4, T_XN)
@@ -236,7 +238,7 @@ for k, (coll, base) in enumerate(LOWER):
     stack(x, cy, 1, 4, 2, "y")
     stack(x, T_LB[base], 2, 3)
     stack(x, Y_LOWER, 2, 4, 2, "y")
-ring_ties([XC[0] - 2.9, XC[1] - 2.9, 0.0, XC[2] + 2.9, XC[3] + 2.9], Y_LOWER, False)
+ring_ties(RING_X, Y_LOWER, False)
 # lbp taps the outer columns and leaves on the left, lbn the inner ones and
 # leaves on the right; each track spans its taps and its port, the two are
 # drawn the same length, and 1.4 um apart
@@ -284,7 +286,7 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
     stack(x, Y_PAIR, 2, 3, 2, "y")                   # em
     hwire(3, x, sgn * 10.7, Y_XLOAD)                 # x to the pull-up
     label(3, sgn * 8.0, Y_XLOAD, net)
-ring_ties([-5.8, 0.0, 5.8], Y_PAIR, False)
+ring_ties(PAIR_RING_X, Y_PAIR, False)
 hwire(3, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
 
 # ---- resistors ---------------------------------------------------------------
@@ -334,21 +336,29 @@ label(3, 0.0, Y_VCC, "vcc")
 
 # ---- substrate ties --------------------------------------------------------------
 # Metal1 on the vertical ring segments, down to a bar under the lb channel
-for xb in (-5.8, 0.0, 5.8):
+for xb in PAIR_RING_X:
     vwire(1, xb, Y_TIEBAR, Y_PAIR + 2.9, 0.3)
-for xb in (-11.6, 11.6):
+for xb in (RING_X[0], RING_X[-1]):
     vwire(1, xb, Y_TIEBAR, Y_ROW1 + 2.9, 0.3)
 hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_TIEBAR, 0.4)
 for sgn in (-1, 1):
     vwire(1, sgn * X_GNDSIDE, Y_GNDBAR, Y_TIEBAR, 0.3)
 
 # ---- tails ---------------------------------------------------------------------------
-mtail = pcell("nmosHV", w="80u", l="0.5u", ng=16)
-ltail = pcell("nmosHV", w="55u", l="0.5u", ng=11)
+mtail = pcell("nmosHV", w=f"{MT_NG * FW:g}u", l="0.5u", ng=MT_NG)
+ltail = pcell("nmosHV", w=f"{LT_NG * FW:g}u", l="0.5u", ng=LT_NG)
+
+
+def activ_width(ng):
+    """Activ width of an nmosHV PCell of ng fingers."""
+    return 0.30 + ng * FINGER_PITCH
 
 
 def tail(cell, ng, x0, y0, flip):
-    """One nmosHV: gate bar, sources to the ground bar, drains on Metal2."""
+    """One nmosHV: gate bar, sources to the ground bar, drains on Metal2.
+
+    Returns the drain stripes' y and their x span.
+    """
     place(cell, x0, y0, flip)
     s = -1.0 if flip else 1.0
 
@@ -371,21 +381,20 @@ def tail(cell, ng, x0, y0, flip):
             for ys in stripes:
                 box(METAL[1], sx - 0.145, gy(ys) - 0.145, sx + 0.145, gy(ys) + 0.145)
                 stack(sx, gy(ys), 1, 2)
+    span = (x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16)
     for ys in stripes:
-        hwire(2, x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16,
-              gy(ys))
-    return [gy(ys) for ys in stripes]
+        hwire(2, span[0], span[1], gy(ys))
+    return [gy(ys) for ys in stripes], span
 
 
 # mixer tail: two halves of 80 um, sources down to the ground bar
-m_stripes = []
-for x0 in (-0.2 - MT_W, 0.2):
-    m_stripes = tail(mtail, 16, x0, Y_MTAIL, False)
+(m_stripes, m_left), (_, m_right) = [tail(mtail, MT_NG, x0, Y_MTAIL, False)
+                                     for x0 in (-0.2 - activ_width(MT_NG), 0.2)]
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_MTAIL + FW + 0.34, 0.26)
 # the drain stripes run on across the axis, so that both halves and all four
 # lower-pair emitters are one tail node
 for ys in m_stripes:
-    hwire(2, -0.2 - MT_W + 0.07 + FINGER_PITCH, 0.2 + 0.07 + 15 * FINGER_PITCH + 0.16, ys)
+    hwire(2, m_left[0], m_right[1], ys)
 # tail straps from the lower-pair emitters through the drain stripes
 for x in XC:
     vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.4)
@@ -393,11 +402,10 @@ for x in XC:
         stack(x, ys, 2, 4)
 
 # load tail: two halves of 55 um, flipped so that the sources rise to the bar
-l_stripes = []
-for x0 in (-0.2 - LT_W, 0.2):
-    l_stripes = tail(ltail, 11, x0, Y_LTAIL, True)
+for x0 in (-0.2 - activ_width(LT_NG), 0.2):
+    l_stripes, _ = tail(ltail, LT_NG, x0, Y_LTAIL, True)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
-# em: straps at both sides down to a Metal3 bar on the middle drain stripe
+# em: straps at both sides down to a Metal3 bar on the first drain stripe
 y_em = l_stripes[0]
 hwire(3, -X_EM - 0.2, X_EM + 0.2, y_em)
 for x in (-8.0, -4.0, 4.0, 8.0):

@@ -53,13 +53,12 @@ def main(argv=None):
     for cell in layout.each_cell():
         if cell.cell_index() != top_index:
             for index in layout.layer_indexes():
-                texts = [shape for shape in cell.shapes(index).each(db.Shapes.STexts)]
-                for shape in texts:
+                for shape in list(cell.shapes(index).each(db.Shapes.STexts)):
                     cell.shapes(index).erase(shape)
     view.show_layout(layout, True)
     view.load_layer_props(LYP)
     view.max_hier()
-    box = view.cellview(0).layout().top_cell().dbbox().enlarged(1.0, 1.0)
+    box = layout.top_cell().dbbox().enlarged(1.0, 1.0)
     height = int(args.width * box.height() / box.width())
     view.resize(args.width, height)
     view.zoom_box(box)

@@ -1,0 +1,357 @@
+// ----------------------------------------------------------------------------
+// tb_rfd_div2.sv  grid, power-down and edge sweep of rfd_div2
+// ----------------------------------------------------------------------------
+
+`timescale 1fs/1fs
+
+module tb_rfd_div2;
+
+  `include "rfd_div2_params.svh"
+
+  localparam real SECOND           = 1s;
+  localparam int  CYCLES           = 64;
+  localparam int  JUDGED_EDGES     = CYCLES - 2;
+  localparam real PERIOD_TOLERANCE = 1e-3;
+  localparam real GAP_S            = 1e-9;
+
+  localparam real SEARCH_FIN_HZ    = 40e9;
+  localparam real FIN_LOW_HZ       = 5e9;
+  localparam real FIN_HIGH_HZ      = 300e9;
+  localparam real FIN_RESOLUTION   = 1e-3;
+  localparam real PIN_LOW_DBM      = -60.0;
+  localparam real PIN_HIGH_DBM     = 10.0;
+  localparam real PIN_RESOLUTION   = 0.05;
+
+  logic clock_in  = 1'b0;
+  real  amplitude = 0.0;
+  logic pd        = 1'b0;
+  wire  outp, outn;
+
+  rfd_div2 dut (
+    .clock_in  (clock_in),
+    .amplitude (amplitude),
+    .pd        (pd),
+    .outp      (outp),
+    .outn      (outn)
+  );
+
+  // --------------------------------------------------------------------------
+  // Output monitors
+  // --------------------------------------------------------------------------
+
+  int  unknown_outputs = 0;
+  bit  recording       = 1'b0;
+  real window_start    = 0.0;
+  int  outp_count      = 0;
+  int  outn_count      = 0;
+  real outp_times [0:CYCLES];
+  real outn_times [0:CYCLES];
+
+  // $isunknown reads a concatenation of known wires as unknown in Icarus 13,
+  // so the check uses the reduction XOR instead.
+  function automatic void check_known(input string where);
+    if ((^{outp, outn}) === 1'bx) begin
+      unknown_outputs++;
+      $display("unknown: outp %b outn %b at %0t fs (%s)", outp, outn, $realtime, where);
+    end
+  endfunction
+
+  always @(outp, outn)
+    check_known("output change");
+
+  always @(outp)
+    if (recording && $realtime >= window_start) begin
+      if (outp_count <= CYCLES)
+        outp_times[outp_count] = $realtime;
+      outp_count++;
+    end
+
+  always @(outn)
+    if (recording && $realtime >= window_start) begin
+      if (outn_count <= CYCLES)
+        outn_times[outn_count] = $realtime;
+      outn_count++;
+    end
+
+  // --------------------------------------------------------------------------
+  // Stimulus
+  // --------------------------------------------------------------------------
+
+  function automatic real source_amplitude(input real pin_dbm);
+    return SOURCE_GAIN * $sqrt(800.0 * 10.0 ** (pin_dbm / 10.0) * 1e-3);
+  endfunction
+
+  task automatic wait_until(input real time_fs);
+    if (time_fs > $realtime)
+      #(time_fs - $realtime);
+  endtask
+
+  // Edges are placed on absolute times, so rounding to 1 fs never accumulates.
+  task automatic drive_burst(input real fin, input bit expect_pd_high, inout int pd_violations);
+    real period, start;
+    period = SECOND / fin;
+    start  = $realtime;
+    for (int n = 0; n < CYCLES; n++) begin
+      wait_until(start + n * period);
+      clock_in = 1'b1;
+      check_known("input edge");
+      if (expect_pd_high && !(outp === 1'b1 && outn === 1'b1))
+        pd_violations++;
+      wait_until(start + (n + 0.5) * period);
+      clock_in = 1'b0;
+    end
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Point run
+  // --------------------------------------------------------------------------
+
+  function automatic bit period_within(input real measured, input real target);
+    real error;
+    error = measured / target - 1.0;
+    return error <= PERIOD_TOLERANCE && error >= -PERIOD_TOLERANCE;
+  endfunction
+
+  // The first input edge measures its period across the gap before the
+  // burst, so the toggles of the first two edges are left out of the window.
+  task automatic run_point(input real fin, input real point_amplitude,
+                           output bit divided, output bit still);
+    real period;
+    bit  regular;
+    int  pd_violations;
+    period        = SECOND / fin;
+    amplitude     = point_amplitude;
+    outp_count    = 0;
+    outn_count    = 0;
+    pd_violations = 0;
+    window_start  = $realtime + 1.5 * period + DELAY_S * SECOND;
+    recording     = 1'b1;
+    drive_burst(fin, 1'b0, pd_violations);
+    #(period + DELAY_S * SECOND);
+    recording = 1'b0;
+    #(GAP_S * SECOND);
+    check_known("end of point");
+
+    regular = (outp_count == JUDGED_EDGES) && (outn_count == JUDGED_EDGES) && (outn === ~outp);
+    if (regular)
+      for (int i = 0; i < JUDGED_EDGES; i++) begin
+        if (outn_times[i] != outp_times[i])
+          regular = 1'b0;
+        if (i >= 2 && !period_within(outp_times[i] - outp_times[i - 2], 2.0 * period))
+          regular = 1'b0;
+      end
+    divided = regular;
+    still   = (outp_count == 0) && (outn_count == 0);
+  endtask
+
+  task automatic point_divides(input real fin, input real point_amplitude, output bit divided);
+    bit still;
+    run_point(fin, point_amplitude, divided, still);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Grid
+  // --------------------------------------------------------------------------
+
+  int grid_points = 0;
+  int grid_misses = 0;
+  bit grid_ok     = 1'b1;
+
+  task automatic run_grid(input string path);
+    int    file, fields, expected;
+    real   fin, point_amplitude;
+    string line, word, outcome;
+    bit    divided, still;
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      $display("grid_failed: cannot open %s", path);
+      grid_ok = 1'b0;
+      return;
+    end
+    while ($fgets(line, file) > 0) begin
+      if ($sscanf(line, "%s", word) <= 0 || word.substr(0, 0) == "#")
+        continue;
+      fields = $sscanf(line, "%f %f %d", fin, point_amplitude, expected);
+      if (fields != 3 || !(expected == 0 || expected == 1) || !(fin > 0.0)) begin
+        $display("grid_failed: bad line %s", line);
+        grid_ok = 1'b0;
+        continue;
+      end
+
+      grid_points++;
+      run_point(fin, point_amplitude, divided, still);
+      if (divided)
+        outcome = "division";
+      else if (still)
+        outcome = "still";
+      else
+        outcome = "irregular edges";
+      if ((expected == 1 && !divided) || (expected == 0 && !still)) begin
+        grid_misses++;
+        $display("miss: fin_hz %e amplitude_v %e expected %0d got %s", fin, point_amplitude,
+                 expected, outcome);
+      end
+    end
+    $fclose(file);
+    if (grid_points == 0) begin
+      $display("grid_failed: no points in %s", path);
+      grid_ok = 1'b0;
+    end
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Power-down
+  // --------------------------------------------------------------------------
+
+  task automatic run_pd_check(output bit passed);
+    real period, point_amplitude;
+    int  pd_violations, pd_edges;
+    bit  divided_before, divided_after;
+    period          = SECOND / SEARCH_FIN_HZ;
+    point_amplitude = source_amplitude(0.0);
+    pd_violations   = 0;
+    point_divides(SEARCH_FIN_HZ, point_amplitude, divided_before);
+
+    pd = 1'b1;
+    #(GAP_S * SECOND);
+    outp_count   = 0;
+    outn_count   = 0;
+    window_start = $realtime;
+    recording    = 1'b1;
+    drive_burst(SEARCH_FIN_HZ, 1'b1, pd_violations);
+    #(period + DELAY_S * SECOND);
+    recording = 1'b0;
+    pd_edges  = outp_count + outn_count;
+    if (!(outp === 1'b1 && outn === 1'b1))
+      pd_violations++;
+
+    pd = 1'b0;
+    #(GAP_S * SECOND);
+    point_divides(SEARCH_FIN_HZ, point_amplitude, divided_after);
+
+    passed = divided_before && pd_violations == 0 && pd_edges == 0 && divided_after;
+    if (!passed)
+      $display("pd: divides before %0d, outputs not high %0d times, %0d edges, divides after %0d",
+               divided_before, pd_violations, pd_edges, divided_after);
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Edge and sensitivity searches
+  // --------------------------------------------------------------------------
+
+  int searches_failed = 0;
+
+  function automatic real ratio_apart(input real a, input real b);
+    return (a > b) ? a / b : b / a;
+  endfunction
+
+  // The dividing end sits at SEARCH_FIN_HZ and the still end at the range limit.
+  task automatic search_fin(input string name, input real limit_hz, output real edge_hz,
+                            output bit found);
+    real dividing_hz, still_hz, middle, point_amplitude;
+    bit  divided;
+    dividing_hz     = SEARCH_FIN_HZ;
+    still_hz        = limit_hz;
+    point_amplitude = source_amplitude(0.0);
+    found           = 1'b0;
+    point_divides(dividing_hz, point_amplitude, divided);
+    if (!divided) begin
+      $display("search_failed: %s, no division at %e Hz, 0 dBm", name, dividing_hz);
+      return;
+    end
+    point_divides(still_hz, point_amplitude, divided);
+    if (divided) begin
+      $display("search_failed: %s, still divides at %e Hz, 0 dBm", name, still_hz);
+      return;
+    end
+    while (ratio_apart(dividing_hz, still_hz) > 1.0 + FIN_RESOLUTION) begin
+      middle = $sqrt(dividing_hz * still_hz);
+      point_divides(middle, point_amplitude, divided);
+      if (divided)
+        dividing_hz = middle;
+      else
+        still_hz = middle;
+    end
+    edge_hz = $sqrt(dividing_hz * still_hz);
+    found   = 1'b1;
+  endtask
+
+  task automatic search_pin(input real fin, output real pin_dbm, output bit found);
+    real low, high, middle;
+    bit  divided;
+    low   = PIN_LOW_DBM;
+    high  = PIN_HIGH_DBM;
+    found = 1'b0;
+    point_divides(fin, source_amplitude(high), divided);
+    if (!divided) begin
+      $display("search_failed: sensitivity at %e Hz, no division at %.1f dBm", fin, high);
+      return;
+    end
+    point_divides(fin, source_amplitude(low), divided);
+    if (divided) begin
+      $display("search_failed: sensitivity at %e Hz, still divides at %.1f dBm", fin, low);
+      return;
+    end
+    while (high - low > PIN_RESOLUTION) begin
+      middle = 0.5 * (low + high);
+      point_divides(fin, source_amplitude(middle), divided);
+      if (divided)
+        high = middle;
+      else
+        low = middle;
+    end
+    pin_dbm = 0.5 * (low + high);
+    found   = 1'b1;
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Run
+  // --------------------------------------------------------------------------
+
+  initial begin
+    string grid_path;
+    bit    start_ok, pd_check, found;
+    real   figure;
+
+    #1;
+    check_known("start");
+    start_ok = (outp === 1'b0 && outn === 1'b1);
+    if (!start_ok)
+      $display("start_failed: outp %b outn %b in place of 0 and 1", outp, outn);
+
+    if (!$value$plusargs("grid=%s", grid_path)) begin
+      $display("grid_failed: no +grid=FILE given");
+      grid_ok = 1'b0;
+    end else begin
+      $display("corner: %s, grid %s", CORNER, grid_path);
+      run_grid(grid_path);
+    end
+    $display("grid_points = %0d", grid_points);
+    $display("grid_misses = %0d", grid_misses);
+
+    run_pd_check(pd_check);
+    $display("pd_check = %0d", pd_check);
+
+    search_fin("upper edge", FIN_HIGH_HZ, figure, found);
+    if (found) $display("upper_edge_hz = %.6e", figure);
+    else       searches_failed++;
+    search_fin("lower edge", FIN_LOW_HZ, figure, found);
+    if (found) $display("lower_edge_hz = %.6e", figure);
+    else       searches_failed++;
+    search_pin(40e9, figure, found);
+    if (found) $display("sensitivity_40g_dbm = %.3f", figure);
+    else       searches_failed++;
+    search_pin(40.5e9, figure, found);
+    if (found) $display("sensitivity_40g5_dbm = %.3f", figure);
+    else       searches_failed++;
+
+    $display("unknown_outputs = %0d", unknown_outputs);
+
+    if (!start_ok || !grid_ok || grid_misses != 0 || !pd_check || unknown_outputs != 0
+        || searches_failed != 0)
+      $fatal(1, "rfd_div2 testbench failed: %0d misses, pd_check %0d, %0d unknown outputs, %0d searches failed",
+             grid_misses, pd_check, unknown_outputs, searches_failed);
+    $finish;
+  end
+
+endmodule

@@ -162,9 +162,10 @@ pair's forward bias with the input off reaches 0.32 V at ss devices with bcs
 passives, -40 C and 3.0 V, over the project's 0.3 V bound, and is listed in
 `signoff/pending` (design notes 3).
 
-Not built yet, and listed in `signoff/pending`: the real-number model and its
-edge and model testbenches, the resistive-load peer, the circuit fault that
-moves a figure of the model, and the datasheet.
+Not built yet, and listed in `signoff/pending`: the fit that gives the
+real-number model its parameters at each corner (the model and its Icarus
+testbench are written, section 5), the edge testbench, the resistive-load
+peer, the circuit fault that moves a figure of the model, and the datasheet.
 
 ## 3 Tools
 
@@ -176,12 +177,13 @@ moves a figure of the model, and the datasheet.
 | Python 3 with NumPy and pytest | measurement scripts and their tests |
 | KLayout's Python module (the Python named by `PYTHON_EXE`) | `layout/rfd_core.py`, with the kit's PCell library, and the layout picture |
 | KLayout, Magic and netgen | run by `signoff` for DRC, LVS and extraction of the drawn core |
-| GNU make | the two commands below |
+| Icarus Verilog 13 | the real-number model and its testbench (`iverilog -g2012`, `vvp`) |
+| GNU make | the commands below |
 
 `signoff run` ends with one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR.
 Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it
-prints SIGNOFF OPEN, which is not a sign-off. CI (`.ci/run`) installs pytest
-and NumPy, checks that `PYTHON_EXE` has the klayout module, then runs
+prints SIGNOFF OPEN, which is not a sign-off. CI (`.ci/run`) installs Icarus
+Verilog when it is missing, pytest and NumPy, checks that `PYTHON_EXE` has the klayout module, then runs
 `make check`, which draws the core, runs the tests, prints `signoff/pending`
 and runs `signoff run` on `signoff/core.toml` and `signoff/divider.toml`, and
 fails on SIGNOFF FAIL or ERROR.
@@ -203,3 +205,73 @@ plain ngspice decks in `benches/`, and their post scripts are in `scripts/`.
 and rewrite `doc/margins.rst` and `doc/crossings.rst`. The review of the plan is in `doc/design_review.rst`,
 and each design failure met so far, with cause and fix, in
 `doc/design_notes.rst`.
+
+## 5 Real-number model
+
+`model/rfd_div2.sv` is a behavioural model of the divider for chip
+simulation. It divides while its operating point lies inside the locking
+curve, which it evaluates at every rising input edge from the input frequency
+(fin, the inverse of the time since the previous rising edge) and the input
+amplitude. The parameters come from `rfd_div2_params.svh`, which the fit
+writes for each corner into `build/model/CORNER/` and which is found through
+the include path.
+
+The model has the ports below. In Icarus Verilog 13 the amplitude is a plain
+`real` input port.
+
+| Port | Direction | Type | Meaning |
+|---|---|---|---|
+| clock_in | input | logic | sign of the input, high while inp > inn |
+| amplitude | input | real | A, differential peak voltage at inp/inn, in volts |
+| pd | input | logic | power-down, active high |
+| outp, outn | output | logic | divided output |
+
+At each rising edge the quad amplitude is a = |G_in(fin)| A with
+|G_in(f)| = GIN_DC / sqrt(1 + (f / GIN_POLE_HZ)^2), and the conversion gain
+K(a) is the mean of g(a cos theta) cos theta over theta from 0 to pi (a
+96-point midpoint sum), where g is the odd, linearly interpolated table
+G_OFFSET_V/G_GAIN, held beyond its ends. Hn and Hout are the pole-residue
+sums of the HN_ and OUT_ arrays, with f in Hz. The point divides when all
+three rules of the table below hold.
+
+| Rule | Condition | Reason |
+|---|---|---|
+| Division | K(a) \|Hn(fin/2)\| >= 1 | the fin/2 loop regenerates |
+| No latch | 2 K(a)^2 Re{Hn(fin)} < 1 | the offset mode chopped to fin and back does not regenerate |
+| Lower edge | \|Hout(3fin/2)\| <= \|Hout(fin/2)\| / 3 | the 3fin/2 product adds no zero crossings at the output |
+
+While the point divides and pd is low, outp toggles DELAY_S after every
+rising input edge and outn is its complement, so the output period is 2/fin.
+Outside the curve, and before the second rising edge, the outputs hold. With
+pd high both outputs are 1 and still. The outputs start at outp = 0 and
+outn = 1 and are never X or Z.
+
+`make model-tb CORNER=tt` runs the self-checking testbench
+`model/tb_rfd_div2.sv` on `build/model/CORNER/grid.txt` (the fit's grid, one
+point a line as `fin_hz amplitude_v expected`, with 1 for division). It runs
+64 input cycles at every point and leaves the output edges of the first two
+out of the judgement. A dividing point must toggle with a period within 0.1%
+of 2/fin and complementary outputs, and a still point must show no edge. It
+then checks pd at 40 GHz and 0 dBm and searches the model's own output edges
+at 0 dBm for the band (from 40 GHz outward, within 5 to 300 GHz, to 0.1%) and
+at 40 and 40.5 GHz for the lowest dividing power (within -60 to +10 dBm, to
+0.05 dB). The source amplitude at pin dBm is
+A = SOURCE_GAIN sqrt(800 10^(pin/10) 1e-3). The testbench prints the figures
+below, a `miss:` line for every point that misses, and a `search_failed:`
+line for a search that cannot bracket its edge. Any miss, unknown output,
+failed pd check or failed search ends the run with `$fatal`, and the target
+fails.
+
+| Figure | Meaning |
+|---|---|
+| grid_points | points run from the grid |
+| grid_misses | points that did not behave as expected |
+| pd_check | 1 when pd high holds both outputs at 1 and division resumes after it |
+| unknown_outputs | times an output was seen X or Z |
+| upper_edge_hz, lower_edge_hz | band at 0 dBm |
+| sensitivity_40g_dbm, sensitivity_40g5_dbm | lowest dividing power at 40 and 40.5 GHz |
+
+Icarus 13 does not take unpacked array parameters. The target therefore
+compiles against a copy of the fit's include in `build/model-tb/CORNER/`, in
+which the table localparams are initialised variables. Other simulators can
+read the fit's file as it is.

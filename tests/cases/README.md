@@ -13,3 +13,16 @@ uses the kit, whose HBT corner library it reads through `PDK_ROOT`.
 | stress_sample.txt | stress_sample.sp (its stress.txt) | header and six rows |
 | stress_run.log | stress_sample.sp (its log) | the `listing e` part |
 | tian_toy_loop.txt | tian_toy.sp (its loop.txt) | header and eight rows from 15.8 to 79.4 GHz |
+
+The model files are not simulator output. `rfd_div2_params.svh` is a sample
+of the model fit's include at tt, in the format that the fit writes. The two
+grids were written by hand for the Icarus testbench, and
+`test_model_sv.py` checks every expectation against the three rules in NumPy.
+In `rfd_div2_grid_planted.txt` the point at 40.5 GHz is marked still although
+it divides, so the testbench must report exactly one miss.
+
+| File | Contents |
+|---|---|
+| rfd_div2_params.svh | sample model parameters at tt |
+| rfd_div2_grid.txt | three dividing points and five still ones, one for each failing rule at least |
+| rfd_div2_grid_planted.txt | one dividing point and one wrong expectation |

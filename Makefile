@@ -82,16 +82,11 @@ model-tb: MODEL_DIR    ?= build/model/$(CORNER)
 model-tb: GRID         ?= $(MODEL_DIR)/grid.txt
 model-tb: MODEL_TB_DIR ?= build/model-tb/$(CORNER)
 
-# Icarus 13 has no unpacked array parameters, so the testbench is compiled
-# against a copy of the fit's include with the table localparams turned into
-# initialised variables.
 model-tb:
 	@test -f $(MODEL_DIR)/rfd_div2_params.svh || { echo "missing $(MODEL_DIR)/rfd_div2_params.svh" >&2; exit 1; }
 	@test -f $(GRID) || { echo "missing $(GRID)" >&2; exit 1; }
 	@mkdir -p $(MODEL_TB_DIR)
-	sed -E 's/^localparam +((real|int) +[A-Za-z_][A-Za-z0-9_]* *\[)/\1/' \
-	  $(MODEL_DIR)/rfd_div2_params.svh > $(MODEL_TB_DIR)/rfd_div2_params.svh
-	$(IVERILOG) -g2012 -Wall -I $(MODEL_TB_DIR) -o $(MODEL_TB_DIR)/tb_rfd_div2.vvp \
+	$(IVERILOG) -g2012 -Wall -I $(MODEL_DIR) -o $(MODEL_TB_DIR)/tb_rfd_div2.vvp \
 	  model/rfd_div2.sv model/tb_rfd_div2.sv
 	$(VVP) -n $(MODEL_TB_DIR)/tb_rfd_div2.vvp +grid=$(GRID)
 

@@ -296,9 +296,10 @@ R_BOT = 18.5
 res = {
     "rc": (1.7, 3.35, R_BOT),
     "rfb": (4.7, 2.15, R_BOT),
-    "rdamp": (7.7, 0.5, R_BOT + 2.15 - 0.5),          # tops of rfb and rdamp level
     "rpup": (10.7, 4.84, R_BOT),
 }
+res["rdamp"] = (7.7, 0.5, R_BOT + res["rfb"][1] - 0.5)   # tops of rfb and rdamp level
+Y_FBM = R_BOT + res["rfb"][1] + 0.28                     # rfb top contact
 for name, (xc, length, y0) in res.items():
     cell = pcell("rppd", w="2u", l=f"{length}u")
     for sgn in (-1, 1):
@@ -312,7 +313,7 @@ for sgn, side in ((-1, "p"), (1, "n")):
         stack(xc, 18.22, 1, 2, 3)
     label(2, sgn * 4.0, 18.22, "ld" + side)
     # fbm: rfb top to rdamp top
-    box(METAL[1], sgn * 3.72, 20.78, sgn * 8.68, 21.08)
+    box(METAL[1], sgn * 3.72, Y_FBM - 0.15, sgn * 8.68, Y_FBM + 0.15)
     # fb: rdamp bottom
     y_fb = res["rdamp"][2] - 0.28
     box(METAL[1], sgn * 6.72, y_fb - 0.15, sgn * 8.68, y_fb + 0.15)

@@ -26,8 +26,8 @@ MARGIN = 0.05
 
 def read_params(path):
     params = {}
-    pattern = r"localparam\s+\w+\s+(\w+)\s*(?:\[\w+\])?\s*=\s*([^;]+);"
-    for name, value in re.findall(pattern, path.read_text()):
+    pattern = r"^(?:localparam\s+)?\w+\s+(\w+)\s*(?:\[\w+\])?\s*=\s*([^;]+);"
+    for name, value in re.findall(pattern, path.read_text(), re.MULTILINE):
         value = value.strip()
         if value.startswith("'{"):
             params[name] = np.array([float(item) for item in value[2:-1].split(",")])

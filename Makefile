@@ -63,13 +63,17 @@ lock-copy:
 # ----------------------------------------------------------------------------
 # Margins and crossings, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: margins crossings model-tb
+.PHONY: margins crossings model-tb plots
 
 margins: $(GDS)
 	$(PYTHON) scripts/margins.py $(if $(CORNER),--corner $(CORNER))
 
 crossings: $(GDS)
 	$(PYTHON) scripts/crossings.py $(if $(CORNER),--corner $(CORNER))
+
+# datasheet curves; the transistor points come from make margins
+plots: $(GDS) layout-png
+	$(PYTHON) scripts/plots.py
 
 # ----------------------------------------------------------------------------
 # Real-number model

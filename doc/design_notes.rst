@@ -432,3 +432,86 @@ specification's rows keep 2.5 dB and 10%.
   extracted netlist is flat, so the mixer's inner nets are xmix_ep, xmix_en
   and xmix_tail inside the core, not xmix.ep. The probes, and the junction
   table of the measurement scripts with their tests, use the flat names.
+
+5. The real-number model
+========================
+
+The model takes its parameters from one deck of block AC runs at each corner
+(``benches/model_ac.sp``): the input gain from the pins to the quad bases
+with the whole divider at rest, the gain g(v) of the opened outer loop (lower
+pair, switched quad, load and level shift) at 1 GHz against a static quad
+offset v, and that loop's response with the quad switched, to ld and to the
+outputs. ``scripts/rfdmodel.py`` fits them and writes the parameter include
+of ``model/rfd_div2.sv``. The notes below record where the planned equations
+of the architecture's model section failed against the transistors and what
+replaced them. Every transistor figure is on the extracted core.
+
+5.1 Normalised at 1 GHz, not at DC
+----------------------------------
+
+The loop gain with the quad switched is 6.55 at DC and 7.52 from 0.25 to
+1 GHz at tt. The difference is the npn13G2 self-heating, whose thermal time
+constants the divider never sees at fin/2. g(v) is therefore taken at 1 GHz,
+Hn is normalised there, and the pole fit starts at 4 GHz: below that, the
+thermal lead near 0.5 GHz left a largest fit error of 0.03 to 0.09 whatever
+the order. From 4 to 200 GHz eight poles fit Hn within 0.017.
+
+5.2 Upper edge: the offset mode
+-------------------------------
+
+With the first-harmonic rule alone, K(a) |Hn(fin/2)| >= 1, the model's upper
+edge at 0 dBm, typical, was 112.7 GHz against 77.3 GHz for the transistors:
+45% too high. The transistor records of ``make margins`` show why. From
+54 GHz up at 0 dBm the divided state carries a DC difference of 65 to 87 mV
+on lb and a fin tone of about 0.17 V on x, and at 40 and 46 GHz neither. The
+lower pair's offset is chopped by the quad to fin, returns through the loop
+and is chopped back to DC, a latch that steals the lower pair from the fin/2
+mode. Its first-harmonic loop gain is 2 K(a)^2 Re{Hn(fin)}, the quad giving
+2K from DC to fin and K from fin back to DC. Near 77 GHz that gain reaches 1
+(0.99 at 77 GHz, typical), and above it the transistors lose lock (1080 deg of
+drift at 77.7 GHz). The model divides only while the latch gain stays
+below 1, and the upper edge at 0 dBm, typical, moved to 77.1 GHz.
+
+A harmonic transfer matrix of the same loop with the quad as a periodic gain
+(13 harmonics) was tried as a start-up rule first. It puts the offset
+family's onset at 80 GHz, typical, but also calls the offset mode
+regenerative at 20 to 30 GHz, where the transistors divide cleanly, so it
+was not kept.
+
+5.3 Lower edge: extra crossings
+-------------------------------
+
+The paper's rule, the 3fin/2 product suppressed to a loop gain
+K |Hn(3fin/2)| < 1, puts the lower edge at 0 dBm, typical, at 37.6 GHz
+against 21.0 GHz for the transistors: 79% too high. Three rules were
+tried against the transistor search of the lower edge at tt, 0 dBm:
+
+- the paper's rule, K |Hn(3fin/2)| < 1: 37.6 GHz, 79% high;
+- the fin/2 eigenvalue of the harmonic transfer matrix leaving the real
+  axis (the mode no longer locked to fin/2): 30 GHz, 43% high;
+- the output's 3fin/2 product at most a third of its fin/2 product,
+  |Hout(3fin/2)| <= |Hout(fin/2)| / 3, from the small-signal path to the
+  outputs: 21.3 GHz, 1.3% high.
+
+Below the edge the transistors still divide. At 20.95 GHz, typical, the
+output holds only lines at 10.47, 31.42 and 52.37 GHz, but the 3fin/2 line is
+0.58 of the fin/2 line, so outp - outn crosses zero three times around each
+edge, and the lock figure, which counts rising crossings, no longer sees one
+period per crossing. A next stage would count the same extra edges. A third
+is the ratio at which a wave cos x + c cos 3x in phase gets extra crossings.
+The third rule is kept, and the project's ``model_lower_edge`` row holds it
+to 8% of the transistors' edge at typical.
+
+5.4 Verilog and Icarus
+----------------------
+
+- Icarus 13 has no unpacked array parameters, so the fit writes the tables
+  of the include as initialised ``real`` variables.
+- ``$isunknown`` on a concatenation of known wires returned 1 in Icarus 13;
+  the testbench checks X and Z with a reduction XOR compared with ``1'bx``.
+- A nonblocking assignment with a delay, ``q <= #d ~q``, dropped toggles
+  whenever the delay spanned more than one input period (18 ps at 300 GHz).
+  The model flips a phase variable at the edge and passes that through the
+  delay.
+- The Icarus sweep took 73 s for 1117 grid points; the grid is now 31 fins
+  by 21 amplitudes.

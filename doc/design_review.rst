@@ -33,8 +33,9 @@ yet says so.
      - All DC gain in K, H normalised to Hn(0) = 1.
      - Unit test of the fit on a loop with closed-form edges, and the
        model_agreement row.
-     - Not built yet: the model and the edge testbench stand in
-       signoff/pending (``model``, ``edge``, ``divider:spec:model_agreement``).
+     - Met: ``tests/test_model_fit.py`` puts the edges of a one-pole loop
+       within 0.1% of their closed form; the model's upper edge at 0 dBm,
+       typical, is 0.24% from the transistors' (section 5).
    * - R2
      - Loop gain 1.8 times higher and poles 1.5 times higher at fast_cold than
        at slow_hot leave no window between the upper edge and lower-edge
@@ -136,10 +137,10 @@ design with the shortest run that shows it.
        nothing and its lower edge can sit where the transistors do not divide.
      - medium
      - The edge testbench also searches the transistors' lower edge at 0 dBm,
-       typical, and model_range fails unless the model's lower edge lies
+       typical, and the model's lower-edge rule is kept only while it lands
        within 8% of it.
-     - Not built yet.
-     - Rule recorded under ``model`` in signoff/pending.
+     - model_lower_edge row (project), edge testbench.
+     - Met: 1.26% (section 5).
    * - S3
      - The model's input amplitude has two readings 6 dB apart.
      - medium
@@ -237,8 +238,7 @@ the run that covers it and the result on the schematic.
      - low
      - The fault is dropped; the circuit fault that moves a figure of the
        model is another slip (design notes 1.3).
-     - The model's fault, not built yet (``fault_core_model`` in
-       signoff/pending).
+     - The feedback-resistor fault, caught by the model_sensitivity row.
      - Shorted: 71.0 deg against 71.6 deg at fast_cold.
 
 4. Review of the work after the first cut

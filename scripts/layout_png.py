@@ -7,27 +7,16 @@ Run by `make layout-png` with $PYTHON_EXE; the PNG it writes is committed.
 
 import argparse
 import os
-import struct
 import sys
-import zlib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from pngtext import add_text_chunk
 
 import klayout.db as db
 import klayout.lay as lay
 
 LYP = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout",
                    "tech", "sg13g2.lyp")
-
-
-def add_text_chunk(path, key, text):
-    """Insert a PNG tEXt chunk after the header chunk."""
-    data = open(path, "rb").read()
-    if data[:8] != b"\x89PNG\r\n\x1a\n":
-        sys.exit(f"layout_png: {path} is not a PNG")
-    ihdr_end = 8 + 8 + struct.unpack(">I", data[8:12])[0] + 4
-    body = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + body) & 0xFFFFFFFF)
-    open(path, "wb").write(data[:ihdr_end] + chunk + data[ihdr_end:])
 
 
 def main(argv=None):

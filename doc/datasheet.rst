@@ -1,0 +1,194 @@
+=====================================
+RFD2 regenerative divide-by-two
+=====================================
+
+-----------------------------------------------
+Datasheet, IHP SG13G2
+-----------------------------------------------
+
+1. Description
+==============
+
+RFD2 is a regenerative (Miller) divide-by-two for the 38 to 40.5 GHz feedback
+path of a 76 to 81 GHz radar synthesizer. A double-balanced Gilbert mixer
+multiplies the input, on its upper quad, with its own output, on its lower
+pair, and the loop sustains only fin/2. The quad drives differential
+shunt-shunt feedback active loads in place of collector resistors, with
+series damping resistors in their feedback path. The output is differential
+CML into a copy of the divider's own input buffer. Bias currents are mirrored
+from a 200 uA bench current, and a power-down pin turns every sink off. There
+is no trim.
+
+Every figure below names the run that made it and whether it comes from the
+model, the schematic or the extracted layout. "Extracted" means the drawn
+core (quad, lower pair, active load and their sinks) extracted by Magic,
+capacitance only, with the other blocks as transistors from their schematics
+with estimated wire loads.
+
+2. Pins
+=======
+
+The divider is the subcircuit rfd_div2 in ``cells/rfd_div2.spice``. Its pins
+are listed below.
+
+=====  =========  ===================================================
+Pin    Direction  Function
+=====  =========  ===================================================
+vcc    supply     3.0 to 3.6 V
+gnd    supply     ground and substrate
+inp    input      input, positive, AC-coupled, 100 ohm differential
+inn    input      input, negative
+outp   output     fin/2, CML, positive
+outn   output     fin/2, CML, negative
+iref   input      200 uA bias current into the pin
+pd     input      power-down, high turns every current sink off
+=====  =========  ===================================================
+
+3. Operating conditions
+=======================
+
+The divider is specified over the conditions below. The corners of the
+sign-off runs are tt (3.3 V, 27 C), slow_hot (ss devices and wcs passives,
+3.0 V, 125 C), slow_cold (ss and wcs, 3.0 V, -40 C) and fast_cold (ff and
+bcs, 3.6 V, -40 C).
+
+=====================  =====================================================
+Condition              Range
+=====================  =====================================================
+Supply                 3.0 to 3.6 V
+Temperature            -40 to 125 C
+Bias current           200 uA
+Input                  38 to 40.5 GHz, -10 dBm available from 100 ohm
+Output load            one copy of the input buffer (100 ohm termination)
+=====================  =====================================================
+
+4. Characteristics
+==================
+
+The table gives the worst figure over the corners unless a condition is
+named. The division, swing, current, stability and stress figures come from
+``make signoff`` at commit 3343fe3, whose circuit is unchanged since. The
+locking range comes from the edge testbench and the model figures from the
+model testbench (``signoff sim`` at commit 0428717).
+
+=====================================  ==========================  ==============  =========
+Parameter                              Condition                   Value           Source
+=====================================  ==========================  ==============  =========
+Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.07 deg        extracted
+Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.70 deg worst  extracted
+                                       corner
+Locking range, transistors             0 dBm, tt                   21.0 to         extracted
+                                                                   77.3 GHz
+Locking range, model                   0 dBm, tt                   21.3 to         model
+                                                                   77.1 GHz
+Lowest dividing power                  40.5 GHz, tt                -19.5 dBm       extracted
+Lowest dividing power                  40.5 GHz, slow_hot          -12.5 dBm       extracted
+Output swing                           40 GHz input, -10 dBm       439 mVpp        extracted
+Supply current                         3.3 V, tt, dividing         22.2 mA         extracted
+Supply current, power-down             pd high, 3.6 V              0.61 uA         extracted
+Active-load loop phase margin          input off                   75.0 deg        extracted
+Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.20 V          extracted
+Core area                              drawn rfd_core              1654 um2        extracted
+Sensitivity advantage over the         40 GHz, tt                  PEER_TT         schematic
+resistive-load peer                                                                peer
+=====================================  ==========================  ==============  =========
+
+5. Locking range and sensitivity
+================================
+
+The figure shows the lowest dividing power against the input frequency at
+each corner. The solid lines are the model's lower boundary and the dashed
+lines the power above which its offset rule closes the curve. The circles are
+transistor points of ``make margins`` at commit 5b4f3dc (extracted core): the
+lowest dividing power at 38 and 40.5 GHz and the band edges at -10 and 0 dBm,
+judged by the lock rows' own test (drift at most 5 deg). The plot is made by
+``make plots``.
+
+.. image:: sensitivity.png
+
+The model's figures at each corner and the transistors' at typical are
+listed below. The transistor edges at typical come from the edge testbench,
+a bisection of the lock testbench to 0.5% in fin.
+
+=========  ==================  ==================  ==================  ==============
+Corner     Model band, 0 dBm   Model range ratio   Model, 40.5 GHz     Transistors
+=========  ==================  ==================  ==================  ==============
+tt         21.3 to 77.1 GHz    3.62                -19.2 dBm           21.0 to
+                                                                       77.3 GHz
+slow_hot   17.2 to 75.0 GHz    4.36                -13.5 dBm
+slow_cold  19.3 to 71.0 GHz    3.67                -19.1 dBm
+fast_cold  26.2 to 96.1 GHz    3.67                -24.1 dBm
+=========  ==================  ==================  ==================  ==============
+
+Away from typical the model is less close. In the ``make margins`` points the
+upper edge at 0 dBm lies between 69.8 and 72.7 GHz at slow_hot and between
+86.1 and 86.9 GHz at fast_cold, 3 to 7% and 11% below the model. The lower
+edge at slow_hot is 22.2 GHz with an island at 19.0 GHz, against the model's
+17.2 GHz.
+
+6. Output
+=========
+
+The figure shows the differential output over the last 200 ps of the lock
+testbench at tt, 40 GHz and -10 dBm (extracted core), made by ``make plots``.
+
+.. image:: output_40g.png
+
+7. Power-down
+=============
+
+With pd high every current sink is off and the supply current is 0.61 uA
+worst at 3.6 V (extracted). Both outputs rise toward vcc and the output
+carries no edges. Division returns after pd falls: the power-down testbench
+releases pd at 2.05 ns and reads 0.04 deg of drift worst over the last
+40 output cycles.
+
+8. Margins
+==========
+
+The lowest dividing power and the bands below come from ``make margins`` at
+commit 5b4f3dc (extracted core). A point counts there as dividing when its
+drift is at most 5 deg and its swing at least 300 mVpp, which puts the tt
+band at 0 dBm at 71.2 GHz where the drift alone reaches 77.3 GHz.
+
+=========  ============  ==============  ==================  ==================
+Corner     38 GHz        40.5 GHz        Band at -10 dBm     Band at 0 dBm
+=========  ============  ==============  ==================  ==================
+tt         -20.0 dBm     -19.5 dBm       22.9 to 81.1 GHz    21.2 to 71.2 GHz
+slow_hot   -13.5 dBm     -12.5 dBm       20.5 to 49.3 GHz    22.2 to 68.5 GHz
+slow_cold  -19.5 dBm     -19.0 dBm       20.7 to 77.1 GHz    19.0 to 65.8 GHz
+fast_cold  -23.0 dBm     -23.5 dBm       29.4 to 95.1 GHz    26.9 to 86.1 GHz
+=========  ============  ==============  ==================  ==================
+
+9. Layout
+=========
+
+The core is drawn by ``layout/rfd_core.py``: the quad as a common-centroid
+2 by 4 array of the kit's npn13G2 cell, the lower pair in ABBA order, the
+load pair and its resistors mirrored about the same axis, and the sinks
+below. It measures 1654 um2 and carries 126.7 fF of wiring capacitance
+(``signoff extract``). The picture is made by ``make layout-png``.
+
+.. image:: rfd_core_layout.png
+
+10. Real-number model
+=====================
+
+``model/rfd_div2.sv`` is the divider's model for chip simulation. Its input
+is the sign of the input as logic edges and the input amplitude A, the
+differential peak voltage at inp/inn, as a real. It toggles its outputs
+DELAY_S after every rising input edge while (fin, A) lies inside the curve,
+holds them outside it, and holds both high with pd high. At each corner the
+model testbench fits its parameters from AC runs of the blocks and writes
+them into ``build/``. With a = |G_in(fin)| A at the quad and
+K(a) = (1/pi) times the integral of g(a cos t) cos t over 0 to pi, the point
+divides when all of these hold:
+
+- K(a) |Hn(fin/2)| >= 1 (the fin/2 mode grows);
+- 2 K(a)^2 Re{Hn(fin)} < 1 (an offset on the lower pair does not latch);
+- |Hout(3fin/2)| <= |Hout(fin/2)| / 3 (the output keeps one crossing a
+  half period).
+
+Its upper edge at 0 dBm, typical, lies 0.2% from the transistors' and its
+lower edge 1.3% (edge testbench). The delay is a first-harmonic estimate at
+40 GHz and has not been compared with the transistors.

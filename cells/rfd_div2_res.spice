@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------------
+* rfd_div2_res.spice  resistive-load peer divider, top level
+* ----------------------------------------------------------------------------
+
+.subckt rfd_div2_res vcc gnd inp inn outp outn iref pd
+xbias  vcc gnd iref pd vbnh                                rfd_bias
+xin    vcc gnd inp inn qbp qbn vbnh                        rfd_inbuf
+* fbp/fbn join xp/xn here, as in rfd_div2
+xcore  vcc gnd qbp qbn lbp lbn xp xn xp xn ldp ldn vbnh    rfd_rcore
+xshift vcc gnd ldp ldn lbp lbn vbnh                        rfd_shift
+xout   vcc gnd ldp ldn outp outn vbnh                      rfd_outbuf
+.ends rfd_div2_res

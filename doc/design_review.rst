@@ -146,8 +146,9 @@ design with the shortest run that shows it.
      - medium
      - A is the differential peak voltage at inp/inn and G_in is taken from
        those pins; the 40 GHz sensitivity is compared with the transistors'.
-     - Not built yet.
-     - Rule recorded under ``model`` in signoff/pending.
+     - model_sensitivity_agreement row (project), peer testbench.
+     - Met at typical: the model reads -19.24 dBm against -19.75 dBm for the
+       transistors, 0.51 dB (section 5).
    * - S4
      - The Vce row passes on a divider that is not dividing.
      - medium
@@ -307,7 +308,8 @@ and by hand calculation against the first cut's figures.
 Once the core was drawn, every row ran again with the extracted core in
 every testbench (``make signoff`` at commit 3343fe3: ``signoff run`` on
 ``signoff/core.toml`` and ``signoff/divider.toml``; the other blocks stay
-schematic). The table gives each finding's result there; the tables above
+schematic). The model rows come from the edge, model and peer testbenches
+at typical (``signoff sim`` at commit e3b5343). The table gives each finding's result there; the tables above
 keep the schematic results they were closed with.
 
 .. list-table::
@@ -319,8 +321,10 @@ keep the schematic results they were closed with.
      - Result on the extracted core
    * - R1
      - model_agreement row, the fit's unit test
-     - Not built yet (``model``, ``edge``, ``divider:spec:model_agreement``
-       in signoff/pending).
+     - Met: the model's upper edge at 0 dBm, typical, is 77.14 GHz against
+       77.32 GHz for the transistors, 0.24% (edge testbench). The first
+       model, with the first-harmonic rule alone, put it at 112.7 GHz
+       (design notes 5.2).
    * - R2
      - wide and lock_phase rows at every corner
      - Met: wide 0.80 deg worst (slow_cold, 46 GHz), lock_phase 0.07 deg
@@ -351,11 +355,14 @@ keep the schematic results they were closed with.
      - levels rows at both supplies
      - Met at the corners; the crossings are in section 3's G1 row.
    * - S2
-     - model rule
-     - Not built yet (``model`` in signoff/pending).
+     - model_lower_edge row, edge testbench
+     - Met: the model's lower edge at 0 dBm, typical, is 21.29 GHz against
+       21.02 GHz for the transistors, 1.26%, with the output-harmonic rule of
+       design notes 5.3; the paper's rule gave 37.6 GHz.
    * - S3
-     - model rule
-     - Not built yet (``model`` in signoff/pending).
+     - model_sensitivity_agreement row, peer testbench
+     - Met at typical: -19.24 dBm for the model against -19.75 dBm for the
+       transistors at 40 GHz, 0.51 dB.
    * - S4
      - stress_division and stress_swing rows
      - Met: 0.14 deg and 420 mVpp worst.
@@ -383,8 +390,10 @@ keep the schematic results they were closed with.
      - ``make margins`` band searches
      - Done.
    * - F7
-     - ``fault_core_model`` in signoff/pending
-     - Not built yet.
+     - the feedback-resistor fault of ``signoff/divider.toml``
+     - Caught in a copy outside CI: with both rfb drawn 1.15 um long the
+       model's lowest dividing power at 40.5 GHz, slow_hot, rises from -13.5
+       to -9.2 dBm, over the model_sensitivity row's -10 dBm.
    * - G1
      - levels rows; ``make crossings``
      - Met at the corners: quad 0.11 V and lower pair 0.28 V worst with the

@@ -34,57 +34,34 @@ module rfd_div2 (
     return GIN_DC / $sqrt(1.0 + (f / GIN_POLE_HZ) ** 2);
   endfunction
 
-  // residue / (j f - pole), summed over the pole list
-  function automatic real hn_re(input real f);
-    real sum, den_re, den_im;
-    sum = HN_DIRECT;
-    for (int k = 0; k < HN_POLES; k++) begin
-      den_re = -HN_POLE_RE[k];
-      den_im = f - HN_POLE_IM[k];
-      sum += (HN_RES_RE[k] * den_re + HN_RES_IM[k] * den_im) / (den_re ** 2 + den_im ** 2);
+  // residue / (j f - pole), summed over the pole list of Hn or of Hout
+  localparam int LOOP   = 0;
+  localparam int OUTPUT = 1;
+  localparam int REAL   = 0;
+  localparam int IMAG   = 1;
+
+  function automatic real response(input int path, input int part, input real f);
+    real pole_re, pole_im, res_re, res_im, den_re, den_im, den, re, im;
+    int  count;
+    count = (path == LOOP) ? HN_POLES : OUT_POLES;
+    re    = (path == LOOP) ? HN_DIRECT : OUT_DIRECT;
+    im    = 0.0;
+    for (int k = 0; k < count; k++) begin
+      pole_re = (path == LOOP) ? HN_POLE_RE[k] : OUT_POLE_RE[k];
+      pole_im = (path == LOOP) ? HN_POLE_IM[k] : OUT_POLE_IM[k];
+      res_re  = (path == LOOP) ? HN_RES_RE[k]  : OUT_RES_RE[k];
+      res_im  = (path == LOOP) ? HN_RES_IM[k]  : OUT_RES_IM[k];
+      den_re  = -pole_re;
+      den_im  = f - pole_im;
+      den     = den_re ** 2 + den_im ** 2;
+      re += (res_re * den_re + res_im * den_im) / den;
+      im += (res_im * den_re - res_re * den_im) / den;
     end
-    return sum;
+    return (part == REAL) ? re : im;
   endfunction
 
-  function automatic real hn_im(input real f);
-    real sum, den_re, den_im;
-    sum = 0.0;
-    for (int k = 0; k < HN_POLES; k++) begin
-      den_re = -HN_POLE_RE[k];
-      den_im = f - HN_POLE_IM[k];
-      sum += (HN_RES_IM[k] * den_re - HN_RES_RE[k] * den_im) / (den_re ** 2 + den_im ** 2);
-    end
-    return sum;
-  endfunction
-
-  function automatic real out_re(input real f);
-    real sum, den_re, den_im;
-    sum = OUT_DIRECT;
-    for (int k = 0; k < OUT_POLES; k++) begin
-      den_re = -OUT_POLE_RE[k];
-      den_im = f - OUT_POLE_IM[k];
-      sum += (OUT_RES_RE[k] * den_re + OUT_RES_IM[k] * den_im) / (den_re ** 2 + den_im ** 2);
-    end
-    return sum;
-  endfunction
-
-  function automatic real out_im(input real f);
-    real sum, den_re, den_im;
-    sum = 0.0;
-    for (int k = 0; k < OUT_POLES; k++) begin
-      den_re = -OUT_POLE_RE[k];
-      den_im = f - OUT_POLE_IM[k];
-      sum += (OUT_RES_IM[k] * den_re - OUT_RES_RE[k] * den_im) / (den_re ** 2 + den_im ** 2);
-    end
-    return sum;
-  endfunction
-
-  function automatic real hn_magnitude(input real f);
-    return $sqrt(hn_re(f) ** 2 + hn_im(f) ** 2);
-  endfunction
-
-  function automatic real hout_magnitude(input real f);
-    return $sqrt(out_re(f) ** 2 + out_im(f) ** 2);
+  function automatic real magnitude(input int path, input real f);
+    return $sqrt(response(path, REAL, f) ** 2 + response(path, IMAG, f) ** 2);
   endfunction
 
   // --------------------------------------------------------------------------
@@ -132,15 +109,15 @@ module rfd_div2 (
   // --------------------------------------------------------------------------
 
   function automatic bit divides_rule(input real k, input real fin);
-    return k * hn_magnitude(fin / 2.0) >= 1.0;
+    return k * magnitude(LOOP, fin / 2.0) >= 1.0;
   endfunction
 
   function automatic bit no_latch_rule(input real k, input real fin);
-    return LATCH_LOOP_FACTOR * k ** 2 * hn_re(fin) < 1.0;
+    return LATCH_LOOP_FACTOR * k ** 2 * response(LOOP, REAL, fin) < 1.0;
   endfunction
 
   function automatic bit lower_edge_rule(input real fin);
-    return hout_magnitude(1.5 * fin) <= LOWER_EDGE_RATIO * hout_magnitude(fin / 2.0);
+    return magnitude(OUTPUT, 1.5 * fin) <= LOWER_EDGE_RATIO * magnitude(OUTPUT, fin / 2.0);
   endfunction
 
   function automatic bit in_curve(input real fin, input real input_amplitude);

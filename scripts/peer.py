@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import sys
 import threading
 import time
@@ -12,7 +13,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import lockdeck
+import model_bench
 import rfdmeas as meas
+from rfdmodel import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 LOG  = "peer_points.log"
@@ -24,6 +27,10 @@ LOG  = "peer_points.log"
 PIN_LOW_DBM  = -40.0
 PIN_HIGH_DBM = -5.0
 PIN_STEP_DB  = 0.25
+PIN_SCAN_DB  = 5.0
+
+# the model testbench searches its sensitivity at this input frequency
+MODEL_FIN_HZ = 40e9
 
 DIVIDERS = {
     "rfd_div2":     ["cells/rfd_div2.spice"],
@@ -46,9 +53,11 @@ class Stopped(SearchError):
 def lowest_dividing(divides, low=PIN_LOW_DBM, high=PIN_HIGH_DBM, step=PIN_STEP_DB):
     """Lowest power on the grid low, low + step, ... high at which divides(pin) holds.
 
-    Both ends are run first: the low end must fail and the high end must
-    divide, or the search raises SearchError. Division is taken to hold at
-    every power above the lowest one.
+    Both ends are run first, and the low end must fail. When the high end
+    fails too, the grid is stepped down by PIN_SCAN_DB to the first dividing
+    power, because a resistive-load core can lose division at high power;
+    with none the search raises SearchError. Division is taken to hold at
+    every power between the lowest one and the dividing power found.
     """
     if not high > low:
         raise ValueError(f"the search range {low} to {high} dBm is empty or reversed")
@@ -59,12 +68,20 @@ def lowest_dividing(divides, low=PIN_LOW_DBM, high=PIN_HIGH_DBM, step=PIN_STEP_D
     def level(index):
         return low + index * step
 
-    if not divides(level(count)):
-        raise SearchError(f"no division at the top of the search range, {high:g} dBm")
+    top_divides = divides(level(count))
     if divides(level(0)):
         raise SearchError(f"division already at the bottom of the search range, {low:g} dBm")
+    passing = count if top_divides else None
+    stride = max(1, round(PIN_SCAN_DB / step))
+    index = count - stride
+    while passing is None and index > 0:
+        if divides(level(index)):
+            passing = index
+        index -= stride
+    if passing is None:
+        raise SearchError(f"no division in the search range, {low:g} to {high:g} dBm")
 
-    failing, passing = 0, count
+    failing = 0
     while passing - failing > 1:
         middle = (failing + passing) // 2
         if divides(level(middle)):
@@ -153,9 +170,23 @@ def main():
 
     divider = futures["rfd_div2"].result()
     peer = futures["rfd_div2_res"].result()
-    meas.report({"sensitivity_dbm":      divider,
-                 "peer_sensitivity_dbm": peer,
-                 "advantage_db":         peer - divider})
+
+    # the model fitted at the same corner, against the divider's own search
+    if fin != MODEL_FIN_HZ:
+        raise meas.MeasureError(f"the model's sensitivity is searched at "
+                                f"{MODEL_FIN_HZ / 1e9:g} GHz, not {fin / 1e9:g} GHz")
+    corner = os.environ.get("SIGNOFF_CORNER") or "unnamed"
+    try:
+        _, figures = model_bench.model_at_corner(run_dir / "model", corner)
+    except ModelError as error:
+        raise meas.MeasureError(f"model: {error}") from None
+    model = figures["sensitivity_40g_dbm"]
+
+    meas.report({"sensitivity_dbm":       divider,
+                 "peer_sensitivity_dbm":  peer,
+                 "advantage_db":          peer - divider,
+                 "model_sensitivity_dbm": model,
+                 "sensitivity_error_db":  model - divider})
 
 
 if __name__ == "__main__":

@@ -58,9 +58,20 @@ def test_search_that_cannot_bracket_fails(threshold):
         peer.lowest_dividing(above(threshold), -40.0, 0.0, 0.25)
 
 
-def test_division_only_at_low_power_cannot_bracket():
-    with pytest.raises(peer.SearchError, match="top of the search range"):
+def test_division_closed_at_high_power_is_found_below_the_top():
+    divides = Divider(lambda pin: -31.3 <= pin <= -12.0)
+    found = peer.lowest_dividing(divides, -40.0, 0.0, 0.25)
+    assert -31.3 <= found < -31.3 + 0.25
+
+
+def test_division_only_at_the_bottom_fails():
+    with pytest.raises(peer.SearchError, match="bottom of the search range"):
         peer.lowest_dividing(Divider(lambda pin: pin < -20.0), -40.0, 0.0, 0.25)
+
+
+def test_no_division_anywhere_fails():
+    with pytest.raises(peer.SearchError, match="no division"):
+        peer.lowest_dividing(Divider(lambda pin: False), -40.0, 0.0, 0.25)
 
 
 def test_swapped_range_is_refused():

@@ -39,23 +39,29 @@ unit of `rfd_bias`.
 | rfd_outbuf | vcc gnd ldp ldn outp outn vbnh | pre-amplifier at 2.1 mA, output pair at 6.0 mA with 125 ohm loads |
 | rfd_bias | vcc gnd iref pd vbnh | mirror master, power-down switch |
 | rfd_div2 | vcc gnd inp inn outp outn iref pd | the divider |
+| rfd_rcore, rfd_div2_res | as rfd_core, rfd_div2 | resistive-load peer at the same 5 mA core current, schematic only |
 
 ## 2 Results
 
 The tables below give the worst figure of each row over the corners, samples
-and conditions it names. They come from `make signoff` at commit 3343fe3,
-which runs `signoff run` on both configurations and leaves the full tables in
-`build/signoff/*/spec/table.md`. Every figure is on the extracted core: the
-drawn rfd_core is extracted by `signoff extract` (Magic, capacitance only)
-and the other blocks are transistors from their schematics with estimated
-wire loads. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
+and conditions it names, and follow section 4 of the datasheet
+(`doc/datasheet.rst`). The transistor rows come from `make signoff` at
+commit 3343fe3, whose circuit is unchanged since, which runs `signoff run` on
+both configurations and leaves the full tables in
+`build/signoff/*/spec/table.md`. The model and peer rows come from the edge,
+model and peer testbenches (`signoff sim`, one corner each, at commit
+e3b5343). Every transistor figure is on the extracted core: the drawn
+rfd_core is extracted by `signoff extract` (Magic, capacitance only) and the
+other blocks are transistors from their schematics with estimated wire
+loads. The peer is schematic, and the model rows are the model's. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
 slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
 `signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match,
 the extraction, division on the extracted core at 38, 39.25 and 40.5 GHz and
 -10 dBm at every corner (worst 0.070 deg, fast_cold, 39.25 GHz), and the
-planted layout fault caught. `signoff/divider.toml` ended in SIGNOFF OPEN,
-which is not a sign-off: the model's row stands in `signoff/pending`.
+planted layout fault caught. `signoff/divider.toml` ends in SIGNOFF OPEN,
+which is not a sign-off, while `signoff/pending` lists a row under which
+something fails (section 2.2).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -70,9 +76,9 @@ which is not a sign-off: the model's row stands in `signoff/pending`.
 | Phase margin of the active-load loop | at least 45 deg | 75.0 deg | fast_cold |
 | Largest npn13G2 Vce, dividing at 3.6 V, 125 C | at most 1.5 V | 1.20 V | slow_hot, -10 dBm |
 | Supply current, 3.3 V, typical | at most 28 mA | 22.2 mA | tt |
-| Model's upper edge against the transistors' | within 8% | not built | |
-| Sensitivity advantage over the resistive-load peer (stretch) | at least 4 dB | not built | |
-| Model's locking range at 0 dBm (stretch) | at least 2:1 | not built | |
+| Model's upper edge at 0 dBm against the transistors' | within 8% | 0.24% (77.14 against 77.32 GHz) | tt |
+| Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | PEER_WORST | PEER_WHERE |
+| Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.62 (21.3 to 77.1 GHz) | tt |
 
 The project adds rows of its own for levels, power-down, the kick, the stress
 runs, forward base-collector bias while dividing, and margins of 3 dB in
@@ -96,6 +102,9 @@ input power and 10% in frequency, from the same run.
 | Division at 27 GHz, 0 dBm | drift at most 5 deg | 0.07 deg | fast_cold |
 | Division at 50.6 GHz, 0 dBm | drift at most 5 deg | 0.84 deg | slow_hot |
 | Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.77 deg | slow_cold |
+| Model's lower edge at 0 dBm against the transistors' | within 8% | 1.26% (21.29 against 21.02 GHz) | tt |
+| Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.50 dBm | slow_hot |
+| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | AGREE_WORST | AGREE_WHERE |
 
 ### 2.1 The drawn core
 
@@ -162,10 +171,8 @@ pair's forward bias with the input off reaches 0.32 V at ss devices with bcs
 passives, -40 C and 3.0 V, over the project's 0.3 V bound, and is listed in
 `signoff/pending` (design notes 3).
 
-Not built yet, and listed in `signoff/pending`: the fit that gives the
-real-number model its parameters at each corner (the model and its Icarus
-testbench are written, section 5), the edge testbench, the resistive-load
-peer, the circuit fault that moves a figure of the model, and the datasheet.
+`signoff/pending` still lists the lower pair's forward bias at that crossing.
+The full model, edge and peer figures at each corner are in the datasheet.
 
 ## 3 Tools
 
@@ -178,6 +185,7 @@ peer, the circuit fault that moves a figure of the model, and the datasheet.
 | KLayout's Python module (the Python named by `PYTHON_EXE`) | `layout/rfd_core.py`, with the kit's PCell library, and the layout picture |
 | KLayout, Magic and netgen | run by `signoff` for DRC, LVS and extraction of the drawn core |
 | Icarus Verilog 13 | the real-number model and its testbench (`iverilog -g2012`, `vvp`) |
+| Matplotlib | `make plots` only, for the datasheet's curves; CI does not use it |
 | GNU make | the commands below |
 
 `signoff run` ends with one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR.
@@ -202,76 +210,23 @@ Both draw the core first (`make layout`, into `build/gds/`). Testbenches are
 plain ngspice decks in `benches/`, and their post scripts are in `scripts/`.
 `make layout-png` redraws `doc/rfd_core_layout.png` from the GDS.
 `make margins` and `make crossings` run outside CI (about 23 and 6 minutes on 8 cores)
-and rewrite `doc/margins.rst` and `doc/crossings.rst`. The review of the plan is in `doc/design_review.rst`,
+and rewrite `doc/margins.rst` and `doc/crossings.rst`. `make plots` runs the
+model testbench at each corner and the lock testbench at typical, reads the
+transistor points that `make margins` left in `build/margins/points.csv`,
+and redraws `doc/sensitivity.png` and `doc/output_40g.png`. The review of the plan is in `doc/design_review.rst`,
 and each design failure met so far, with cause and fix, in
 `doc/design_notes.rst`.
 
 ## 5 Real-number model
 
-`model/rfd_div2.sv` is a behavioural model of the divider for chip
-simulation. It divides while its operating point lies inside the locking
-curve, which it evaluates at every rising input edge from the input frequency
-(fin, the inverse of the time since the previous rising edge) and the input
-amplitude. The parameters come from `rfd_div2_params.svh`, which the fit
-writes for each corner into `build/model/CORNER/` and which is found through
-the include path.
-
-The model has the ports below. In Icarus Verilog 13 the amplitude is a plain
-`real` input port.
-
-| Port | Direction | Type | Meaning |
-|---|---|---|---|
-| clock_in | input | logic | sign of the input, high while inp > inn |
-| amplitude | input | real | A, differential peak voltage at inp/inn, in volts |
-| pd | input | logic | power-down, active high |
-| outp, outn | output | logic | divided output |
-
-At each rising edge the quad amplitude is a = |G_in(fin)| A with
-|G_in(f)| = GIN_DC / sqrt(1 + (f / GIN_POLE_HZ)^2), and the conversion gain
-K(a) is the mean of g(a cos theta) cos theta over theta from 0 to pi (a
-96-point midpoint sum), where g is the odd, linearly interpolated table
-G_OFFSET_V/G_GAIN, held beyond its ends. Hn and Hout are the pole-residue
-sums of the HN_ and OUT_ arrays, with f in Hz. The point divides when all
-three rules of the table below hold.
-
-| Rule | Condition | Reason |
-|---|---|---|
-| Division | K(a) \|Hn(fin/2)\| >= 1 | the fin/2 loop regenerates |
-| No latch | 2 K(a)^2 Re{Hn(fin)} < 1 | the offset mode chopped to fin and back does not regenerate |
-| Lower edge | \|Hout(3fin/2)\| <= \|Hout(fin/2)\| / 3 | the 3fin/2 product adds no zero crossings at the output |
-
-While the point divides and pd is low, outp toggles DELAY_S after every
-rising input edge and outn is its complement, so the output period is 2/fin.
-Outside the curve, and before the second rising edge, the outputs hold. With
-pd high both outputs are 1 and still. The outputs start at outp = 0 and
-outn = 1 and are never X or Z.
-
-`make model-tb CORNER=tt` runs the self-checking testbench
-`model/tb_rfd_div2.sv` on `build/model/CORNER/grid.txt` (the fit's grid, one
-point a line as `fin_hz amplitude_v expected`, with 1 for division). It runs
-64 input cycles at every point and leaves the output edges of the first two
-out of the judgement. A dividing point must toggle with a period within 0.1%
-of 2/fin and complementary outputs, and a still point must show no edge. It
-then checks pd at 40 GHz and 0 dBm and searches the model's own output edges
-at 0 dBm for the band (from 40 GHz outward, within 5 to 300 GHz, to 0.1%) and
-at 40 and 40.5 GHz for the lowest dividing power (within -60 to +10 dBm, to
-0.05 dB). The source amplitude at pin dBm is
-A = SOURCE_GAIN sqrt(800 10^(pin/10) 1e-3). The testbench prints the figures
-below, a `miss:` line for every point that misses, and a `search_failed:`
-line for a search that cannot bracket its edge. Any miss, unknown output,
-failed pd check or failed search ends the run with `$fatal`, and the target
-fails.
-
-| Figure | Meaning |
-|---|---|
-| grid_points | points run from the grid |
-| grid_misses | points that did not behave as expected |
-| pd_check | 1 when pd high holds both outputs at 1 and division resumes after it |
-| unknown_outputs | times an output was seen X or Z |
-| upper_edge_hz, lower_edge_hz | band at 0 dBm |
-| sensitivity_40g_dbm, sensitivity_40g5_dbm | lowest dividing power at 40 and 40.5 GHz |
-
-Icarus 13 does not take unpacked array parameters. The target therefore
-compiles against a copy of the fit's include in `build/model-tb/CORNER/`, in
-which the table localparams are initialised variables. Other simulators can
-read the fit's file as it is.
+`model/rfd_div2.sv` is the divider's real-number model for chip simulation;
+its ports, equations and agreement with the transistors are in section 10 of
+the datasheet, and the reasons for its rules in design notes 5. The model
+testbench (`scripts/model_bench.py`, run by `signoff` at every corner) runs
+the block AC deck `benches/model_ac.sp` through the corner's header and
+netlist, fits the parameters (`scripts/rfdmodel.py`), writes
+`rfd_div2_params.svh` and the sweep's grid into its run folder, and runs the
+self-checking Icarus testbench `model/tb_rfd_div2.sv`, which must divide at
+every grid point inside the curve, stay still outside it, follow pd and
+never drive an unknown output. `make model-tb CORNER=tt MODEL_DIR=DIR` runs
+the same testbench on a fitted folder by hand.

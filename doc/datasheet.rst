@@ -67,9 +67,11 @@ Output load            one copy of the input buffer (100 ohm termination)
 
 The table gives the worst figure over the corners unless a condition is
 named. The division, swing, current, stability and stress figures come from
-``make signoff`` at commit 3343fe3, whose circuit is unchanged since. The
-locking range comes from the edge testbench and the model figures from the
-model testbench (``signoff sim`` at commit 0428717).
+``make signoff`` at commit 3343fe3, whose circuit is unchanged since, and the
+lowest dividing powers from ``make margins`` at commit 5b4f3dc. The locking
+range comes from the edge testbench, the model figures from the model
+testbench (``signoff sim`` at commit 0428717) and the peer figures from the
+peer testbench (``signoff sim`` at commit 5ea1190).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
@@ -89,7 +91,7 @@ Supply current, power-down             pd high, 3.6 V              0.61 uA      
 Active-load loop phase margin          input off                   75.0 deg        extracted
 Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.20 V          extracted
 Core area                              drawn rfd_core              1654 um2        extracted
-Sensitivity advantage over the         40 GHz, tt                  PEER_TT         schematic
+Sensitivity advantage over the         40 GHz, each corner         5.5 dB worst    schematic
 resistive-load peer                                                                peer
 =====================================  ==========================  ==============  =========
 
@@ -125,6 +127,20 @@ upper edge at 0 dBm lies between 69.8 and 72.7 GHz at slow_hot and between
 86.1 and 86.9 GHz at fast_cold, 3 to 7% and 11% below the model. The lower
 edge at slow_hot is 22.2 GHz with an island at 19.0 GHz, against the model's
 17.2 GHz.
+
+The peer testbench finds the lowest dividing power at 40 GHz of the divider
+and of its resistive-load peer (rfd_div2_res, schematic, the same 5 mA core
+current) by bisection of the lock testbench to 0.25 dB, and compares the
+model's figure at the same corner with the divider's. Its results are below.
+
+=========  ===========  ===========  =========  ==========  ===========
+Corner     Divider      Peer         Advantage  Model       Model error
+=========  ===========  ===========  =========  ==========  ===========
+tt         -19.75 dBm   -12.75 dBm   7.0 dB     -19.24 dBm  +0.51 dB
+slow_hot   -13.25 dBm   -7.75 dBm    5.5 dB     -13.60 dBm  -0.35 dB
+slow_cold  -19.25 dBm   -11.75 dBm   7.5 dB     -19.17 dBm  +0.08 dB
+fast_cold  -23.50 dBm   -16.25 dBm   7.25 dB    -24.16 dBm  -0.66 dB
+=========  ===========  ===========  =========  ==========  ===========
 
 6. Output
 =========

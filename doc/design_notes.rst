@@ -515,3 +515,34 @@ to 8% of the transistors' edge at typical.
   delay.
 - The Icarus sweep took 73 s for 1117 grid points; the grid is now 31 fins
   by 21 amplitudes.
+
+6. The resistive-load peer
+==========================
+
+rfd_rcore keeps the quad and lower pair of rfd_mixer and replaces the active
+load by 280 ohm collector resistors to vcc, which put ld 0.70 V below vcc at
+typical for 2.5 mA a side. Its tail takes the whole 5 mA of rfd_core (the
+mixer's 32 units and the load's 22). The peer testbench bisects the lowest
+dividing power at 40 GHz for both dividers from -40 to -5 dBm, to 0.25 dB.
+Sizing was screened with the lock testbench, mostly at typical:
+
+- One device a quad position lost 4 dB to high injection at 2.5 mA. Three a
+  position gained 1.5 dB at typical but no longer divided at 0 dBm, so the
+  peer keeps two, as rfd_mixer does.
+- Three lower-pair devices a side gave no division at 0 dBm at typical;
+  the peer keeps two.
+- A series resistor of about 106 ohm in front of the lower pair lost 1 dB and
+  broke the lock at 0 dBm; the peer has none.
+- A smaller load over a common drop resistor lost 0.5 to 1 dB. The ld pole
+  already sits near 12 GHz, so a larger load would add little at fin/2.
+
+The peer's lock at high power is weak. At 0 dBm it breaks into a jittered
+pattern at typical and slow_cold, and at fast_cold it no longer divides at
+-5 dBm, where only 14 mVpp of feedthrough remains, while it divides at
+-7.5 dBm and below. Its lower pair then runs with 0.25 V of forward
+base-collector bias at rest and 0.61 V while dividing, from its large ld
+swing; the cause is not confirmed further. The first peer testbench, which
+needed division at its -5 dBm end, therefore could not bracket fast_cold. The
+search now steps down from the top in 5 dB steps to the first dividing power
+before it bisects, so a curve closed at high power still gives its lower end.
+The peer stays a reference design and is not mended.

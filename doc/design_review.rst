@@ -147,8 +147,8 @@ design with the shortest run that shows it.
      - A is the differential peak voltage at inp/inn and G_in is taken from
        those pins; the 40 GHz sensitivity is compared with the transistors'.
      - model_sensitivity_agreement row (project), peer testbench.
-     - Met at typical: the model reads -19.24 dBm against -19.75 dBm for the
-       transistors, 0.51 dB (section 5).
+     - Met at every corner: 0.66 dB worst (fast_cold, -24.16 against
+       -23.50 dBm at 40 GHz), 0.51 dB at typical (section 5).
    * - S4
      - The Vce row passes on a divider that is not dividing.
      - medium
@@ -309,7 +309,7 @@ Once the core was drawn, every row ran again with the extracted core in
 every testbench (``make signoff`` at commit 3343fe3: ``signoff run`` on
 ``signoff/core.toml`` and ``signoff/divider.toml``; the other blocks stay
 schematic). The model rows come from the edge, model and peer testbenches
-at typical (``signoff sim`` at commit e3b5343). The table gives each finding's result there; the tables above
+(``signoff sim`` at commits 0428717 and 5ea1190). The table gives each finding's result there; the tables above
 keep the schematic results they were closed with.
 
 .. list-table::
@@ -361,8 +361,8 @@ keep the schematic results they were closed with.
        design notes 5.3; the paper's rule gave 37.6 GHz.
    * - S3
      - model_sensitivity_agreement row, peer testbench
-     - Met at typical: -19.24 dBm for the model against -19.75 dBm for the
-       transistors at 40 GHz, 0.51 dB.
+     - Met at every corner: 0.66 dB worst (fast_cold), 0.51 dB at typical
+       (-19.24 against -19.75 dBm at 40 GHz).
    * - S4
      - stress_division and stress_swing rows
      - Met: 0.14 deg and 420 mVpp worst.

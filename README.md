@@ -49,8 +49,8 @@ and conditions it names, and follow section 4 of the datasheet
 commit 3343fe3, whose circuit is unchanged since, which runs `signoff run` on
 both configurations and leaves the full tables in
 `build/signoff/*/spec/table.md`. The model and peer rows come from the edge,
-model and peer testbenches (`signoff sim`, one corner each, at commit
-e3b5343). Every transistor figure is on the extracted core: the drawn
+model and peer testbenches (`signoff sim`, one corner each, at commits
+0428717 and 5ea1190). Every transistor figure is on the extracted core: the drawn
 rfd_core is extracted by `signoff extract` (Magic, capacitance only) and the
 other blocks are transistors from their schematics with estimated wire
 loads. The peer is schematic, and the model rows are the model's. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
@@ -77,7 +77,7 @@ something fails (section 2.2).
 | Largest npn13G2 Vce, dividing at 3.6 V, 125 C | at most 1.5 V | 1.20 V | slow_hot, -10 dBm |
 | Supply current, 3.3 V, typical | at most 28 mA | 22.2 mA | tt |
 | Model's upper edge at 0 dBm against the transistors' | within 8% | 0.24% (77.14 against 77.32 GHz) | tt |
-| Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | PEER_WORST | PEER_WHERE |
+| Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | 5.5 dB (-13.25 against -7.75 dBm) | slow_hot |
 | Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.62 (21.3 to 77.1 GHz) | tt |
 
 The project adds rows of its own for levels, power-down, the kick, the stress
@@ -104,7 +104,7 @@ input power and 10% in frequency, from the same run.
 | Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.77 deg | slow_cold |
 | Model's lower edge at 0 dBm against the transistors' | within 8% | 1.26% (21.29 against 21.02 GHz) | tt |
 | Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.50 dBm | slow_hot |
-| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | AGREE_WORST | AGREE_WHERE |
+| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.66 dB (-24.16 against -23.50 dBm) | fast_cold |
 
 ### 2.1 The drawn core
 

@@ -3,7 +3,6 @@
 # model_bench.py  block AC runs, model fit and Icarus sweep
 # ----------------------------------------------------------------------------
 
-import argparse
 import os
 import re
 import shutil

@@ -59,9 +59,11 @@ slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 `signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match,
 the extraction, division on the extracted core at 38, 39.25 and 40.5 GHz and
 -10 dBm at every corner (worst 0.070 deg, fast_cold, 39.25 GHz), and the
-planted layout fault caught. `signoff/divider.toml` ends in SIGNOFF OPEN,
-which is not a sign-off, while `signoff/pending` lists a row under which
-something fails (section 2.2).
+planted layout fault caught. `signoff/divider.toml` ended in SIGNOFF PASS on
+a clean clone at commit fcca65c (CI, 1191 s): all 31 rows, both planted
+circuit faults caught, and the two stretch rows met. `signoff/pending` still
+lists the lower pair's forward bias at one crossing, a project row outside
+the sign-off configurations (section 2.2).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

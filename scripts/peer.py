@@ -147,6 +147,23 @@ def search(top, fin, run_dir, log, stopped):
 
 
 # ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def comparison(divider, peer, model):
+    """Printed figures from the lowest dividing powers in dBm of the three.
+
+    The advantage is positive when the divider needs less power than the
+    peer, and the error is positive when the model needs more than the divider.
+    """
+    return {"sensitivity_dbm":       divider,
+            "peer_sensitivity_dbm":  peer,
+            "advantage_db":          peer - divider,
+            "model_sensitivity_dbm": model,
+            "sensitivity_error_db":  model - divider}
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -182,11 +199,7 @@ def main():
         raise meas.MeasureError(f"model: {error}") from None
     model = figures["sensitivity_40g_dbm"]
 
-    meas.report({"sensitivity_dbm":       divider,
-                 "peer_sensitivity_dbm":  peer,
-                 "advantage_db":          peer - divider,
-                 "model_sensitivity_dbm": model,
-                 "sensitivity_error_db":  model - divider})
+    meas.report(comparison(divider, peer, model))
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_peer.py  peer search, lock deck builder and record reader
+# test_peer.py  peer search, figures, lock deck builder and record reader
 # ----------------------------------------------------------------------------
 
 import math
@@ -85,6 +85,27 @@ def test_failing_point_stops_the_search():
 
     with pytest.raises(meas.MeasureError, match="ngspice failed"):
         peer.lowest_dividing(broken, -40.0, 0.0, 0.25)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("divider, peer_power, advantage",
+                         [(-19.75, -12.5, 7.25), (-12.5, -19.75, -7.25)])
+def test_advantage_is_the_peer_power_above_the_divider(divider, peer_power, advantage):
+    figures = peer.comparison(divider, peer_power, -19.0)
+    assert figures["sensitivity_dbm"] == divider
+    assert figures["peer_sensitivity_dbm"] == peer_power
+    assert figures["advantage_db"] == pytest.approx(advantage)
+
+
+@pytest.mark.parametrize("divider, model, error",
+                         [(-19.75, -19.24, 0.51), (-19.24, -19.75, -0.51)])
+def test_model_error_is_the_model_power_above_the_divider(divider, model, error):
+    figures = peer.comparison(divider, -12.5, model)
+    assert figures["model_sensitivity_dbm"] == model
+    assert figures["sensitivity_error_db"] == pytest.approx(error)
 
 
 # ----------------------------------------------------------------------------

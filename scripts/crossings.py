@@ -301,7 +301,15 @@ def main():
     finally:
         runner.close()
 
-    text, failed = document(outcomes, corners, args.netlist, revision)
+    # the netlist is read from the runs that printed figures
+    try:
+        netlist = simpoint.netlist_of(result.folder for result in runner.results.values())
+    except PointError as error:
+        print(f"crossings.py: {error}", file=sys.stderr)
+        print(f"crossings.py: {DOC} is left as it was", file=sys.stderr)
+        return 1
+
+    text, failed = document(outcomes, corners, netlist, revision)
     (simpoint.ROOT / DOC).write_text(text)
     print(f"wrote {DOC}")
     if failed:

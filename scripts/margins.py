@@ -366,7 +366,14 @@ def main():
         print(f"margins.py: {DOC} is left as it was", file=sys.stderr)
         return 1
 
-    text = document(results, args.netlist, revision)
+    try:
+        netlist = simpoint.netlist_of(result.folder for result in runner.results.values())
+    except PointError as error:
+        print(f"margins.py: {error}", file=sys.stderr)
+        print(f"margins.py: {DOC} is left as it was", file=sys.stderr)
+        return 1
+
+    text = document(results, netlist, revision)
     (simpoint.ROOT / DOC).write_text(text)
     print("\n".join(simpoint.rst_table(table_headers(), table_rows(results))))
     print(f"wrote {DOC} and {OUT}/points.csv")

@@ -197,6 +197,73 @@ def load_config(path, root=ROOT):
 
 
 # ----------------------------------------------------------------------------
+# Netlist of a run
+# ----------------------------------------------------------------------------
+
+CORE             = "rfd_core"
+SCHEMATIC_SUFFIX = ".schematic.spice"
+
+
+def defines(path, cell):
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s", re.IGNORECASE | re.MULTILINE)
+    try:
+        return bool(pattern.search(path.read_text(errors="replace")))
+    except OSError:
+        return False
+
+
+def netlist_kind(folder):
+    """"schematic" or "extracted-core", from the netlists that signoff sim left in folder.
+
+    A cell simulated from its schematic leaves netlists/CELL.schematic.spice,
+    and an extracted one netlists/CELL.spice and cells/CELL/flat.spice. signoff
+    empties the folder before a run, so any mixture of the two is refused.
+    """
+    folder = Path(folder)
+    if not (folder / ".signoff").is_file():
+        raise PointError(f"{folder} is not a signoff run folder")
+    schematic, extracted = set(), set()
+    for path in sorted((folder / "netlists").glob("*.spice")):
+        if path.name.endswith(SCHEMATIC_SUFFIX):
+            cell = path.name[:-len(SCHEMATIC_SUFFIX)]
+            schematic.add(cell)
+        else:
+            cell = path.name[:-len(".spice")]
+            extracted.add(cell)
+        if not defines(path, cell):
+            raise PointError(f"{path} does not define {cell}")
+
+    if CORE not in schematic | extracted:
+        raise PointError(f"{folder} holds no netlist of {CORE}")
+    both = sorted(schematic & extracted)
+    if both:
+        raise PointError(f"{folder} holds both netlists of {', '.join(both)}")
+    for cell in sorted(schematic | extracted):
+        flat = (folder / "cells" / cell / "flat.spice").is_file()
+        if flat != (cell in extracted):
+            raise PointError(f"{folder}: the netlist of {cell} and its extraction disagree")
+
+    if not extracted:
+        return "schematic"
+    if extracted == {CORE}:
+        return "extracted-core"
+    raise PointError(f"{folder}: no name for a run with {', '.join(sorted(extracted))} extracted")
+
+
+def netlist_of(folders):
+    """The netlist kind of several runs, refused unless they all agree."""
+    kinds = {}
+    for folder in folders:
+        kinds.setdefault(netlist_kind(folder), folder)
+    if not kinds:
+        raise PointError("no run folder to take the netlist from")
+    if len(kinds) > 1:
+        found = ", ".join(f"{kind} in {folder}" for kind, folder in sorted(kinds.items()))
+        raise PointError(f"the runs simulated different netlists: {found}")
+    return next(iter(kinds))
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
@@ -219,8 +286,6 @@ def parse_run_options(parser):
 
 def add_run_options(parser, variable, program, corner_help):
     parser.add_argument("--corner", action="append", help=corner_help)
-    parser.add_argument("--netlist", default="extracted-core",
-                        help="words that name the netlist simulated (default extracted-core: the drawn core extracted, the other blocks schematic)")
     parser.add_argument("-j", "--jobs", type=int, default=jobs_default(variable, program),
                         help=f"simulations at a time (default ${variable}, else nproc)")
 

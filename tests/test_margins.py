@@ -2,12 +2,14 @@
 # test_margins.py  sensitivity and band searches on a known divider
 # ----------------------------------------------------------------------------
 
+import shutil
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
 import margins
 import simpoint
@@ -174,3 +176,87 @@ def test_parse_figures():
               "lock_post.py: SIGNOFF_FIN must be positive, not 0.0\n")
     with pytest.raises(simpoint.PointError, match="SIGNOFF_FIN must be positive"):
         simpoint.parse_figures(failed, "lock", "tt")
+
+
+# ----------------------------------------------------------------------------
+# Netlist of a run
+# ----------------------------------------------------------------------------
+
+EXTRACTED = CASES / "run_extracted"
+SCHEMATIC = CASES / "run_schematic"
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    return Path(shutil.copytree(EXTRACTED, tmp_path / "run"))
+
+
+def test_extracted_run_is_named():
+    assert simpoint.netlist_kind(EXTRACTED) == "extracted-core"
+
+
+def test_schematic_run_is_named():
+    assert simpoint.netlist_kind(SCHEMATIC) == "schematic"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_runs_on_different_netlists_are_refused(order):
+    with pytest.raises(simpoint.PointError, match="different netlists"):
+        simpoint.netlist_of([EXTRACTED, SCHEMATIC][::order])
+    assert simpoint.netlist_of([SCHEMATIC, SCHEMATIC]) == "schematic"
+
+
+def test_no_run_is_refused():
+    with pytest.raises(simpoint.PointError, match="no run folder"):
+        simpoint.netlist_of([])
+
+
+def test_missing_folder_is_refused(tmp_path):
+    with pytest.raises(simpoint.PointError, match="not a signoff run folder"):
+        simpoint.netlist_kind(tmp_path / "absent")
+
+
+def test_folder_without_marker_is_refused(extracted):
+    (extracted / ".signoff").unlink()
+    with pytest.raises(simpoint.PointError, match="not a signoff run folder"):
+        simpoint.netlist_kind(extracted)
+
+
+def test_folder_without_netlists_is_refused(extracted):
+    shutil.rmtree(extracted / "netlists")
+    with pytest.raises(simpoint.PointError, match="no netlist of rfd_core"):
+        simpoint.netlist_kind(extracted)
+
+
+def test_extracted_netlist_without_extraction_is_refused(extracted):
+    (extracted / "cells" / "rfd_core" / "flat.spice").unlink()
+    with pytest.raises(simpoint.PointError, match="disagree"):
+        simpoint.netlist_kind(extracted)
+
+
+def test_schematic_netlist_beside_an_extraction_is_refused(extracted, tmp_path):
+    schematic = Path(shutil.copytree(SCHEMATIC, tmp_path / "schematic"))
+    shutil.copytree(extracted / "cells", schematic / "cells")
+    with pytest.raises(simpoint.PointError, match="disagree"):
+        simpoint.netlist_kind(schematic)
+
+
+def test_both_netlists_of_the_core_are_refused(extracted):
+    shutil.copy(SCHEMATIC / "netlists" / "rfd_core.schematic.spice", extracted / "netlists")
+    with pytest.raises(simpoint.PointError, match="both netlists of rfd_core"):
+        simpoint.netlist_kind(extracted)
+
+
+def test_garbled_netlist_is_refused(extracted):
+    (extracted / "netlists" / "rfd_core.spice").write_text("* rfd_core\nX0 a b c\x00\x17\n")
+    with pytest.raises(simpoint.PointError, match="does not define rfd_core"):
+        simpoint.netlist_kind(extracted)
+
+
+def test_other_extracted_cell_has_no_name(extracted):
+    netlists = extracted / "netlists"
+    (netlists / "rfd_shift.schematic.spice").rename(netlists / "rfd_shift.spice")
+    (extracted / "cells" / "rfd_shift").mkdir()
+    (extracted / "cells" / "rfd_shift" / "flat.spice").write_text("* flat\n")
+    with pytest.raises(simpoint.PointError, match="rfd_core, rfd_shift extracted"):
+        simpoint.netlist_kind(extracted)

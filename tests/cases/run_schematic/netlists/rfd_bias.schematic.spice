@@ -1,0 +1,3 @@
+* rfd_bias
+.subckt rfd_bias vcc gnd iref pd vbnh
+.ends rfd_bias

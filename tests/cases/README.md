@@ -26,3 +26,16 @@ it divides, so the testbench must report exactly one miss.
 | rfd_div2_params.svh | sample model parameters at tt |
 | rfd_div2_grid.txt | three dividing points and five still ones, one for each failing rule at least |
 | rfd_div2_grid_planted.txt | one dividing point and one wrong expectation |
+
+The two run folders are cut from `signoff sim` runs of the levels testbench
+at tt, `signoff sim signoff/divider.toml levels --corner tt --samples 0 -j 1
+--out DIR`, once as configured and once with `--schematic`. Each keeps the
+empty `.signoff` marker and, of every netlist, the first line and the
+`.subckt` and `.ends` lines. The schematic run stops in ngspice because the
+levels testbench probes the extracted core's net names, but its netlists are
+written before the simulation starts.
+
+| Folder | Run | Kept |
+|---|---|---|
+| run_extracted | core extracted, the other blocks schematic | `.signoff`, `netlists/`, `cells/rfd_core/flat.spice` |
+| run_schematic | `--schematic` | `.signoff`, `netlists/` |

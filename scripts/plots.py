@@ -6,7 +6,6 @@
 import argparse
 import csv
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -31,6 +30,10 @@ DOC     = ROOT / "doc"
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 COLOURS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue",
            "fast_cold": "tab:green"}
+
+# The stamp names HEAD, so the plots are refused while any of these, which
+# the plots and their runs are made from, differs from it.
+GENERATOR = ("Makefile", "scripts", "benches", "cells", "layout", "signoff")
 
 DIVIDES_DRIFT_DEG = 5.0
 CURVE_FINS        = np.geomspace(10e9, 110e9, 90)
@@ -194,8 +197,7 @@ def main():
     parser = argparse.ArgumentParser(description="Datasheet plots into doc/.")
     parser.add_argument("--jobs", type=int, default=5)
     args = parser.parse_args()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
+    commit = simpoint.clean_commit(GENERATOR)
     points = read_points()
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -305,15 +305,32 @@ def chosen_names(parser, choices, known, what):
 # Generated documents
 # ----------------------------------------------------------------------------
 
-def commit():
+def git(*arguments, root=ROOT):
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                                capture_output=True, text=True, timeout=60)
+        result = subprocess.run(["git", *arguments], cwd=root, capture_output=True,
+                                text=True, timeout=60)
     except FileNotFoundError:
         raise PointError("git is not installed") from None
-    if result.returncode != 0 or not result.stdout.strip():
-        raise PointError(f"git describe failed: {result.stderr.strip()}")
-    return result.stdout.strip()
+    if result.returncode != 0:
+        raise PointError(f"git {arguments[0]} failed: {result.stderr.strip()}")
+    return result.stdout
+
+
+def commit():
+    revision = git("describe", "--always", "--dirty").strip()
+    if not revision:
+        raise PointError("git describe printed no revision")
+    return revision
+
+
+def clean_commit(paths, root=ROOT):
+    """Short hash of HEAD, refused while any of paths differs from it or is untracked."""
+    status = git("status", "--porcelain", "--", *paths, root=root)
+    changed = [line[3:] for line in status.splitlines()]
+    if changed:
+        raise PointError(f"uncommitted changes in {', '.join(changed)}: commit them first, "
+                         "so that the stamp names a commit that holds them")
+    return git("rev-parse", "--short", "HEAD", root=root).strip()
 
 
 def generated_header(command, revision, day=None):

@@ -193,7 +193,7 @@ The full model, edge and peer figures at each corner are in the datasheet.
 `signoff run` ends with one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR.
 Only SIGNOFF PASS is signed off. While rows stand in `signoff/pending` it
 prints SIGNOFF OPEN, which is not a sign-off. CI (`.ci/run`) installs Icarus
-Verilog when it is missing, pytest and NumPy, checks that `PYTHON_EXE` has the klayout module, then runs
+Verilog and git when they are missing, pytest and NumPy, checks that `PYTHON_EXE` has the klayout module, then runs
 `make check`, which draws the core, runs the tests, prints `signoff/pending`
 and runs `signoff run` on `signoff/core.toml` and `signoff/divider.toml`, and
 fails on SIGNOFF FAIL or ERROR.
@@ -212,10 +212,13 @@ Both draw the core first (`make layout`, into `build/gds/`). Testbenches are
 plain ngspice decks in `benches/`, and their post scripts are in `scripts/`.
 `make layout-png` redraws `doc/rfd_core_layout.png` from the GDS.
 `make margins` and `make crossings` run outside CI (about 23 and 6 minutes on 8 cores)
-and rewrite `doc/margins.rst` and `doc/crossings.rst`. `make plots` runs the
+and rewrite `doc/margins.rst` and `doc/crossings.rst`, each naming the netlist
+that its run folders show was simulated. `make plots` runs the
 model testbench at each corner and the lock testbench at typical, reads the
 transistor points that `make margins` left in `build/margins/points.csv`,
-and redraws `doc/sensitivity.png` and `doc/output_40g.png`. The review of the plan is in `doc/design_review.rst`,
+and redraws `doc/sensitivity.png` and `doc/output_40g.png`, stamped with the
+commit at HEAD. It refuses to run while `Makefile`, `scripts/`, `benches/`,
+`cells/`, `layout/` or `signoff/` differ from that commit. The review of the plan is in `doc/design_review.rst`,
 and each design failure met so far, with cause and fix, in
 `doc/design_notes.rst`.
 

@@ -340,8 +340,9 @@ The first layout passed DRC and LVS, but core_lock failed at slow_hot: no
 division at 38 to 40.5 GHz and -10 dBm (``signoff run signoff/core.toml``).
 The lowest dividing power at 40.5 GHz at slow_hot was about -8.5 dBm on the
 extracted netlist and -14.5 dBm with every wiring capacitor removed from the
-same netlist (lock testbench run by hand, capacitors edited out). Two causes
-were found by removing groups of capacitors:
+same netlist, both from the lock testbench. No record is kept of the edited
+netlists or of the commands that ran them. Two causes were found by removing
+groups of capacitors:
 
 - Coupling between the two nets of a pair. The partner tracks ran 0.4 um
   apart: ep to en 3.5 fF, xp to xn 2.6 fF, lbp to lbn 2.8 fF and qbp to qbn

@@ -9,8 +9,9 @@ RFD2 Design Review
 1. First review
 ===============
 
-The plan was reviewed before any design work, by reading and by hand
-calculation from the kit's model cards. Each finding below names the failing
+The plan was reviewed by reading it and the kit's model cards. No record is
+kept of any calculation made for the review, and this table was first
+committed after the first cut of the cells. Each finding below names the failing
 case, its severity, the fix, the run or test that covers it and the result of
 the ``signoff run`` on ``signoff/divider.toml`` recorded in the README
 (schematic figures). A finding whose run belongs to a part that is not built
@@ -246,7 +247,8 @@ the run that covers it and the result on the schematic.
 =========================================
 
 The plan for closing corners and mismatch was reviewed once more by reading
-and by hand calculation against the first cut's figures.
+it against the first cut's figures. No record is kept of any calculation
+made for this review.
 
 .. list-table::
    :header-rows: 1

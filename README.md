@@ -234,4 +234,4 @@ netlist, fits the parameters (`scripts/rfdmodel.py`), writes
 self-checking Icarus testbench `model/tb_rfd_div2.sv`, which must divide at
 every grid point inside the curve, stay still outside it, follow pd and
 never drive an unknown output. `make model-tb CORNER=tt MODEL_DIR=DIR` runs
-the same testbench on a fitted folder by hand.
+the same testbench on a fitted folder, outside signoff.

@@ -16,8 +16,10 @@ uses the kit, whose HBT corner library it reads through `PDK_ROOT`.
 
 The model files are not simulator output. `rfd_div2_params.svh` is a sample
 of the model fit's include at tt, in the format that the fit writes. The two
-grids were written by hand for the Icarus testbench, and
-`test_model_sv.py` checks every expectation against the three rules in NumPy.
+grids were written for the Icarus testbench, each point of
+`rfd_div2_grid.txt` chosen at least 5% clear of the threshold that decides
+it, and `test_model_sv.py` checks that margin and every expectation against
+the three rules in NumPy.
 In `rfd_div2_grid_planted.txt` the point at 40.5 GHz is marked still although
 it divides, so the testbench must report exactly one miss.
 

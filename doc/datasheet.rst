@@ -205,6 +205,8 @@ divides when all of these hold:
 - |Hout(3fin/2)| <= |Hout(fin/2)| / 3 (the output keeps one crossing a
   half period).
 
+The second and third rules are the project's own (design notes 5.2 and 5.3).
+
 Its upper edge at 0 dBm, typical, lies 0.2% from the transistors' and its
 lower edge 1.3% (edge testbench). The delay is a first-harmonic estimate at
 40 GHz and has not been compared with the transistors.

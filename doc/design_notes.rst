@@ -169,8 +169,12 @@ about 30 GHz, each in a lock run with ld and lb probed.
   poles are highest at the fast process.
 - An output dominated by 3fin/2 (a variant with the lower pair AC-coupled, at
   25 GHz). ld carried 246 mV at 3fin/2 against 195 mV at fin/2, so the output
-  crossed zero three times a period. This is the paper's rule that the loop
-  gain at 3fin/2 must stay below one.
+  crossed zero three times a period. This is the lower limit given in
+  Section 1 of "Comparison of GaInP/GaAs HBT RFDs with resistive loads and
+  shunt-shunt feedback active loads" (Wei, Meng, Chang, Huang, Microwave and
+  Optical Technology Letters, 2008): the minimum operating frequency occurs
+  when the 3/2 harmonic component is no longer suppressed by the low-pass
+  filter.
 - An unlocked pair near fin/2 (a variant with more transimpedance and the
   first cut's series resistor, at 27 GHz): components at 12.5 and 14 GHz
   in place of 13.5 GHz.
@@ -467,11 +471,12 @@ edge at 0 dBm, typical, was 112.7 GHz against 77.3 GHz for the transistors:
 on lb and a fin tone of about 0.17 V on x, and at 40 and 46 GHz neither. The
 lower pair's offset is chopped by the quad to fin, returns through the loop
 and is chopped back to DC, a latch that steals the lower pair from the fin/2
-mode. Its first-harmonic loop gain is 2 K(a)^2 Re{Hn(fin)}, the quad giving
-2K from DC to fin and K from fin back to DC. Near 77 GHz that gain reaches 1
-(0.99 at 77 GHz, typical), and above it the transistors lose lock (1080 deg of
-drift at 77.7 GHz). The model divides only while the latch gain stays
-below 1, and the upper edge at 0 dBm, typical, moved to 77.1 GHz.
+mode. Its first-harmonic loop gain, the project's own latch rule, is
+2 K(a)^2 Re{Hn(fin)}, the quad giving 2K from DC to fin and K from fin back
+to DC. Near 77 GHz that gain reaches 1 (0.99 at 77 GHz, typical), and above
+it the transistors lose lock (1080 deg of drift at 77.7 GHz). The model
+divides only while the latch gain stays below 1, and the upper edge at
+0 dBm, typical, moved to 77.1 GHz.
 
 A harmonic transfer matrix of the same loop with the quad as a periodic gain
 (13 harmonics) was tried as a start-up rule first. It puts the offset
@@ -482,17 +487,22 @@ was not kept.
 5.3 Lower edge: extra crossings
 -------------------------------
 
-The paper's rule, the 3fin/2 product suppressed to a loop gain
-K |Hn(3fin/2)| < 1, puts the lower edge at 0 dBm, typical, at 37.6 GHz
-against 21.0 GHz for the transistors: 79% too high. Three rules were
-tried against the transistor search of the lower edge at tt, 0 dBm:
+Section 1 of "Comparison of GaInP/GaAs HBT RFDs with resistive loads and
+shunt-shunt feedback active loads" (Wei, Meng, Chang, Huang, Microwave and
+Optical Technology Letters, 2008) states that the minimum operating
+frequency occurs when the 3/2 harmonic component is no longer suppressed by
+the low-pass filter. Taken as a loop gain, K |Hn(3fin/2)| < 1, that limit
+puts the lower edge at 0 dBm, typical, at 37.6 GHz against 21.0 GHz for the
+transistors: 79% too high. Three rules were tried against the transistor
+search of the lower edge at tt, 0 dBm:
 
-- the paper's rule, K |Hn(3fin/2)| < 1: 37.6 GHz, 79% high;
+- the letter's limit taken as a loop gain, K |Hn(3fin/2)| < 1: 37.6 GHz,
+  79% high;
 - the fin/2 eigenvalue of the harmonic transfer matrix leaving the real
   axis (the mode no longer locked to fin/2): 30 GHz, 43% high;
-- the output's 3fin/2 product at most a third of its fin/2 product,
-  |Hout(3fin/2)| <= |Hout(fin/2)| / 3, from the small-signal path to the
-  outputs: 21.3 GHz, 1.3% high.
+- the project's own rule of a third, the output's 3fin/2 product at most a
+  third of its fin/2 product, |Hout(3fin/2)| <= |Hout(fin/2)| / 3, from the
+  small-signal path to the outputs: 21.3 GHz, 1.3% high.
 
 Below the edge the transistors still divide. At 20.95 GHz, typical, the
 output holds only lines at 10.47, 31.42 and 52.37 GHz, but the 3fin/2 line is
@@ -500,7 +510,7 @@ output holds only lines at 10.47, 31.42 and 52.37 GHz, but the 3fin/2 line is
 edge, and the lock figure, which counts rising crossings, no longer sees one
 period per crossing. A next stage would count the same extra edges. A third
 is the ratio at which a wave cos x + c cos 3x in phase gets extra crossings.
-The third rule is kept, and the project's ``model_lower_edge`` row holds it
+The rule of a third is kept, and the ``model_lower_edge`` row holds it
 to 8% of the transistors' edge at typical.
 
 5.4 Verilog and Icarus

@@ -359,8 +359,12 @@ keep the schematic results they were closed with.
    * - S2
      - model_lower_edge row, edge testbench
      - Met: the model's lower edge at 0 dBm, typical, is 21.29 GHz against
-       21.02 GHz for the transistors, 1.26%, with the output-harmonic rule of
-       design notes 5.3; the paper's rule gave 37.6 GHz.
+       21.02 GHz for the transistors, 1.26%, with the project's own
+       output-harmonic rule of design notes 5.3. The 3/2-harmonic limit of
+       "Comparison of GaInP/GaAs HBT RFDs with resistive loads and
+       shunt-shunt feedback active loads" (Wei, Meng, Chang, Huang, Microwave
+       and Optical Technology Letters, 2008), Section 1, taken as a loop
+       gain, gave 37.6 GHz.
    * - S3
      - model_sensitivity_agreement row, peer testbench
      - Met at every corner: 0.66 dB worst (fast_cold), 0.51 dB at typical

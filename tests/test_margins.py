@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_margins.py  sensitivity and band searches on a known divider
+# test_margins.py  margin searches on a known divider, and run folders
 # ----------------------------------------------------------------------------
 
 import shutil

@@ -63,13 +63,17 @@ lock-copy:
 # ----------------------------------------------------------------------------
 # Margins and crossings, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: margins crossings model-tb plots
+.PHONY: margins crossings offsets model-tb plots
 
 margins: $(GDS)
 	$(PYTHON) scripts/margins.py $(if $(CORNER),--corner $(CORNER))
 
 crossings: $(GDS)
 	$(PYTHON) scripts/crossings.py $(if $(CORNER),--corner $(CORNER))
+
+# static offsets and each device group's share, 100 samples a slow corner
+offsets: $(GDS)
+	$(SIGNOFF) sim benches/offset.toml offset --corner slow_hot,slow_cold -j $(JOBS) --out build/offsets
 
 # datasheet curves; the transistor points come from make margins
 plots: $(GDS) layout-png

@@ -557,3 +557,164 @@ needed division at its -5 dBm end, therefore could not bracket fast_cold. The
 search now steps down from the top in 5 dB steps to the first dividing power
 before it bisects, so a curve closed at high power still gives its lower end.
 The peer stays a reference design and is not mended.
+
+7. Mismatch at the slow corners
+===============================
+
+The figures in this section are from the lock testbench on the extracted
+core, with the other blocks schematic, run with ``signoff sim`` and 100
+fixed-seed samples (the project's own draw, seeds 1 to 100) unless a line
+says otherwise. The circuit changes that they led to are rhigh series
+resistors in rfd_shift and a longer feedback resistor in rfd_load (note 7.4).
+
+7.1 The failing samples
+-----------------------
+
+Before the changes of this section, division at 40 GHz and -10 dBm failed
+in 3 of 100 samples at slow_hot (samples 65, 94 and 97) and in none of 100
+at slow_cold. At 40.5 GHz and -13 dBm, 3 dB below the specified power,
+16 of 30 samples failed at slow_hot, although the circuit without mismatch
+divides there.
+
+Two kinds of failure were seen. At slow_hot, sample 65 holds no fin/2 at
+all once it has settled. Its lb node carries -1 mV of DC and 7 mV of fin,
+and a 12 ns run shows the fin/2 component, started by the imbalance,
+shrinking about five times each nanosecond. The same sample divides at
+-8 dBm, and so does sample 94. An ideal current of up to 60 uA between ldp
+and ldn, added in a copy of the deck to cancel the DC at ld, did not bring
+division back. At slow_cold, in the samples that failed after the changes
+of note 7.4 (samples 6, 9, 31 and 97 of its 2.85 um variant), the fin/2
+component is present but lb carries 43 to 75 mV of DC and the output crossings come 40 to 62 ps
+apart in place of 50 ps.
+
+7.2 Offsets with the input off
+------------------------------
+
+``make offsets`` runs the offset testbench (``scripts/offset_bench.py``)
+in 100 samples at slow_hot and slow_cold. Each sample is one operating
+point with the whole mismatch draw and one more for each HBT group with that
+group's emitter areas set back to nominal. A group's share is the
+difference between the two. The table gives the standard deviation over the
+100 samples and the largest magnitude, in mV, at slow_hot, for the circuit
+of commit a9483d2, before the changes of note 7.4.
+
+=====================  ============  ==============
+Offset                 Sigma (mV)    Largest (mV)
+=====================  ============  ==============
+ld                     37.1          128.9
+lb                     35.7          117.1
+level shift (ld - lb)  4.7           11.8
+quad share on lb       30.1          88.7
+lower pair share       3.9           27.5
+load pair share        24.4          185.9
+level shift share      17.8          170.1
+rest (resistors, MOS)  3.5           10.5
+=====================  ============  ==============
+
+At slow_cold the ld offset is 44.4 mV sigma and the quad's share of it
+44.9 mV. The shares do not add up, because the loop has gain at DC when the
+input is off. A quad whose devices differ in area does not split the lower
+pair's current equally, so lb reaches x, and in a few samples (94 at
+slow_hot) the loop sits near a latch at rest. The offsets at rest do not
+predict the failures. Sample 65 has only 16 mV on ld, and sample 31 at
+slow_hot, with 111 mV, divides.
+
+7.3 The cause is the quad's mismatch
+------------------------------------
+
+Each failing sample was run again with one group's emitter areas put back
+to nominal in a copy of its deck (``alter`` before the transient). At
+slow_hot, -10 dBm, the quad's areas alone mend all three samples (65, 94 and
+97). The load pair's areas mend 65 and 97, and the lower pair's and the
+level shift's mend none. At slow_cold, in the 2.85 um variant of note 7.4,
+the quad's areas alone mend samples 31 and 97, the two that fail there in
+the kept circuit too, while the level shift's, the load pair's and the
+lower pair's do not. Halving the spread of the quad's
+areas, as four devices a position in place of two would, mends three of the
+five slow_cold samples of the 2.85 um variant of note 7.4 but not samples
+31 and 97.
+
+A reading that fits these runs, though they do not prove it, is the
+following. The quad's pairs switch at offsets of a few millivolts that differ
+from pair to pair. The switched quad then passes part of the lower pair's fin/2
+current straight through and rectifies part of the tail current into a DC
+difference at x. The load's DC transimpedance, equal to the feedback
+resistance, turns that into tens of millivolts at ld and lb. At -40 C,
+where 2 VT is 40 mV, 60 to 75 mV on lb unbalances the lower pair. At
+125 C the same offsets raise the lowest dividing power by 2 to 4 dB, which
+is as much as the nominal circuit had to spare at -10 dBm.
+
+The model's rules of note 5.2 agree that this is not the latch mode. The
+fit of the circuit before these changes at slow_hot gives a division gain K |Hn(fin/2)| of 1.47 at 40 GHz and
+-10 dBm and 1.06 at -13 dBm. The latch gain 2 K^2 Re{Hn(fin)} is -1.7, so
+a DC offset and its fin image are damped, not regenerated. At slow_cold the
+division gain is 2.84 and the latch gain -10.5. The failures are a loss of
+fin/2 gain to the offsets, which only a larger division gain or a smaller
+quad offset can cure.
+
+7.4 Attempts
+------------
+
+Each attempt was judged with the lock testbench at slow_hot, 40.5 GHz and
+-12 to -16 dBm, at fast_cold, 26 and 27 GHz, 0 dBm, at slow_cold, 46, 46.4
+and 48.3 GHz, 0 dBm, and at typical, 46 to 53 GHz, 0 dBm, and the promising
+ones with the 100 and 30 sample draws. The feedback-resistor variants were
+run on the extracted netlist with the two rfb lengths edited, before the
+layout was changed.
+
+- rhigh in place of rppd for the level shift's series resistors (about
+  183 ohm at 27 C, w = 8 um, l = 0.95 um). Its temperature coefficient of -2300 ppm/K moves the
+  lower-pair pole up by about a fifth at 125 C and down by a sixth at
+  -40 C. Its process spread (25% against 10%) takes back part of that at
+  the slow and fast corners. At slow_hot and -13 dBm the swing rose from
+  288 to 393 mVpp, and the slow_cold gap points improved. The 100-sample
+  draws fail in 2 samples at slow_hot (94 and 97) and 1 at slow_cold (97),
+  and 11 of 30 fail at -13 dBm. Kept.
+- The input buffer. 31 sink units (3.5 mA a follower) in place of 25, or
+  12 by 12 um coupling capacitors in place of 10 by 10 um, each gained under
+  0.25 dB at slow_hot (-13.5 dBm divides and -14 dBm does not, with either).
+  Dropped.
+- More transimpedance, with rhigh in the shift. rfb of 2.5, 2.85, 3.2, 3.6,
+  4.2 and 5.0 um in place of 2.15 um. The lowest dividing power at slow_hot,
+  40.5 GHz, fell from between -13 and -14 dBm to -14, -14.5, -15, -15.5,
+  -16.5 and -16.5 dBm or lower. From 3.2 um typical no longer divides at
+  50.6 GHz, 0 dBm (20 deg of drift at 3.2 um, 415 deg at 3.6 um), and from
+  4.2 um the slow_cold gap reopens. At 2.85 um 1 of 100 samples fails at slow_hot and 5 of 100 at
+  slow_cold, and 5 of 30 at -13 dBm. At 2.5 um 1 of 100 fails at slow_hot
+  (97), 2 of 100 at slow_cold (31 and 97), and 6 of 30 at -13 dBm. The
+  design keeps 2.5 um, where every other row still holds (``signoff sim``
+  of every deck testbench at every corner).
+
+Two more were tried once and not kept. An rsil feedback resistor, whose
++3100 ppm/K would make the transimpedance rise with temperature, gave about
+1 dB at slow_hot, but rsil's 7 ohm per square makes 400 ohm about 60 um
+long at a width that its contacts can carry. Capacitive degeneration of the
+lower pair (split tails, 200 ohm and a 16 by 16 um MIM between them), which
+removes the lower pair's gain at DC, reopened the slow_cold gap (37 and
+54 deg at 46.4 and 48.3 GHz) and lost 27 GHz at fast_cold.
+
+7.5 What stays open
+-------------------
+
+Every change that raises the division gain at slow_hot raises the gain that
+carries the quad's offset at slow_cold, and the same two samples (31 and
+97) fail at one corner or the other in every variant. The project rows
+``mismatch_slow`` (100 samples at each slow corner, -10 dBm) and
+``mismatch_margin`` (30 samples at slow_hot, 40.5 GHz, -13 dBm) stand in
+signoff/pending with these figures. The cure must act on the quad's DC
+offset rather than on the loop's gain: a quad with more devices a position
+(about halving its offset spread, not enough alone by note 7.3), or a
+differential DC servo on the load, slow enough to leave fin/2 alone, which
+takes the DC at x away from lb.
+
+7.6 The lb node
+---------------
+
+The lb node's capacitance at slow_hot, from the operating point of the
+lock testbench, is about 17.5 fF of lower-pair base (two devices, 8.2 fF
+base-emitter and 0.5 fF base-collector each), 3.0 to 3.5 fF of extracted
+wiring inside the core, 4 fF of estimated level-shift wiring and about
+1 fF estimated for the rhigh body. Wiring is therefore about 28% of the node, and the
+roll-off is still set by the lower pair's own capacitance through the
+series resistor rather than by a drawn element. At fast_cold the base holds
+7.4 fF a device and at slow_cold 9.0 fF.

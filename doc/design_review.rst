@@ -49,8 +49,8 @@ yet says so.
        search at fast_cold.
      - The case held: the first cut lost division at fast_cold, 30 GHz,
        0 dBm. After the fix wide is met at every corner (worst 0.33 deg,
-       slow_cold, 46 GHz). The lower-edge search is not built yet
-       (``lower_edge_search`` in signoff/pending).
+       slow_cold, 46 GHz). The lower-edge search is the edge testbench
+       (section 5, S2 row).
    * - R3
      - Output followers break the Vce limit, and the hot Vbe was understated.
      - high
@@ -210,7 +210,8 @@ the run that covers it and the result on the schematic.
      - Met: 27 GHz divides at every corner. The fast_cold band at 0 dBm
        starts at 26.9 GHz, 0.4% below the row (``make margins``). A gap in
        the slow_cold band above 46 GHz was found on the way (design notes
-       2.10, ``margin_gap`` in signoff/pending).
+       2.10); the margin_gap row that keeps it visible is met on the
+       extracted core (design notes 4.4).
    * - F4
      - CI never printed the unmet rows and the parts not yet built.
      - medium
@@ -421,3 +422,112 @@ keep the schematic results they were closed with.
    * - G5
      - pd_release and pd_current rows
      - Met at every corner.
+
+6. Review of the drawn core and the model
+=========================================
+
+The landed design was read and run once more, with mismatch draws of seeds
+that the project had not used, and the plan for the whole drawn macro was
+read. The table gives each finding, the run or test that covers it and its
+result. Findings H5 to H8, H10 and H11 belong to the drawn macro and to the
+model for chip simulation, which are not built yet, and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - H1
+     - Other fixed-seed draws fail at 40 GHz and -10 dBm at the slow
+       corners, settling at fin with a DC offset.
+     - high
+     - The offsets measured and their cause found: the quad's area
+       mismatch (design notes 7.2, 7.3). rhigh series resistors in the
+       level shift and 2.5 um feedback resistors raise the division gain
+       at slow_hot (design notes 7.4).
+     - mismatch_slow (100 samples at slow_hot and slow_cold) and
+       mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
+       ``make offsets``.
+     - Not met, both rows in signoff/pending: RESULT_H1
+   * - H2
+     - The drawn core carries its currents on signal-width metal and
+       single vias, 3 to 5 times over the process limits.
+     - high
+     - Resistors widened, via arrays at every device terminal and resistor
+       head, vcc on Metal3 to Metal5 and gnd on TopMetal1.
+     - Design notes 4.7, read from the layout script.
+     - RESULT_H2
+   * - H3
+     - qb and lb partners differ by 9% and 17%, qbp couples 0.12 fF into
+       lbp, and fb is joined to x outside the drawing.
+     - medium
+     - x runs moved, lb stubs crossed once each, qb channels moved away
+       from the lower pair.
+     - ``make netcaps`` on the extracted core (design notes 4.8).
+     - RESULT_H3
+   * - H4
+     - The loop's roll-off is set by femtofarads of wiring on lb.
+     - high
+     - Not fixed. The lb node's budget is recorded (design notes 7.6).
+     - margin rows on the extracted core.
+     - Open: wiring is about 28% of lb, and the roll-off is still set by the
+       lower pair's own capacitance through the series resistor.
+   * - H5
+     - Coupling from qb into lb breaks the margin point.
+     - high
+     - Inside the core the largest qb coupling into lb or ld is below
+       0.1 fF (H3). The macro's wiring is not drawn yet.
+     - ``make netcaps``; the macro's extraction, not built.
+     - Core met; macro not built.
+   * - H6
+     - Extraction has no resistance, so no testbench sees supply and ground
+       drops.
+     - medium
+     - The macro's generated strap resistances, not built.
+     - levels rows on the macro, not built.
+     - Not built.
+   * - H7
+     - The model hides X and Z, costs 1 ms an input edge and releases pd
+       with a runt.
+     - high
+     - Belongs to the model for chip simulation, not built yet.
+     - model testbench cases, not built.
+     - Not built.
+   * - H8
+     - The model's upper edge rests on a figure of the size of its fit
+       tolerance.
+     - medium
+     - Belongs to the model work, not built yet.
+     - edge rows at every corner, not built.
+     - Not built.
+   * - H9
+     - Records that overstate.
+     - medium
+     - The review table lists only pending entries that signoff/pending
+       holds. The peer's arithmetic is one function with a test in both
+       orders. The margins and crossings tables take the netlist kind from
+       their run folders. ``make plots`` refuses to stamp while its
+       generators differ from HEAD. The level-shift fault patch applies
+       without fuzz. "By hand" records now say what was run or read, and
+       the 3/2-harmonic limit is cited by title and section.
+     - ``tests/test_peer.py``, ``tests/test_margins.py``,
+       ``tests/test_stamp.py``; ``patch --dry-run`` of each fault patch.
+     - Done; the tests pass (``make test``).
+   * - H10
+     - The noise-floor method must see switching and the solver.
+     - medium
+     - Belongs to the noise testbench, not built yet.
+     - the noise row, not built.
+     - Not built.
+   * - H11
+     - Drawn leaves make every transient slower.
+     - medium
+     - The core's sinks each have one drain stripe; the other leaves are
+       not drawn yet.
+     - CI's wall time.
+     - RESULT_H11

@@ -41,3 +41,9 @@ written before the simulation starts.
 |---|---|---|
 | run_extracted | core extracted, the other blocks schematic | `.signoff`, `netlists/`, `cells/rfd_core/flat.spice` |
 | run_schematic | `--schematic` | `.signoff`, `netlists/` |
+
+`offset_listing.txt` holds eight `listing e` lines cut from an offset
+testbench run at slow_hot (`make offsets`), one HBT of each kind the
+testbench groups or leaves out, followed by six printed levels in ngspice's format whose values were
+chosen for the test: each differential level is set to a known offset (ld
+10 mV, lb 7 mV, x -4 mV) so that a wrong sign or factor fails the test.

@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 FIN ?= 40e9
 PIN ?= -10
 
-.PHONY: all sim test check pending signoff lock-copy clean layout layout-png
+.PHONY: all sim test check pending signoff lock-copy clean layout layout-png netcaps
 
 all: sim
 
@@ -28,6 +28,11 @@ $(GDS): layout/rfd_core.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE (Python with klayout) is not set" >&2; exit 1; }
 	@mkdir -p $(dir $@)
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(KLAYOUT_PYTHON) layout/rfd_core.py $@
+
+# net totals, partner balance and qb couplings of the extracted core
+netcaps: $(GDS)
+	$(SIGNOFF) extract signoff/core.toml rfd_core --out build/netcaps --to build/netcaps
+	$(PYTHON) scripts/netcaps.py build/netcaps/rfd_core.spice
 
 # the committed picture of the drawn core
 layout-png: $(GDS)

@@ -11,9 +11,11 @@ xqan ldn xn em gnd npn13G2 Nx=1
 
 * collector loads
 * 470 ohm carries the 1.1 mA amplifier current plus about 0.3 mA of feedback
-* current, putting ld 0.71 V below vcc for tail headroom at 3.0 V and -40 C
-xrcp vcc ldp gnd rppd w=2u l=3.35u
-xrcn vcc ldn gnd rppd w=2u l=3.35u
+* current, putting ld 0.71 V below vcc for tail headroom at 3.0 V and -40 C.
+* Drawn 4.2 um wide for 0.4 mA/um and twelve contact widths a head at the
+* worst corner's 1.7 mA; 7.31 um keeps the 2 um by 3.35 um value at typical.
+xrcp vcc ldp gnd rppd w=4.2u l=7.31u
+xrcn vcc ldn gnd rppd w=4.2u l=7.31u
 
 * feedback resistors and series damping
 * rfb and rdamp in series, 413 ohm, set the transimpedance. rdamp is the
@@ -29,9 +31,10 @@ xrdn  fbmn fbn gnd rppd w=2u l=0.5u
 
 * pull-ups
 * 660 ohm feeds about 1.25 mA of the quad's 1.5 mA into x, so the feedback
-* path drops about 0.13 V
-xrpup vcc xp gnd rppd w=2u l=4.84u
-xrpun vcc xn gnd rppd w=2u l=4.84u
+* path drops about 0.13 V. Drawn 3.8 um wide and 9.41 um long, the same
+* value as 2 um by 4.84 um, for the worst corner's 1.5 mA.
+xrpup vcc xp gnd rppd w=3.8u l=9.41u
+xrpun vcc xn gnd rppd w=3.8u l=9.41u
 
 * tail sink
 * 22 units for 2 mA in two halves of 11 fingers, 5 um each, one a side of

@@ -316,8 +316,7 @@ npn13G2 cell in which the two devices of each position mirror through the
 array's centre (common centroid), the two rows face their collectors into
 one channel, the lower pair is one row in ABBA order under the quad's
 emitter columns, and every p net on the left has its n partner mirrored on
-the right. ``signoff extract`` reports 1654 um2 and 126.7 fF of wiring
-capacitance. The figures in this section are extracted unless a line says
+the right. The core covers 1779 um2 (1654 um2 before the redraw of notes 4.7 and 4.8). The figures in this section are extracted unless a line says
 schematic.
 
 4.1 Changes that drawing forced
@@ -432,6 +431,104 @@ specification's rows keep 2.5 dB and 10%.
   extracted netlist is flat, so the mixer's inner nets are xmix_ep, xmix_en
   and xmix_tail inside the core, not xmix.ep. The probes, and the junction
   table of the measurement scripts with their tests, use the flat names.
+
+4.7 Current density of the drawn core
+-------------------------------------
+
+Every path is held to half the 105 C limits of the SG13G2 Process
+Specification (section 2.15, Maximum Current Densities): 0.5 mA/um on
+Metal1, 1 mA/um on Metal2 to Metal5, 0.15 mA a contact, 0.2 mA a via and
+0.6 mA/um of rppd width. Currents are the typical ones plus 20% for the worst
+corner. The kit's npn13G2 cell and the PCells' own strips are taken as drawn,
+and a resistor head's bar contact counts as the number of square contacts
+that fit along it at the minimum pitch (0.34 um). rc and rpup were widened,
+and lengthened so that an ngspice operating point at typical gives the same
+value (467.9 ohm for rc, 660.3 ohm for rpup against 660.5 ohm before).
+
+The paths that now meet the limit are listed below, read from
+``layout/rfd_core.py``.
+
+=========================  =======  ===============================  ========
+Path                       Current  Drawn                            Fraction
+=========================  =======  ===============================  ========
+rc body                    1.68 mA  4.2 um rppd                      67%
+rc heads, contact          1.68 mA  12 contacts                      93%
+rc heads, Via1 to Via4     1.68 mA  10 vias a level                  84%
+rpup body                  1.50 mA  3.8 um rppd                      66%
+rpup heads, contact        1.50 mA  11 contacts                      91%
+rpup heads, Via1 to Via4   1.50 mA  9 vias a level                   83%
+rfb and rdamp heads        0.36 mA  6 contacts, 5 vias a level       40%
+vcc rail                   6.36 mA  2.6 um each on Metal3 to Metal5  82%
+load-pair collector, Via1  1.32 mA  8 vias                           83%
+load-pair emitter, Via2    1.32 mA  9 vias                           73%
+quad emitter, Via2, Via3   0.90 mA  6 vias a level                   75%
+lower collector, Via1/2    0.90 mA  8 vias a level                   56%
+lower emitter, Via2, Via3  0.90 mA  6 vias a level                   75%
+=========================  =======  ===============================  ========
+
+The paths below are still over the limit. Widening them cost more loop
+capacitance than the 0.5 fF that note 4.8 allows, so they wait for a new
+floor plan.
+
+=============================  =======  =====================  ========
+Path                           Current  Drawn                  Fraction
+=============================  =======  =====================  ========
+gnd rail                       6.0 mA   2.0 um, Metal4, Metal5 150%
+load-pair collector riser      1.32 mA  0.8 um Metal2          165%
+em bar and straps              1.32 mA  0.4 um Metal3, Metal4  330%
+ep and en straps               0.90 mA  0.4 um Metal4          225%
+lower collector, Via3          0.90 mA  4 vias                 113%
+tail straps                    0.90 mA  0.4 um Metal4          225%
+quad collectors to x           0.90 mA  0.3 um Metal1, 1 via   600%
+x route from rpup              1.86 mA  0.4 um Metal3, Metal4  465%
+tail source strips             0.23 mA  0.16 um Metal1         280%
+=============================  =======  =====================  ========
+
+4.8 Symmetry and loop capacitance of the drawn core
+---------------------------------------------------
+
+The x runs to the load-pair bases now pass 1.3 um from qbn's track in place
+of 0.44 um. Every lower-pair base stub runs down to the lbn track, so that
+each lb net's stubs cross the other net's track once. The ties of ep and en
+on Metal5 each cross the other net's two straps. A ground track between lbp
+and lbn was tried and dropped, because it raised each lb net to 4.1 fF.
+
+The table below gives the extracted totals before and after the redraw
+(``make netcaps``), against the loop budget of the tuned totals plus
+0.5 fF.
+
+==============  ========  =======  ======
+Net             Before    After    Budget
+==============  ========  =======  ======
+qbp / qbn       11.34 /   11.30 /  --
+                12.33 fF  11.38 fF
+lbp / lbn       2.95 /    3.19 /   3.5
+                3.45 fF   3.27 fF
+xp / xn         7.47 /    8.18 /   8.0
+                7.49 fF   8.20 fF
+ldp / ldn       1.72 fF   2.61 fF  2.22
+xmix_ep / en    7.54 /    9.52 /   8.0
+                7.21 fF   9.00 fF
+xmix_tail       20.52 fF  23.01 fF 21.0
+xload_em        21.37 fF  23.16 fF 21.9
+==============  ========  =======  ======
+
+The partner differences are listed below.
+
+==================  ======  =====
+Pair                Before  After
+==================  ======  =====
+qbp / qbn           8.7%    0.7%
+lbp / lbn           16.7%   2.4%
+xp / xn             0.4%    0.2%
+ldp / ldn           0.0%    0.0%
+fbp / fbn           0.0%    0.0%
+xmix_ep / xmix_en   4.5%    5.8%
+==================  ======  =====
+
+qbp still couples 0.11 fF into lbp (0.12 fF before). The lb pins are still
+on the core's sides, about 29 um from ld. The lock testbench at typical,
+40 GHz and -10 dBm divides on the redrawn core with 0.048 deg of drift.
 
 5. The real-number model
 ========================

@@ -80,10 +80,13 @@ LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 T_XP, T_XN = 2.43, 4.23
 T_C1 = {"qbp": 9.66, "qbn": 10.46}
 T_C2 = {"qbn": -3.0, "qbp": -3.8}
-T_TIE = {"ep": -4.6, "en": -6.3}          # Metal5, both span the same width
-T_LB = {"lbp": -10.5, "lbn": -12.3}
-Y_XLOAD = 11.3                            # x to the load pair's bases
-Y_VCC = 24.3
+T_TIE = {"ep": -4.95, "en": -6.1}         # Metal5, both span the same width
+T_LB = {"lbp": -9.7, "lbn": -11.7}
+Y_XLOAD = 12.2                            # x to the load pair's bases, 1.3 um clear of qbn
+Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
+VCC_HALF = 1.3
+GND_HALF = 1.0                            # ground rail over the tie, Metal4 and Metal5
+X_RAIL = 13.3
 X_QB = 12.6                               # qb straps at the array's sides
 X_EM = 14.2                               # load tail straps
 X_VBNH = 15.3
@@ -135,6 +138,19 @@ def stack(x, y, lo, hi, n=1, along="x"):
             box(VIA[m], cx - VIA_W / 2, cy - VIA_W / 2, cx + VIA_W / 2, cy + VIA_W / 2)
 
 
+def array(x, y, lo, hi, nx, ny):
+    """An nx by ny via array from metal lo up to metal hi, centred at (x, y)."""
+    sx, sy = (nx - 1) * VIA_PITCH, (ny - 1) * VIA_PITCH
+    for m in range(max(lo, 2), hi + 1):
+        box(METAL[m], x - sx / 2 - PAD / 2, y - sy / 2 - PAD / 2,
+            x + sx / 2 + PAD / 2, y + sy / 2 + PAD / 2)
+    for m in range(lo, hi):
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = x - sx / 2 + i * VIA_PITCH, y - sy / 2 + j * VIA_PITCH
+                box(VIA[m], cx - VIA_W / 2, cy - VIA_W / 2, cx + VIA_W / 2, cy + VIA_W / 2)
+
+
 def label(metal, x, y, text):
     top.shapes(ly.layer(METAL[metal], 2)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -157,7 +173,8 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
-def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1):
+def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, coll_width=0.3,
+           coll_array=False):
     """One npn13G2 with its base and collector brought out on Metal2.
 
     The base and collector bars are Metal1; a Metal1 stub runs from each bar
@@ -172,6 +189,15 @@ def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1):
     stack(x, y - s * 2.2, 1, 2)
     vwire(2, x, y - s * 2.2, base_to, 0.3)
     # collector: bar at local y 1.01..1.25
+    if coll_array:
+        # a Metal1 pad over the bar with two rows of four Via1; the Metal2
+        # pad keeps 0.23 um from the emitter's
+        box(METAL[1], x - 0.925, y + s * 1.01, x + 0.925, y + s * 1.86)
+        cy = y + s * 1.405
+        array(x, cy, 1, 2, 4, 2)
+        if coll_to is not None:
+            vwire(2, x + coll_dx, cy, coll_to, coll_width)
+        return cy
     cx = x + coll_dx
     top_y = 2.35 + (coll_vias - 1) * VIA_PITCH
     vwire(1, cx, y + s * 1.01, y + s * top_y, 0.3)
@@ -211,7 +237,7 @@ for row_y, flip, devices in QUAD:
         stack(x + dx, tracks_x[coll], 2, 3)
         stack(x, base_track, 2, 3)
         # emitter: two Via2 and two Via3 on the cell's Metal2 pad
-        stack(x, row_y, 2, 4, 2, "y")
+        array(x, row_y, 2, 4, 2, 3)
     ring_ties(RING_X, row_y, flip)
 
 hwire(3, -9.4, 9.4, T_XP)
@@ -231,17 +257,21 @@ label(4, -X_QB, 3.0, "qbp")
 label(4, X_QB, 3.0, "qbn")
 
 # ---- lower pair ------------------------------------------------------------
-# Its collectors carry 0.75 mA each: two vias a level.
+# Every base stub runs down to the lbn track, so that each lb net's stubs
+# cross the other net's track once and both nets carry the same wire; lbp
+# taps its stubs on the way.
+LB_STUB_END = T_LB["lbn"]
 for k, (coll, base) in enumerate(LOWER):
     x = XC[k]
-    cy = npn_at(x, Y_LOWER, False, T_LB[base], None, coll_vias=2)
-    stack(x, cy, 1, 4, 2, "y")
+    cy = npn_at(x, Y_LOWER, False, LB_STUB_END, None, coll_array=True)
+    array(x, cy, 2, 3, 4, 2)
+    array(x, cy, 3, 4, 2, 2)
+    stack(x, LB_STUB_END, 2, 2)
     stack(x, T_LB[base], 2, 3)
-    stack(x, Y_LOWER, 2, 4, 2, "y")
+    array(x, Y_LOWER, 2, 4, 2, 3)
 ring_ties(RING_X, Y_LOWER, False)
-# lbp taps the outer columns and leaves on the left, lbn the inner ones and
-# leaves on the right; each track spans its taps and its port, the two are
-# drawn the same length, and 1.4 um apart
+# lbp leaves on the left and lbn on the right; the tracks mirror each
+# other in x and are drawn the same length
 hwire(3, -X_QB - 0.2, XC[3] + 0.2, T_LB["lbp"])
 hwire(3, XC[0] - 0.2, X_QB + 0.2, T_LB["lbn"])
 label(3, -X_QB, T_LB["lbp"], "lbp")
@@ -252,15 +282,14 @@ label(3, X_QB, T_LB["lbn"], "lbn")
 # the same tracks; the en straps run 1 um further down to their tie, and
 # the two nets differ otherwise only in their neighbours (the array's edge
 # for ep, the axis for en).
-Y_LC = Y_LOWER + 2.2 + VIA_PITCH / 2
+Y_LC = Y_LOWER + 1.405
 for k, x in enumerate(XC):
-    bottom = T_TIE["en"] - 0.2 if k in (1, 2) else Y_LC - 0.4
-    vwire(4, x, bottom, Y_ROW1 + 0.4)
-# ties on Metal5: ep joins the outer straps, en the inner ones, 1.3 um apart
-# so that the two emitter nodes barely couple; en is drawn as wide as ep so
-# that both carry the same wire
+    vwire(4, x, Y_LC - 0.4, Y_ROW1 + 0.6)
+# ties on Metal5: ep joins the outer straps and en the inner ones, and each
+# crosses the other net's two straps. The ties carry no DC, because every
+# column's lower device feeds the quad devices of its own column.
 for net, y in T_TIE.items():
-    hwire(5, XC[0] - 0.2, XC[3] + 0.2, y)
+    hwire(5, XC[0] - 0.45, XC[3] + 0.45, y)
 for x in (XC[0], XC[3]):
     stack(x, T_TIE["ep"], 4, 5)
 for x in (XC[1], XC[2]):
@@ -275,65 +304,92 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
     stack(x, tracks_x[net], 3, 4)
     stack(x, Y_XLOAD, 3, 4)
 
+# ---- resistors ---------------------------------------------------------------
+# A side from the axis out: rc (ld to vcc), rfb (ld to fbm), rdamp (fbm to
+# fb), rpup (vcc to x). Bodies are vertical with 1 um between them. rc and
+# rpup are widened for their current and lengthened to keep their values,
+# and their tops are level under the vcc rail.
+R_BOT = 18.5
+R_TOP = R_BOT + 7.31
+RES_W = {"rc": 4.2, "rfb": 2.0, "rdamp": 2.0, "rpup": 3.8}
+res = {
+    "rc": (2.9, 7.31, R_BOT),
+    "rfb": (7.0, 2.15, R_BOT),
+    "rpup": (13.9, 9.41, R_TOP - 9.41),
+}
+res["rdamp"] = (10.0, 0.5, R_BOT + res["rfb"][1] - 0.5)   # tops of rfb and rdamp level
+Y_FBM = R_BOT + res["rfb"][1] + 0.28                      # rfb top contact
+for name, (xc, length, y0) in res.items():
+    w = RES_W[name]
+    cell = pcell("rppd", w=f"{w:g}u", l=f"{length:g}u")
+    for sgn in (-1, 1):
+        place(cell, sgn * xc - w / 2, y0)
+
+
+def head(name, sgn, top, hi):
+    """A row of vias along one resistor head, from Metal1 up to metal hi."""
+    xc, length, y0 = res[name]
+    y = y0 + length + 0.28 if top else y0 - 0.28
+    n = int((RES_W[name] - 0.04 - 0.29) / VIA_PITCH) + 1
+    array(sgn * xc, y, 1, hi, n, 1)
+    return y
+
+
 # ---- load pair ---------------------------------------------------------------
-# qap at -2.9 and qan at +2.9 share the ring on the axis; every wire of the p
-# half below is drawn again mirrored for the n half, so each load output and
-# each x node carries the same wiring as its partner.
-for sgn, net in ((-1, "xp"), (1, "xn")):
+# qap at -2.9 and qan at +2.9 share the ring on the axis, each under its rc.
+# Every wire of the p half is drawn again mirrored for the n half.
+for sgn, side in ((-1, "p"), (1, "n")):
     x = sgn * 2.9
-    npn_at(x, Y_PAIR, False, Y_XLOAD, 18.22)
+    y_ld = head("rc", sgn, False, 2)
+    npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=0.8, coll_array=True)
     stack(x, Y_XLOAD, 2, 3)
-    stack(x, Y_PAIR, 2, 3, 2, "y")                   # em
-    hwire(3, x, sgn * 10.7, Y_XLOAD)                 # x to the pull-up
-    label(3, sgn * 8.0, Y_XLOAD, net)
+    box(METAL[2], x - 0.2, Y_PAIR - 2.4, x + 0.2, Y_XLOAD + 0.2)
+    array(x, Y_PAIR, 2, 3, 3, 3)                     # em
+    hwire(3, x, sgn * 12.4, Y_XLOAD)                 # x to the pull-up
+    label(3, sgn * 8.0, Y_XLOAD, "x" + side)
+
+    # ld: load-pair collector, rc and rfb bottoms
+    head("rfb", sgn, False, 2)
+    hwire(2, x, sgn * res["rfb"][0], y_ld)
+    label(2, sgn * 5.5, y_ld, "ld" + side)
+    # fbm: rfb top to rdamp top
+    box(METAL[1], sgn * (res["rfb"][0] - 0.98), Y_FBM - 0.15,
+        sgn * (res["rdamp"][0] + 0.98), Y_FBM + 0.15)
+    # fb: rdamp bottom
+    label(1, sgn * res["rdamp"][0], res["rdamp"][2] - 0.28, "fb" + side)
+    # x: rpup bottom down to the x horizontal
+    y_x = head("rpup", sgn, False, 4)
+    vwire(4, sgn * 12.4, Y_XLOAD - 0.2, y_x + 0.2)
+    stack(sgn * 12.4, Y_XLOAD, 3, 4)
+    # vcc: rc and rpup tops
+    head("rc", sgn, True, 5)
+    head("rpup", sgn, True, 5)
 ring_ties(PAIR_RING_X, Y_PAIR, False)
 hwire(3, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
 
-# ---- resistors ---------------------------------------------------------------
-# A side from the axis out: rc (ld to vcc), rfb (ld to fbm), rdamp (fbm to
-# fb), rpup (vcc to x). Bodies are vertical, w = 2 um, on a 3 um pitch.
-R_BOT = 18.5
-res = {
-    "rc": (1.7, 3.35, R_BOT),
-    "rfb": (4.7, 2.15, R_BOT),
-    "rpup": (10.7, 4.84, R_BOT),
-}
-res["rdamp"] = (7.7, 0.5, R_BOT + res["rfb"][1] - 0.5)   # tops of rfb and rdamp level
-Y_FBM = R_BOT + res["rfb"][1] + 0.28                     # rfb top contact
-for name, (xc, length, y0) in res.items():
-    cell = pcell("rppd", w="2u", l=f"{length}u")
-    for sgn in (-1, 1):
-        place(cell, sgn * xc - 1.0, y0)
 
-for sgn, side in ((-1, "p"), (1, "n")):
-    # ld: load-pair collector, rc and rfb bottoms
-    hwire(2, sgn * 0.72, sgn * 5.68, 18.22, 0.3)
-    for name in ("rc", "rfb"):
-        xc = sgn * res[name][0]
-        stack(xc, 18.22, 1, 2, 3)
-    label(2, sgn * 4.0, 18.22, "ld" + side)
-    # fbm: rfb top to rdamp top
-    box(METAL[1], sgn * 3.72, Y_FBM - 0.15, sgn * 8.68, Y_FBM + 0.15)
-    # fb: rdamp bottom
-    y_fb = res["rdamp"][2] - 0.28
-    box(METAL[1], sgn * 6.72, y_fb - 0.15, sgn * 8.68, y_fb + 0.15)
-    label(1, sgn * 7.7, y_fb, "fb" + side)
-    # x: rpup bottom down to the x horizontal
-    xr = sgn * 10.7
-    box(METAL[1], xr - 0.98, 18.07, xr + 0.98, 18.37)
-    stack(xr, 18.22, 1, 4)
-    vwire(4, xr, Y_XLOAD - 0.2, 18.42)
-    stack(xr, Y_XLOAD, 3, 4)
-    # vcc: rc and rpup tops
-    for name in ("rc", "rpup"):
-        xc, length, y0 = res[name]
-        yt = y0 + length + 0.28
-        box(METAL[1], sgn * xc - 0.98, yt - 0.15, sgn * xc + 0.98, yt + 0.15)
-        stack(sgn * xc, yt, 1, 2)
-        vwire(2, sgn * xc, yt, Y_VCC, 0.4)
-        stack(sgn * xc, Y_VCC, 2, 3)
-hwire(3, -12.2, 12.2, Y_VCC)
-label(3, 0.0, Y_VCC, "vcc")
+def rail(y, half, x_half, lo, hi, keep_out=0.0):
+    """A supply rail on metals lo to hi, joined by via columns every 0.82 um.
+
+    keep_out leaves that much of the rail's lower edge free of vias, for the
+    via rows that land there from below.
+    """
+    for m in range(lo, hi + 1):
+        box(METAL[m], -x_half, y - half, x_half, y + half)
+    y += keep_out / 2
+    half -= keep_out / 2
+    rows = int((2 * half - 0.4) / VIA_PITCH) + 1
+    columns = int((2 * x_half - 0.4) / (2 * VIA_PITCH)) + 1
+    for i in range(columns):
+        xv = -(columns - 1) * VIA_PITCH + 2 * i * VIA_PITCH
+        for m in range(lo, hi):
+            for j in range(rows):
+                yv = y - (rows - 1) * VIA_PITCH / 2 + j * VIA_PITCH
+                box(VIA[m], xv - VIA_W / 2, yv - VIA_W / 2, xv + VIA_W / 2, yv + VIA_W / 2)
+
+
+rail(Y_VCC, VCC_HALF, 15.8, 3, 5, keep_out=0.8)
+label(5, 0.0, Y_VCC, "vcc")
 
 # ---- substrate ties --------------------------------------------------------------
 # Metal1 on the vertical ring segments, down to a bar under the lb channel
@@ -430,7 +486,15 @@ xx = -14.8
 while xx <= 14.8:
     box(CONT, xx - 0.08, Y_GNDBAR - 0.08, xx + 0.08, Y_GNDBAR + 0.08)
     xx += 0.4
-hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_GNDBAR, 0.5)
-label(1, 0.0, Y_GNDBAR, "gnd")
+hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_GNDBAR, 1.0)
+# the bar rises to the rail through stacks of two by one vias every
+# 0.82 um, set off the contact row; no Metal2 or Metal3 runs along the bar,
+# to keep the rail clear of the tail nodes
+xx = -X_RAIL + 0.3
+while xx <= X_RAIL - 0.3:
+    array(xx, Y_GNDBAR, 1, 4, 1, 2)
+    xx += 2 * VIA_PITCH
+rail(Y_GNDBAR, GND_HALF, X_RAIL, 4, 5, keep_out=0.0)
+label(5, 0.0, Y_GNDBAR, "gnd")
 
 top.write(sys.argv[1])

@@ -26,3 +26,12 @@ it divides, so the testbench must report exactly one miss.
 | rfd_div2_params.svh | sample model parameters at tt |
 | rfd_div2_grid.txt | three dividing points and five still ones, one for each failing rule at least |
 | rfd_div2_grid_planted.txt | one dividing point and one wrong expectation |
+
+The netcaps netlists were written by hand in the format of the extracted
+core, with totals worked out beside them in `test_netcaps.py`.
+
+| File | Contents |
+|---|---|
+| netcaps/known.spice | every partner net, f, a, p and bare suffixes, lbp/lbn 5% apart, xp above xn |
+| netcaps/garbled.spice | known.spice with one value that does not parse |
+| netcaps/no_fbp.spice | known.spice without fbp |

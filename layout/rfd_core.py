@@ -311,14 +311,15 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
 # and their tops are level under the vcc rail.
 R_BOT = 18.5
 R_TOP = R_BOT + 7.31
+RFB_LENGTH = 2.5                          # rdamp's place and the fb tracks follow it
 RES_W = {"rc": 4.2, "rfb": 2.0, "rdamp": 2.0, "rpup": 3.8}
 res = {
     "rc": (2.9, 7.31, R_BOT),
-    "rfb": (7.0, 2.15, R_BOT),
+    "rfb": (7.0, RFB_LENGTH, R_BOT),
     "rpup": (13.9, 9.41, R_TOP - 9.41),
 }
-res["rdamp"] = (10.0, 0.5, R_BOT + res["rfb"][1] - 0.5)   # tops of rfb and rdamp level
-Y_FBM = R_BOT + res["rfb"][1] + 0.28                      # rfb top contact
+res["rdamp"] = (10.0, 0.5, R_BOT + RFB_LENGTH - 0.5)      # tops of rfb and rdamp level
+Y_FBM = R_BOT + RFB_LENGTH + 0.28                         # rfb top contact
 for name, (xc, length, y0) in res.items():
     w = RES_W[name]
     cell = pcell("rppd", w=f"{w:g}u", l=f"{length:g}u")

@@ -80,7 +80,7 @@ LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 T_XP, T_XN = 2.43, 4.23
 T_C1 = {"qbp": 9.66, "qbn": 10.46}
 T_C2 = {"qbn": -3.0, "qbp": -3.8}
-T_TIE = {"ep": -4.95, "en": -6.1}         # Metal5, both span the same width
+T_TIE = {"ep": -4.95, "en": -4.95}         # Metal5, both span the same width
 T_LB = {"lbp": -9.7, "lbn": -11.7}
 Y_XLOAD = 12.2                            # x to the load pair's bases, 1.3 um clear of qbn
 Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
@@ -265,17 +265,18 @@ for k, (coll, base) in enumerate(LOWER):
     x = XC[k]
     cy = npn_at(x, Y_LOWER, False, LB_STUB_END, None, coll_array=True)
     array(x, cy, 2, 3, 4, 2)
-    array(x, cy, 3, 4, 2, 2)
+    array(x, cy, 3, 4, 3, 2)
     stack(x, LB_STUB_END, 2, 2)
     stack(x, T_LB[base], 2, 3)
     array(x, Y_LOWER, 2, 4, 2, 3)
 ring_ties(RING_X, Y_LOWER, False)
 # lbp leaves on the left and lbn on the right; the tracks mirror each
 # other in x and are drawn the same length
-hwire(3, -X_QB - 0.2, XC[3] + 0.2, T_LB["lbp"])
-hwire(3, XC[0] - 0.2, X_QB + 0.2, T_LB["lbn"])
-label(3, -X_QB, T_LB["lbp"], "lbp")
-label(3, X_QB, T_LB["lbn"], "lbn")
+X_LB = 10.4
+hwire(3, -X_LB - 0.2, XC[3] + 0.2, T_LB["lbp"])
+hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])
+label(3, -X_LB, T_LB["lbp"], "lbp")
+label(3, X_LB, T_LB["lbn"], "lbn")
 
 # emitter straps, one per column, from the row-1 emitter to the lower-pair
 # collector; ep at the outer columns, en at the inner ones. All four cross
@@ -283,15 +284,13 @@ label(3, X_QB, T_LB["lbn"], "lbn")
 # the two nets differ otherwise only in their neighbours (the array's edge
 # for ep, the axis for en).
 Y_LC = Y_LOWER + 1.405
+Y_EP_TIE = Y_ROW1 + 1.2
 for k, x in enumerate(XC):
-    vwire(4, x, Y_LC - 0.4, Y_ROW1 + 0.6)
-# ties on Metal5: ep joins the outer straps and en the inner ones, and each
-# crosses the other net's two straps. The ties carry no DC, because every
-# column's lower device feeds the quad devices of its own column.
-for net, y in T_TIE.items():
-    hwire(5, XC[0] - 0.45, XC[3] + 0.45, y)
+    vwire(4, x, Y_LC - 0.4, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6))
+hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EP_TIE, 0.2)
+hwire(5, XC[0] - 0.2, XC[3] + 0.2, T_TIE["en"], 0.2)
 for x in (XC[0], XC[3]):
-    stack(x, T_TIE["ep"], 4, 5)
+    stack(x, Y_EP_TIE, 4, 5)
 for x in (XC[1], XC[2]):
     stack(x, T_TIE["en"], 4, 5)
 
@@ -345,7 +344,7 @@ for sgn, side in ((-1, "p"), (1, "n")):
     npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=0.8, coll_array=True)
     stack(x, Y_XLOAD, 2, 3)
     box(METAL[2], x - 0.2, Y_PAIR - 2.4, x + 0.2, Y_XLOAD + 0.2)
-    array(x, Y_PAIR, 2, 3, 3, 3)                     # em
+    array(x, Y_PAIR, 2, 5, 3, 3)                     # em
     hwire(3, x, sgn * 12.4, Y_XLOAD)                 # x to the pull-up
     label(3, sgn * 8.0, Y_XLOAD, "x" + side)
 
@@ -366,7 +365,7 @@ for sgn, side in ((-1, "p"), (1, "n")):
     head("rc", sgn, True, 5)
     head("rpup", sgn, True, 5)
 ring_ties(PAIR_RING_X, Y_PAIR, False)
-hwire(3, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
+hwire(5, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
 
 
 def rail(y, half, x_half, lo, hi, keep_out=0.0):
@@ -469,9 +468,8 @@ hwire(3, -X_EM - 0.2, X_EM + 0.2, y_em)
 for x in (-8.0, -4.0, 4.0, 8.0):
     stack(x, y_em, 2, 3)
 for sgn in (-1, 1):
-    vwire(4, sgn * X_EM, y_em - 0.2, Y_PAIR + 0.2)
-    stack(sgn * X_EM, y_em, 3, 4)
-    stack(sgn * X_EM, Y_PAIR, 3, 4)
+    vwire(5, sgn * X_EM, y_em - 0.2, Y_PAIR + 0.2)
+    stack(sgn * X_EM, y_em, 3, 5)
 
 # vbnh: both gate bars, joined at both sides on Metal2
 for sgn in (-1, 1):

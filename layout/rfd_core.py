@@ -41,8 +41,8 @@ KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2
 
 # layer numbers: drawing datatype 0, pin datatype 2
 ACTIV, GATPOLY, PSD, CONT = 1, 5, 14, 6
-METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
-VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}      # 6 is TopMetal1
+VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
 VIA_W, VIA_PITCH, PAD = 0.19, 0.41, 0.40
 
 # ----------------------------------------------------------------------------
@@ -78,8 +78,8 @@ LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 # mirror images about y = 3.33 with p and n exchanged, so each net of a pair
 # sees the same track, stub lengths and crossings as its partner
 T_XP, T_XN = 2.43, 4.23
-T_C1 = {"qbp": 9.66, "qbn": 10.46}
-T_C2 = {"qbn": -3.0, "qbp": -3.8}
+T_C1 = {"qbp": 9.26, "qbn": 10.06}
+T_C2 = {"qbn": -2.6, "qbp": -3.4}
 T_TIE = {"ep": -4.95, "en": -4.95}         # Metal5, both span the same width
 T_LB = {"lbp": -9.7, "lbn": -11.7}
 Y_XLOAD = 12.2                            # x to the load pair's bases, 1.3 um clear of qbn
@@ -272,8 +272,10 @@ for k, (coll, base) in enumerate(LOWER):
 ring_ties(RING_X, Y_LOWER, False)
 # lbp leaves on the left and lbn on the right; the tracks mirror each
 # other in x and are drawn the same length
+# lbp's track runs 1.2 um on past its last tap, to match the pull of the
+# tail's gate bar on lbn
 X_LB = 10.4
-hwire(3, -X_LB - 0.2, XC[3] + 0.2, T_LB["lbp"])
+hwire(3, -X_LB - 0.2, XC[3] + 1.4, T_LB["lbp"])
 hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])
 label(3, -X_LB, T_LB["lbp"], "lbp")
 label(3, X_LB, T_LB["lbn"], "lbn")
@@ -494,6 +496,12 @@ while xx <= X_RAIL - 0.3:
     array(xx, Y_GNDBAR, 1, 4, 1, 2)
     xx += 2 * VIA_PITCH
 rail(Y_GNDBAR, GND_HALF, X_RAIL, 4, 5, keep_out=0.0)
+# TopMetal1 over the rail carries the 6 mA of both tails
+box(METAL[6], -X_RAIL, Y_GNDBAR - 0.82, X_RAIL, Y_GNDBAR + 0.82)
+xx = -X_RAIL + 0.7
+while xx <= X_RAIL - 0.7:
+    box(VIA[5], xx - 0.21, Y_GNDBAR - 0.21, xx + 0.21, Y_GNDBAR + 0.21)
+    xx += 0.84
 label(5, 0.0, Y_GNDBAR, "gnd")
 
 top.write(sys.argv[1])

@@ -77,7 +77,7 @@ LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 # tracks (Metal3 unless stated); the x channel and the two qb channels are
 # mirror images about y = 3.33 with p and n exchanged, so each net of a pair
 # sees the same track, stub lengths and crossings as its partner
-T_XP, T_XN = 2.43, 4.23
+T_XP, T_XN = 2.2, 4.46
 T_C1 = {"qbp": 9.26, "qbn": 10.06}
 T_C2 = {"qbn": -2.6, "qbp": -3.4}
 T_TIE = {"ep": -4.95, "en": -4.95}         # Metal5, both span the same width
@@ -88,7 +88,6 @@ VCC_HALF = 1.3
 GND_HALF = 1.0                            # ground rail over the tie, Metal4 and Metal5
 X_RAIL = 13.3
 X_QB = 12.6                               # qb straps at the array's sides
-X_EM = 14.2                               # load tail straps
 X_VBNH = 15.3
 X_GNDSIDE = 15.9
 Y_TIEBAR = -12.7                          # Metal1 bar joining the rings
@@ -367,7 +366,7 @@ for sgn, side in ((-1, "p"), (1, "n")):
     head("rc", sgn, True, 5)
     head("rpup", sgn, True, 5)
 ring_ties(PAIR_RING_X, Y_PAIR, False)
-hwire(5, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
+hwire(5, -3.5, 3.5, Y_PAIR, 1.4)                     # em
 
 
 def rail(y, half, x_half, lo, hi, keep_out=0.0):
@@ -466,12 +465,27 @@ for x0 in (-0.2 - activ_width(LT_NG), 0.2):
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
 # em: straps at both sides down to a Metal3 bar on the first drain stripe
 y_em = l_stripes[0]
-hwire(3, -X_EM - 0.2, X_EM + 0.2, y_em)
+hwire(3, -8.2, 8.2, y_em, 0.8)
 for x in (-8.0, -4.0, 4.0, 8.0):
     stack(x, y_em, 2, 3)
-for sgn in (-1, 1):
-    vwire(5, sgn * X_EM, y_em - 0.2, Y_PAIR + 0.2)
-    stack(sgn * X_EM, y_em, 3, 5)
+
+# em: one strap on the axis, on TopMetal1 from the load pair down over the
+# ground rail to the load tail's bar. TopMetal1 lies far enough above the
+# quad's tracks to keep em's wiring light while it carries both halves'
+# current.
+def top_via(x, y):
+    """Two by two TopVia1 from Metal5, with the pads both metals need."""
+    box(METAL[5], x - 0.73, y - 0.73, x + 0.73, y + 0.73)
+    box(METAL[6], x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+    for dx in (-0.42, 0.42):
+        for dy in (-0.42, 0.42):
+            box(VIA[5], x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
+
+
+top_via(0.0, Y_PAIR)
+top_via(0.0, y_em)
+vwire(6, 0.0, y_em, Y_PAIR, 1.64)
+array(0.0, y_em, 3, 5, 7, 2)
 
 # vbnh: both gate bars, joined at both sides on Metal2
 for sgn in (-1, 1):
@@ -496,12 +510,14 @@ while xx <= X_RAIL - 0.3:
     array(xx, Y_GNDBAR, 1, 4, 1, 2)
     xx += 2 * VIA_PITCH
 rail(Y_GNDBAR, GND_HALF, X_RAIL, 4, 5, keep_out=0.0)
-# TopMetal1 over the rail carries the 6 mA of both tails
-box(METAL[6], -X_RAIL, Y_GNDBAR - 0.82, X_RAIL, Y_GNDBAR + 0.82)
-xx = -X_RAIL + 0.7
-while xx <= X_RAIL - 0.7:
-    box(VIA[5], xx - 0.21, Y_GNDBAR - 0.21, xx + 0.21, Y_GNDBAR + 0.21)
-    xx += 0.84
+# TopMetal1 over the rail carries the 6 mA of both tails; it is split at
+# the axis, where em crosses on TopMetal1
+for sgn in (-1, 1):
+    box(METAL[6], sgn * X_RAIL, Y_GNDBAR - 0.82, sgn * 2.7, Y_GNDBAR + 0.82)
+    xx = 3.4
+    while xx <= X_RAIL - 0.7:
+        box(VIA[5], sgn * xx - 0.21, Y_GNDBAR - 0.21, sgn * xx + 0.21, Y_GNDBAR + 0.21)
+        xx += 0.84
 label(5, 0.0, Y_GNDBAR, "gnd")
 
 top.write(sys.argv[1])

@@ -302,7 +302,6 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
     x = sgn * 5.8
     vwire(4, x, T_XP - 0.6, Y_XLOAD + 0.2)
     stack(x, tracks_x[net], 3, 4)
-    stack(x, Y_XLOAD, 3, 4)
 
 # ---- resistors ---------------------------------------------------------------
 # A side from the axis out: rc (ld to vcc), rfb (ld to fbm), rdamp (fbm to
@@ -343,11 +342,11 @@ for sgn, side in ((-1, "p"), (1, "n")):
     x = sgn * 2.9
     y_ld = head("rc", sgn, False, 2)
     npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=0.8, coll_array=True)
-    stack(x, Y_XLOAD, 2, 3)
+    stack(x, Y_XLOAD, 2, 4)
     box(METAL[2], x - 0.2, Y_PAIR - 2.4, x + 0.2, Y_XLOAD + 0.2)
     array(x, Y_PAIR, 2, 5, 3, 3)                     # em
-    hwire(3, x, sgn * 12.4, Y_XLOAD)                 # x to the pull-up
-    label(3, sgn * 8.0, Y_XLOAD, "x" + side)
+    hwire(4, x, sgn * 12.4, Y_XLOAD)                 # x to the pull-up
+    label(4, sgn * 8.0, Y_XLOAD, "x" + side)
 
     # ld: load-pair collector, rc and rfb bottoms
     head("rfb", sgn, False, 2)
@@ -361,7 +360,6 @@ for sgn, side in ((-1, "p"), (1, "n")):
     # x: rpup bottom down to the x horizontal
     y_x = head("rpup", sgn, False, 4)
     vwire(4, sgn * 12.4, Y_XLOAD - 0.2, y_x + 0.2)
-    stack(sgn * 12.4, Y_XLOAD, 3, 4)
     # vcc: rc and rpup tops
     head("rc", sgn, True, 5)
     head("rpup", sgn, True, 5)
@@ -465,9 +463,10 @@ for x0 in (-0.2 - activ_width(LT_NG), 0.2):
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
 # em: straps at both sides down to a Metal3 bar on the first drain stripe
 y_em = l_stripes[0]
+hwire(3, -4.2, 4.2, y_em, 1.4)                       # both taps of a half
 hwire(3, -8.2, 8.2, y_em, 0.8)
 for x in (-8.0, -4.0, 4.0, 8.0):
-    stack(x, y_em, 2, 3)
+    array(x, y_em, 2, 3, 4, 1)
 
 # em: one strap on the axis, on TopMetal1 from the load pair down over the
 # ground rail to the load tail's bar. TopMetal1 lies far enough above the

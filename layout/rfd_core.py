@@ -428,15 +428,17 @@ def tail(cell, ng, x0, y0, flip):
         box(CONT, xx - 0.08, gy(FW + 0.26), xx + 0.08, gy(FW + 0.42))
         xx += 0.36
     # strips: even ones are sources, odd ones drains
-    stripes = [1.25, 3.75]
+    # one drain stripe, three quarters up the finger: a second stripe added
+    # about 2 fF to the tail node
+    stripes = [3.75]
     for i in range(ng + 1):
         sx = x0 + 0.07 + i * FINGER_PITCH + 0.08
         if i % 2 == 0:
             vwire(1, sx, gy(0.1), Y_GNDBAR, 0.16)
         else:
             for ys in stripes:
-                box(METAL[1], sx - 0.145, gy(ys) - 0.145, sx + 0.145, gy(ys) + 0.145)
-                stack(sx, gy(ys), 1, 2)
+                box(METAL[1], sx - 0.145, gy(ys) - 0.35, sx + 0.145, gy(ys) + 0.35)
+                stack(sx, gy(ys), 1, 2, 2, "y")
     span = (x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16)
     for ys in stripes:
         hwire(2, span[0], span[1], gy(ys))

@@ -7,22 +7,26 @@ Floor plan, bottom to top, all symmetric about the vertical axis x = 0
 
   load tail      two nmosHV, flipped so that their sources face the shared
                  ground tie above
-  ground tie     one substrate tie and Metal1 bar for both tails
+  ground tie     one substrate tie and Metal1 bar for both tails, under a
+                 rail on Metal4, Metal5 and TopMetal1
   mixer tail     two nmosHV
   lb channel     lbp and lbn tracks on Metal3
   lower pair     P N N P in one row (ABBA)
-  C2 channel     qbn and qbp tracks of row 2 on Metal3; ep and en ties on Metal5
+  C2 channel     qbn and qbp tracks of row 2 on Metal3, en tie on Metal5
   quad row 2     normal
   x channel      xp and xn tracks on Metal3, over the shared substrate ring
   quad row 1     flipped about x, so that both rows' collectors face the
                  x channel and their bases face outward
+  ep tie         Metal5, above the ends of the en straps
   C1 channel     qbp and qbn tracks of row 1 on Metal3
+  x route        Metal4, to the load pair's bases and the pull-ups
   load pair      qap left, qan right
   resistors      rc, rfb, rdamp and rpup a side, vcc rail above
 
-Horizontal tracks are Metal3, vertical straps Metal4; devices leave on Metal2
-stubs. HBTs are the kit's fixed npn13G2 cell; resistors and MOS are the kit's
-PCells, one instance at a time.
+Horizontal tracks are Metal3 and vertical straps Metal4, except em, which
+runs on TopMetal1 along the axis from the load pair to the load tail.
+Devices leave on Metal2 stubs. HBTs are the kit's fixed npn13G2 cell;
+resistors and MOS are the kit's PCells, one instance at a time.
 """
 
 import os
@@ -80,7 +84,7 @@ LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 T_XP, T_XN = 2.2, 4.46
 T_C1 = {"qbp": 9.26, "qbn": 10.06}
 T_C2 = {"qbn": -2.6, "qbp": -3.4}
-T_TIE = {"ep": -4.95, "en": -4.95}         # Metal5, both span the same width
+Y_EN_TIE = -4.95                          # Metal5
 T_LB = {"lbp": -9.7, "lbn": -11.7}
 Y_XLOAD = 12.2                            # x to the load pair's bases, 1.3 um clear of qbn
 Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
@@ -281,21 +285,24 @@ hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])
 label(3, -X_LB, T_LB["lbp"], "lbp")
 label(3, X_LB, T_LB["lbn"], "lbn")
 
-# emitter straps, one per column, from the row-1 emitter to the lower-pair
-# collector; ep at the outer columns, en at the inner ones. All four cross
-# the same tracks; the en straps run 1 um further down to their tie, and
-# the two nets differ otherwise only in their neighbours (the array's edge
-# for ep, the axis for en).
+# emitter straps, one per column, from the lower-pair collector to the
+# row-1 emitter; ep at the outer columns, en at the inner ones
 Y_LC = Y_LOWER + 1.405
 Y_EP_TIE = Y_ROW1 + 1.2
 for k, x in enumerate(XC):
     vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6))
+
+# ties, Metal5, 0.2 um: they carry no DC, because every column's lower device
+# feeds the quad devices of its own column. The ep straps run on past the
+# ends of the en straps to their tie, so that ep never crosses en. The en
+# tie spans the whole array and crosses the ep straps, which gives en about
+# the wire that ep's longer tie gives ep.
 hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EP_TIE, 0.2)
-hwire(5, XC[0] - 0.2, XC[3] + 0.2, T_TIE["en"], 0.2)
+hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EN_TIE, 0.2)
 for x in (XC[0], XC[3]):
     stack(x, Y_EP_TIE, 4, 5)
 for x in (XC[1], XC[2]):
-    stack(x, T_TIE["en"], 4, 5)
+    stack(x, Y_EN_TIE, 4, 5)
 
 # ---- x channel to the load pair ----------------------------------------------
 # xp rises at -5.8 and xn at +5.8, over the rings between columns; each strap
@@ -465,17 +472,17 @@ for x in XC:
 for x0 in (-0.2 - activ_width(LT_NG), 0.2):
     l_stripes, _ = tail(ltail, LT_NG, x0, Y_LTAIL, True)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
-# em: straps at both sides down to a Metal3 bar on the first drain stripe
+# em: a Metal3 bar on the drain stripes, wider between the axis and the
+# inner taps, which carry a whole half's current
 y_em = l_stripes[0]
-hwire(3, -4.2, 4.2, y_em, 1.4)                       # both taps of a half
+hwire(3, -4.2, 4.2, y_em, 1.4)
 hwire(3, -8.2, 8.2, y_em, 0.8)
 for x in (-8.0, -4.0, 4.0, 8.0):
     array(x, y_em, 2, 3, 4, 1)
 
-# em: one strap on the axis, on TopMetal1 from the load pair down over the
-# ground rail to the load tail's bar. TopMetal1 lies far enough above the
-# quad's tracks to keep em's wiring light while it carries both halves'
-# current.
+# em strap on the axis, TopMetal1 from the load pair down over the ground
+# rail to the load tail's bar. It replaced two 37 um Metal4 straps at the
+# sides and took 1.8 fF off em while carrying both halves' current.
 def top_via(x, y):
     """Two by two TopVia1 from Metal5, with the pads both metals need."""
     box(METAL[5], x - 0.73, y - 0.73, x + 0.73, y + 0.73)

@@ -466,7 +466,7 @@ for ys in m_stripes:
 for x in XC:
     vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.25)
     for ys in m_stripes:
-        stack(x, ys, 2, 4)
+        array(x, ys, 2, 4, 3, 2)
 
 # load tail: two halves of 55 um, flipped so that the sources rise to the bar
 for x0 in (-0.2 - activ_width(LT_NG), 0.2):

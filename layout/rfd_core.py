@@ -437,9 +437,9 @@ def tail(cell, ng, x0, y0, flip):
         box(CONT, xx - 0.08, gy(FW + 0.26), xx + 0.08, gy(FW + 0.42))
         xx += 0.36
     # strips: even ones are sources, odd ones drains
-    # one drain stripe, three quarters up the finger: a second stripe added
+    # one drain stripe, halfway along the fingers: a second stripe added
     # about 2 fF to the tail node
-    stripes = [3.75]
+    stripes = [2.5]
     for i in range(ng + 1):
         sx = x0 + 0.07 + i * FINGER_PITCH + 0.08
         if i % 2 == 0:

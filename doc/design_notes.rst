@@ -323,9 +323,10 @@ schematic.
 -------------------------------
 
 - The damping resistor was 0.4 um long; the kit's rppd PCell draws 0.5 um at
-  the least. It is now 0.5 um and the feedback resistor 2.15 um in place of
-  2.25 um, which keeps the series pair at 412.5 ohm at typical (ngspice
-  operating point of both pairs).
+  the least. It is now 0.5 um. The first drawing kept the series pair at
+  412.5 ohm with a 2.15 um feedback resistor. The feedback resistor is now
+  2.5 um long, and the pair is 457.7 ohm at typical (ngspice operating point
+  of both pairs).
 - Each tail sink is two PCell instances, one a side of the axis, and the
   schematic lists the same two instances, so that LVS compares like with
   like.
@@ -437,98 +438,138 @@ specification's rows keep 2.5 dB and 10%.
 
 Every path is held to half the 105 C limits of the SG13G2 Process
 Specification (section 2.15, Maximum Current Densities): 0.5 mA/um on
-Metal1, 1 mA/um on Metal2 to Metal5, 0.15 mA a contact, 0.2 mA a via and
-0.6 mA/um of rppd width. Currents are the typical ones plus 20% for the worst
-corner. The kit's npn13G2 cell and the PCells' own strips are taken as drawn,
-and a resistor head's bar contact counts as the number of square contacts
-that fit along it at the minimum pitch (0.34 um). rc and rpup were widened,
-and lengthened so that an ngspice operating point at typical gives the same
+Metal1, 1 mA/um on Metal2 to Metal5, 7.5 mA/um on TopMetal1, 0.15 mA a
+contact, 0.2 mA a via from Via1 to Via4, 0.7 mA a TopVia1 and 0.6 mA/um of
+rppd width. Currents are the typical ones plus 20% for the worst corner. A
+resistor head's bar contact counts as the number of square contacts that fit
+along it at the minimum pitch (0.34 um). rc and rpup were widened, and
+lengthened so that an ngspice operating point at typical gives the same
 value (467.9 ohm for rc, 660.3 ohm for rpup against 660.5 ohm before).
 
-The paths that now meet the limit are listed below, read from
-``layout/rfd_core.py``.
+The vcc and gnd rails and the em path were drawn for their currents from the
+start of this redraw. em now runs on one TopMetal1 strap along the axis from
+the load pair to the load tail, and the gnd rail carries TopMetal1 over its
+Metal4 and Metal5, split at the axis where em crosses. Each tail sink has one
+drain stripe, halfway along its fingers, with two vias a drain.
 
-=========================  =======  ===============================  ========
-Path                       Current  Drawn                            Fraction
-=========================  =======  ===============================  ========
-rc body                    1.68 mA  4.2 um rppd                      67%
-rc heads, contact          1.68 mA  12 contacts                      93%
-rc heads, Via1 to Via4     1.68 mA  10 vias a level                  84%
-rpup body                  1.50 mA  3.8 um rppd                      66%
-rpup heads, contact        1.50 mA  11 contacts                      91%
-rpup heads, Via1 to Via4   1.50 mA  9 vias a level                   83%
-rfb and rdamp heads        0.36 mA  6 contacts, 5 vias a level       40%
-vcc rail                   6.36 mA  2.6 um each on Metal3 to Metal5  82%
-load-pair collector, Via1  1.32 mA  8 vias                           83%
-load-pair emitter, Via2    1.32 mA  9 vias                           73%
-quad emitter, Via2, Via3   0.90 mA  6 vias a level                   75%
-lower collector, Via1/2    0.90 mA  8 vias a level                   56%
-lower emitter, Via2, Via3  0.90 mA  6 vias a level                   75%
-=========================  =======  ===============================  ========
+The paths below meet the limit, read from ``layout/rfd_core.py``.
 
-The paths below are still over the limit. Widening them cost more loop
-capacitance than the 0.5 fF that note 4.8 allows, so they wait for a new
-floor plan.
+=================================  =======  ===================================  ========
+Path                               Current  Drawn                                Fraction
+=================================  =======  ===================================  ========
+rc body                            1.68 mA  4.2 um rppd                          67%
+rc heads, contact                  1.68 mA  12 contacts                          93%
+rc heads, Via1 to Via4             1.68 mA  10 vias a level                      84%
+rpup body                          1.50 mA  3.8 um rppd                          66%
+rpup heads, contact                1.50 mA  11 contacts                          91%
+rpup heads, Via1 to Via4           1.50 mA  9 vias a level                       83%
+rfb and rdamp heads                0.36 mA  6 contacts, 5 vias a level           40%
+vcc rail                           6.36 mA  2.6 um each on Metal3 to Metal5      82%
+gnd rail                           6.0 mA   2.0 um Metal4 and Metal5,            37%
+                                            1.64 um TopMetal1
+gnd rail, TopVia1                  6.0 mA   22 vias                              39%
+gnd bar to rail, Via1 to Via3      6.0 mA   64 vias a level                      47%
+load-pair collector, Via1          1.32 mA  8 vias                               83%
+load-pair emitter, Via2 to Via4    1.32 mA  9 vias a level                       73%
+em bar at the load pair            1.32 mA  1.4 um Metal5                        94%
+em strap                           2.64 mA  1.64 um TopMetal1                    21%
+em strap ends, TopVia1             2.64 mA  4 vias                               94%
+em strap foot, Via3 and Via4       2.64 mA  14 vias a level                      94%
+em bar at the load tail            1.32 mA  1.4 um Metal3                        94%
+load-tail taps, Via2               0.66 mA  4 vias                               83%
+quad emitter, Via2, Via3           0.90 mA  6 vias a level                       75%
+lower collector, Via1, Via2        0.90 mA  8 vias a level                       56%
+lower collector, Via3              0.90 mA  6 vias                               75%
+lower emitter, Via2, Via3          0.90 mA  6 vias a level                       75%
+tail drains, Via1                  0.24 mA  2 vias a drain                       60%
+tail strap feet, Via2, Via3        0.90 mA  6 vias a level                       75%
+=================================  =======  ===================================  ========
 
-=============================  =======  =====================  ========
-Path                           Current  Drawn                  Fraction
-=============================  =======  =====================  ========
-gnd rail                       6.0 mA   2.0 um, Metal4, Metal5 150%
-load-pair collector riser      1.32 mA  0.8 um Metal2          165%
-em bar and straps              1.32 mA  0.4 um Metal3, Metal4  330%
-ep and en straps               0.90 mA  0.4 um Metal4          225%
-lower collector, Via3          0.90 mA  4 vias                 113%
-tail straps                    0.90 mA  0.4 um Metal4          225%
-quad collectors to x           0.90 mA  0.3 um Metal1, 1 via   600%
-x route from rpup              1.86 mA  0.4 um Metal3, Metal4  465%
-tail source strips             0.23 mA  0.16 um Metal1         280%
-=============================  =======  =====================  ========
+The paths below are still over the limit. Each was widened or stacked on a
+second metal in a trial, and each trial cost a loop net more capacitance than
+its target in note 4.8 allows (the trial's cost is given where one was run),
+so they wait for a floor plan with shorter straps.
+
+==============================  =======  =====================  ========  ============================
+Path                            Current  Drawn                  Fraction  Trial
+==============================  =======  =====================  ========  ============================
+load-pair collector riser       1.32 mA  0.8 um Metal2          165%      Metal3 in parallel, ld
+                                                                          +0.54 fF
+ep and en straps                0.90 mA  0.4 um Metal4          225%
+tail straps                     0.90 mA  0.4 um Metal4          225%      0.9 um wide, tail +1.1 fF;
+                                                                          Metal5 in parallel, +2.3 fF
+mixer-tail drain stripe         0.68 mA  0.4 um Metal2          169%
+load-tail drain stripe          0.48 mA  0.4 um Metal2          120%
+tail drain strips (PCell)       0.12 mA  0.16 um Metal1         141%
+quad collectors to x            0.90 mA  0.3 um Metal1, 1 via   600%
+x route from rpup               1.86 mA  0.4 um Metal4          465%
+tail source strips              0.23 mA  0.16 um Metal1         288%
+==============================  =======  =====================  ========  ============================
+
+The drain strips are the PCell's own Metal1. With one stripe halfway along
+the fingers, each strip carries half its drain's current to the stripe. A
+stripe three quarters along gave 0.2 fF less on the tail but 211% here.
 
 4.8 Symmetry and loop capacitance of the drawn core
 ---------------------------------------------------
 
-The x runs to the load-pair bases now pass 1.3 um from qbn's track in place
-of 0.44 um. Every lower-pair base stub runs down to the lbn track, so that
-each lb net's stubs cross the other net's track once. The ties of ep and en
-on Metal5 each cross the other net's two straps. A ground track between lbp
-and lbn was tried and dropped, because it raised each lb net to 4.1 fF.
+The ep straps now run on past the ends of the en straps to a 0.2 um Metal5
+tie above the quad, so that ep crosses no en wire. The en tie, also 0.2 um,
+spans the whole array below the quad and crosses the ep straps. Moving the
+em straps from the sides of the core to TopMetal1 on the axis took them away
+from the qb straps and the x route. The qb channels moved 0.4 um away from
+the lower pair, which brought qbp's coupling into lbp under 0.1 fF. The lb
+pins moved in from the core's sides to 10.4 um from the axis, and lbp's
+track runs 1.2 um past its last tap to match the pull of the mixer tail's
+gate bar on lbn. The lower pair's collector stacks and emitter stacks were set
+apart by 0.35 um, which took 0.17 fF off ep and en each and 0.37 fF off the
+tail.
 
-The table below gives the extracted totals before and after the redraw
-(``make netcaps``), against the loop budget of the tuned totals plus
-0.5 fF.
+The table below gives the extracted totals of the first cut and of the
+layout at commit 5d6c90f (``make netcaps``), against the loop targets.
 
-==============  ========  =======  ======
-Net             Before    After    Budget
-==============  ========  =======  ======
-qbp / qbn       11.34 /   11.30 /  --
-                12.33 fF  11.38 fF
-lbp / lbn       2.95 /    3.19 /   3.5
-                3.45 fF   3.27 fF
-xp / xn         7.47 /    8.18 /   8.0
-                7.49 fF   8.20 fF
-ldp / ldn       1.72 fF   2.61 fF  2.22
-xmix_ep / en    7.54 /    9.52 /   8.0
-                7.21 fF   9.00 fF
-xmix_tail       20.52 fF  23.01 fF 21.0
-xload_em        21.37 fF  23.16 fF 21.9
-==============  ========  =======  ======
+==============  ==========  ==========  ======
+Net             First cut   Now         Target
+==============  ==========  ==========  ======
+qbp / qbn       11.30 /     11.12 /     --
+                11.38 fF    11.17 fF
+lbp / lbn       3.19 /      3.16 /      3.5
+                3.27 fF     3.18 fF
+xp / xn         8.18 /      8.11 /      8.0
+                8.20 fF     8.13 fF
+ldp / ldn       2.61 fF     2.65 fF     2.2
+xmix_ep / en    9.52 /      8.75 /      8.0
+                9.00 fF     8.35 fF
+xmix_tail       23.01 fF    21.89 fF    21.0
+xload_em        23.16 fF    20.50 fF    21.9
+==============  ==========  ==========  ======
 
-The partner differences are listed below.
+The partner differences are listed below, against a target of 3%.
 
-==================  ======  =====
-Pair                Before  After
-==================  ======  =====
-qbp / qbn           8.7%    0.7%
-lbp / lbn           16.7%   2.4%
-xp / xn             0.4%    0.2%
-ldp / ldn           0.0%    0.0%
-fbp / fbn           0.0%    0.0%
-xmix_ep / xmix_en   4.5%    5.8%
-==================  ======  =====
+==================  =========  =====
+Pair                First cut  Now
+==================  =========  =====
+qbp / qbn           0.7%       0.4%
+lbp / lbn           2.4%       0.6%
+xp / xn             0.2%       0.2%
+ldp / ldn           0.0%       0.0%
+fbp / fbn           0.0%       0.0%
+xmix_ep / xmix_en   5.8%       4.8%
+==================  =========  =====
 
-qbp still couples 0.11 fF into lbp (0.12 fF before). The lb pins are still
-on the core's sides, about 29 um from ld. The lock testbench at typical,
-40 GHz and -10 dBm divides on the redrawn core with 0.048 deg of drift.
+The largest qb coupling into lb or ld is 0.092 fF, from qbp into lbp
+(0.110 fF on the first cut). The lock testbench at typical, 40 GHz and
+-10 dBm divides with 0.047 deg of drift.
+
+Still over their targets are xmix_tail (21.89 fF against 21.0 fF), xmix_ep
+and xmix_en (8.75 and 8.35 fF against 8.0 fF, and 4.8% apart against 3%),
+xp and xn (8.11 and 8.13 fF against 8.0 fF) and ldp and ldn (2.65 fF against
+2.2 fF). Most of what remains on these nets lies in the kit's npn13G2 cell
+and the sink PCells themselves, and the ep tie's extra length over the en
+tie follows from the quad's common centroid, which puts ep's columns at the
+array's two edges. The lb pins are still on the lower pair's row, about
+28 um from ld. Bringing them beside ld needs the lower pair beside the load
+pair, a floor plan that has not been drawn.
 
 5. The real-number model
 ========================

@@ -243,8 +243,9 @@ for row_y, flip, devices in QUAD:
         array(x, row_y, 2, 4, 2, 3)
     ring_ties(RING_X, row_y, flip)
 
-hwire(3, -9.4, 9.4, T_XP)
-hwire(3, -9.4, 9.4, T_XN)
+# each track ends at its own outermost stub, the two mirror images of each other
+hwire(3, XC[0] + 0.45 - 0.2, XC[3] + 0.45 + 0.2, T_XP)
+hwire(3, XC[0] - 0.45 - 0.2, XC[3] - 0.45 + 0.2, T_XN)
 for net, y in list(T_C1.items()) + list(T_C2.items()):
     hwire(3, -X_QB - 0.2, X_QB + 0.2, y)
 
@@ -288,15 +289,15 @@ label(3, X_LB, T_LB["lbn"], "lbn")
 # emitter straps, one per column, from the lower-pair collector to the
 # row-1 emitter; ep at the outer columns, en at the inner ones
 Y_LC = Y_LOWER + 1.405
-Y_EP_TIE = Y_ROW1 + 1.2
+Y_EP_TIE = Y_ROW1 + 0.75
 for k, x in enumerate(XC):
     vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6))
 
 # ties, Metal5, 0.2 um: they carry no DC, because every column's lower device
 # feeds the quad devices of its own column. The ep straps run on past the
-# ends of the en straps to their tie, so that ep never crosses en. The en
-# tie spans the whole array and crosses the ep straps, which gives en about
-# the wire that ep's longer tie gives ep.
+# ends of the en straps to their tie, which passes just above those ends.
+# The en tie spans the whole array and crosses the ep straps, which gives en
+# about the wire that ep's longer tie gives ep.
 hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EP_TIE, 0.2)
 hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EN_TIE, 0.2)
 for x in (XC[0], XC[3]):
@@ -309,7 +310,7 @@ for x in (XC[1], XC[2]):
 # crosses the other net's track once
 for sgn, net in ((-1, "xp"), (1, "xn")):
     x = sgn * 5.8
-    vwire(4, x, T_XP - 0.6, Y_XLOAD + 0.2)
+    vwire(4, x, T_XP - 0.2, Y_XLOAD + 0.2)
     stack(x, tracks_x[net], 3, 4)
 
 # ---- resistors ---------------------------------------------------------------

@@ -446,11 +446,10 @@ along it at the minimum pitch (0.34 um). rc and rpup were widened, and
 lengthened so that an ngspice operating point at typical gives the same
 value (467.9 ohm for rc, 660.3 ohm for rpup against 660.5 ohm before).
 
-The vcc and gnd rails and the em path were drawn for their currents from the
-start of this redraw. em now runs on one TopMetal1 strap along the axis from
-the load pair to the load tail, and the gnd rail carries TopMetal1 over its
-Metal4 and Metal5, split at the axis where em crosses. Each tail sink has one
-drain stripe, halfway along its fingers, with two vias a drain.
+em now runs on one TopMetal1 strap along the axis from the load pair to the
+load tail, and the gnd rail carries TopMetal1 over its Metal4 and Metal5,
+split at the axis where em crosses. Each tail sink has one drain stripe,
+halfway along its fingers, with two vias a drain.
 
 The paths below meet the limit, read from ``layout/rfd_core.py``.
 
@@ -485,10 +484,10 @@ tail drains, Via1                  0.24 mA  2 vias a drain                      
 tail strap feet, Via2, Via3        0.90 mA  6 vias a level                       75%
 =================================  =======  ===================================  ========
 
-The paths below are still over the limit. Each was widened or stacked on a
-second metal in a trial, and each trial cost a loop net more capacitance than
-its target in note 4.8 allows (the trial's cost is given where one was run),
-so they wait for a floor plan with shorter straps.
+The paths below are still over the limit. Widening them or stacking them on
+a second metal adds capacitance to loop nets that are already at or over
+their targets in note 4.8, so they wait for a floor plan with shorter straps.
+Where a trial was drawn, its cost is given.
 
 ==============================  =======  =====================  ========  ============================
 Path                            Current  Drawn                  Fraction  Trial
@@ -500,8 +499,9 @@ tail straps                     0.90 mA  0.4 um Metal4          225%      0.9 um
                                                                           Metal5 in parallel, +2.3 fF
 mixer-tail drain stripe         0.68 mA  0.4 um Metal2          169%
 load-tail drain stripe          0.48 mA  0.4 um Metal2          120%
-tail drain strips (PCell)       0.12 mA  0.16 um Metal1         141%
+tail drain strips (PCell)       0.12 mA  0.16 um Metal1         150%
 quad collectors to x            0.90 mA  0.3 um Metal1, 1 via   600%
+x tracks                        0.90 mA  0.4 um Metal3          225%
 x route from rpup               1.86 mA  0.4 um Metal4          465%
 tail source strips              0.23 mA  0.16 um Metal1         288%
 ==============================  =======  =====================  ========  ============================
@@ -514,32 +514,35 @@ stripe three quarters along gave 0.2 fF less on the tail but 211% here.
 ---------------------------------------------------
 
 The ep straps now run on past the ends of the en straps to a 0.2 um Metal5
-tie above the quad, so that ep crosses no en wire. The en tie, also 0.2 um,
-spans the whole array below the quad and crosses the ep straps. Moving the
-em straps from the sides of the core to TopMetal1 on the axis took them away
-from the qb straps and the x route. The qb channels moved 0.4 um away from
-the lower pair, which brought qbp's coupling into lbp under 0.1 fF. The lb
-pins moved in from the core's sides to 10.4 um from the axis, and lbp's
-track runs 1.2 um past its last tap to match the pull of the mixer tail's
-gate bar on lbn. The lower pair's collector stacks and emitter stacks were set
-apart by 0.35 um, which took 0.17 fF off ep and en each and 0.37 fF off the
-tail.
+tie just above those ends. The en tie, also 0.2 um, spans the whole array
+below the quad and crosses the ep straps. Each x track ends at its own
+outermost stub, so that each outer ep strap is crossed by one x track rather
+than two. That took 0.17 fF off each x net, and with the lowered ep tie it
+brought ep within 3% of en. Moving the em straps from the sides of the core
+to TopMetal1 on the axis took them away from the qb straps and the x route.
+The qb channels moved 0.4 um away from the lower pair, which brought qbp's
+coupling into lbp under 0.1 fF. The lb pins moved in from the core's sides
+to 10.4 um from the axis, and lbp's track runs 1.2 um past its last tap to
+match the pull of the mixer tail's gate bar on lbn. The lower pair's
+collector stacks and emitter stacks were set apart by 0.35 um, which took
+0.17 fF off ep and en each and 0.37 fF off the tail. One drain stripe in
+each sink in place of two took about 2 fF off the tail and 1.4 fF off em.
 
 The table below gives the extracted totals of the first cut and of the
-layout at commit 5d6c90f (``make netcaps``), against the loop targets.
+layout at commit ab3eea3 (``make netcaps``), against the loop targets.
 
 ==============  ==========  ==========  ======
 Net             First cut   Now         Target
 ==============  ==========  ==========  ======
-qbp / qbn       11.30 /     11.12 /     --
-                11.38 fF    11.17 fF
+qbp / qbn       11.30 /     11.10 /     --
+                11.38 fF    11.15 fF
 lbp / lbn       3.19 /      3.16 /      3.5
                 3.27 fF     3.18 fF
-xp / xn         8.18 /      8.11 /      8.0
-                8.20 fF     8.13 fF
+xp / xn         8.18 /      7.94 /      8.0
+                8.20 fF     7.96 fF
 ldp / ldn       2.61 fF     2.65 fF     2.2
-xmix_ep / en    9.52 /      8.75 /      8.0
-                9.00 fF     8.35 fF
+xmix_ep / en    9.52 /      8.62 /      8.0
+                9.00 fF     8.39 fF
 xmix_tail       23.01 fF    21.89 fF    21.0
 xload_em        23.16 fF    20.50 fF    21.9
 ==============  ==========  ==========  ======
@@ -549,27 +552,38 @@ The partner differences are listed below, against a target of 3%.
 ==================  =========  =====
 Pair                First cut  Now
 ==================  =========  =====
-qbp / qbn           0.7%       0.4%
+qbp / qbn           0.7%       0.5%
 lbp / lbn           2.4%       0.6%
-xp / xn             0.2%       0.2%
+xp / xn             0.2%       0.3%
 ldp / ldn           0.0%       0.0%
 fbp / fbn           0.0%       0.0%
-xmix_ep / xmix_en   5.8%       4.8%
+xmix_ep / xmix_en   5.8%       2.8%
 ==================  =========  =====
 
 The largest qb coupling into lb or ld is 0.092 fF, from qbp into lbp
-(0.110 fF on the first cut). The lock testbench at typical, 40 GHz and
--10 dBm divides with 0.047 deg of drift.
+(0.110 fF on the first cut).
+
+The lock testbench (``signoff sim signoff/core.toml lock``, one run each) on
+this layout gives the drifts below.
+
+=========  ========  =======  ==========
+Corner     fin       pin      Drift
+=========  ========  =======  ==========
+tt         40 GHz    -10 dBm  0.048 deg
+slow_hot   40.5 GHz  -13 dBm  0.044 deg
+fast_cold  27 GHz    0 dBm    0.052 deg
+slow_cold  46 GHz    0 dBm    0.81 deg
+=========  ========  =======  ==========
 
 Still over their targets are xmix_tail (21.89 fF against 21.0 fF), xmix_ep
-and xmix_en (8.75 and 8.35 fF against 8.0 fF, and 4.8% apart against 3%),
-xp and xn (8.11 and 8.13 fF against 8.0 fF) and ldp and ldn (2.65 fF against
-2.2 fF). Most of what remains on these nets lies in the kit's npn13G2 cell
-and the sink PCells themselves, and the ep tie's extra length over the en
-tie follows from the quad's common centroid, which puts ep's columns at the
-array's two edges. The lb pins are still on the lower pair's row, about
-28 um from ld. Bringing them beside ld needs the lower pair beside the load
-pair, a floor plan that has not been drawn.
+and xmix_en (8.62 and 8.39 fF against 8.0 fF) and ldp and ldn (2.65 fF
+against 2.2 fF). Moving stubs, ties and via stacks around ep, en and ld
+changed them by 0.2 fF at most, which suggests that most of what remains on
+them lies in the kit's npn13G2 cell itself. The ep tie's extra length over
+the en tie follows from the quad's common centroid, which puts ep's columns
+at the array's two edges. The lb pins are still on the lower pair's row,
+about 28 um from ld. Bringing them beside ld needs the lower pair beside the
+load pair, a floor plan that has not been drawn.
 
 5. The real-number model
 ========================

@@ -246,8 +246,15 @@ for row_y, flip, devices in QUAD:
 # each track ends at its own outermost stub, the two mirror images of each other
 hwire(3, XC[0] + 0.45 - 0.2, XC[3] + 0.45 + 0.2, T_XP)
 hwire(3, XC[0] - 0.45 - 0.2, XC[3] - 0.45 + 0.2, T_XN)
-for net, y in list(T_C1.items()) + list(T_C2.items()):
-    hwire(3, -X_QB - 0.2, X_QB + 0.2, y)
+# each qb track runs from its strap (qbp left, qbn right) to the farthest
+# base of its net in that row
+for channel, (row_y, flip, devices) in ((T_C1, QUAD[0]), (T_C2, QUAD[1])):
+    for net, y in channel.items():
+        xs = [XC[k] for k, device in enumerate(devices) if device[1] == net]
+        if net == "qbp":
+            hwire(3, -X_QB - 0.2, max(xs) + 0.2, y)
+        else:
+            hwire(3, min(xs) - 0.2, X_QB + 0.2, y)
 
 # qb straps: qbp on the left joins its row-1 track and its row-2 track,
 # qbn on the right likewise; the two straps have the same length

@@ -521,7 +521,9 @@ than two. That took 0.17 fF off each x net, and with the lowered ep tie it
 brought ep within 3% of en. Moving the em straps from the sides of the core
 to TopMetal1 on the axis took them away from the qb straps and the x route.
 The qb channels moved 0.4 um away from the lower pair, which brought qbp's
-coupling into lbp under 0.1 fF. The lb pins moved in from the core's sides
+coupling into lbp under 0.1 fF, and each qb track now ends at the farthest
+base of its net in its row. Row 1's tracks then no longer overlap, which
+took about 4.2 fF off each qb net, most of it their mutual coupling. The lb pins moved in from the core's sides
 to 10.4 um from the axis, and lbp's track runs 1.2 um past its last tap to
 match the pull of the mixer tail's gate bar on lbn. The lower pair's
 collector stacks and emitter stacks were set apart by 0.35 um, which took
@@ -529,22 +531,22 @@ collector stacks and emitter stacks were set apart by 0.35 um, which took
 each sink in place of two took about 2 fF off the tail and 1.4 fF off em.
 
 The table below gives the extracted totals of the first cut and of the
-layout at commit ab3eea3 (``make netcaps``), against the loop targets.
+layout at commit 47d48a6 (``make netcaps``), against the loop targets.
 
 ==============  ==========  ==========  ======
 Net             First cut   Now         Target
 ==============  ==========  ==========  ======
-qbp / qbn       11.30 /     11.10 /     --
-                11.38 fF    11.15 fF
+qbp / qbn       11.30 /     6.90 /      --
+                11.38 fF    6.83 fF
 lbp / lbn       3.19 /      3.16 /      3.5
                 3.27 fF     3.18 fF
-xp / xn         8.18 /      7.94 /      8.0
+xp / xn         8.18 /      7.88 /      8.0
                 8.20 fF     7.96 fF
 ldp / ldn       2.61 fF     2.65 fF     2.2
-xmix_ep / en    9.52 /      8.62 /      8.0
-                9.00 fF     8.39 fF
-xmix_tail       23.01 fF    21.89 fF    21.0
-xload_em        23.16 fF    20.50 fF    21.9
+xmix_ep / en    9.52 /      8.54 /      8.0
+                9.00 fF     8.37 fF
+xmix_tail       23.01 fF    21.88 fF    21.0
+xload_em        23.16 fF    20.43 fF    21.9
 ==============  ==========  ==========  ======
 
 The partner differences are listed below, against a target of 3%.
@@ -552,15 +554,15 @@ The partner differences are listed below, against a target of 3%.
 ==================  =========  =====
 Pair                First cut  Now
 ==================  =========  =====
-qbp / qbn           0.7%       0.5%
+qbp / qbn           0.7%       0.9%
 lbp / lbn           2.4%       0.6%
-xp / xn             0.2%       0.3%
-ldp / ldn           0.0%       0.0%
+xp / xn             0.2%       1.0%
+ldp / ldn           0.0%       0.1%
 fbp / fbn           0.0%       0.0%
-xmix_ep / xmix_en   5.8%       2.8%
+xmix_ep / xmix_en   5.8%       2.1%
 ==================  =========  =====
 
-The largest qb coupling into lb or ld is 0.092 fF, from qbp into lbp
+The largest qb coupling into lb or ld is 0.088 fF, from qbp into lbp
 (0.110 fF on the first cut).
 
 The lock testbench (``signoff sim signoff/core.toml lock``, one run each) on
@@ -569,14 +571,14 @@ this layout gives the drifts below.
 =========  ========  =======  ==========
 Corner     fin       pin      Drift
 =========  ========  =======  ==========
-tt         40 GHz    -10 dBm  0.048 deg
-slow_hot   40.5 GHz  -13 dBm  0.044 deg
-fast_cold  27 GHz    0 dBm    0.052 deg
-slow_cold  46 GHz    0 dBm    0.81 deg
+tt         40 GHz    -10 dBm  0.046 deg
+slow_hot   40.5 GHz  -13 dBm  0.037 deg
+fast_cold  27 GHz    0 dBm    0.049 deg
+slow_cold  46 GHz    0 dBm    0.79 deg
 =========  ========  =======  ==========
 
-Still over their targets are xmix_tail (21.89 fF against 21.0 fF), xmix_ep
-and xmix_en (8.62 and 8.39 fF against 8.0 fF) and ldp and ldn (2.65 fF
+Still over their targets are xmix_tail (21.88 fF against 21.0 fF), xmix_ep
+and xmix_en (8.54 and 8.37 fF against 8.0 fF) and ldp and ldn (2.65 fF
 against 2.2 fF). Moving stubs, ties and via stacks around ep, en and ld
 changed them by 0.2 fF at most, which suggests that most of what remains on
 them lies in the kit's npn13G2 cell itself. The ep tie's extra length over

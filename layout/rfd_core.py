@@ -79,14 +79,14 @@ QUAD = [
 LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 
 # tracks (Metal3 unless stated); the x channel and the two qb channels are
-# mirror images about y = 3.33 with p and n exchanged, so each net of a pair
-# sees the same track, stub lengths and crossings as its partner
+# placed as mirror images about y = 3.33 with p and n exchanged, and every p
+# track has its n partner mirrored about the axis
 T_XP, T_XN = 2.2, 4.46
 T_C1 = {"qbp": 9.26, "qbn": 10.06}
 T_C2 = {"qbn": -2.6, "qbp": -3.4}
 Y_EN_TIE = -4.95                          # Metal5
 T_LB = {"lbp": -9.7, "lbn": -11.7}
-Y_XLOAD = 12.2                            # x to the load pair's bases, 1.3 um clear of qbn
+Y_XLOAD = 12.2                            # x to the load pair's bases, 2.1 um clear of qbn
 Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
 VCC_HALF = 1.3
 GND_HALF = 1.0                            # ground rail over the tie, Metal4 and Metal5
@@ -276,17 +276,16 @@ for k, (coll, base) in enumerate(LOWER):
     x = XC[k]
     cy = npn_at(x, Y_LOWER, False, LB_STUB_END, None, coll_array=True)
     # upper levels set 0.2 um up and the emitter's 0.15 um down, away from
-    # each other: the collector-to-tail coupling fell by 0.1 fF a side
+    # each other: the collector-to-tail coupling fell by 0.17 fF a side
     array(x, cy + 0.2, 2, 3, 4, 2)
     array(x, cy + 0.2, 3, 4, 3, 2)
     stack(x, LB_STUB_END, 2, 2)
     stack(x, T_LB[base], 2, 3)
     array(x, Y_LOWER - 0.15, 2, 4, 2, 3)
 ring_ties(RING_X, Y_LOWER, False)
-# lbp leaves on the left and lbn on the right; the tracks mirror each
-# other in x and are drawn the same length
-# lbp's track runs 1.2 um on past its last tap, to match the pull of the
-# tail's gate bar on lbn
+# lbp leaves on the left and lbn on the right, the tracks mirroring each
+# other in x. lbp's track runs 1.2 um on past its last tap, to match the pull
+# of the tail's gate bar on lbn.
 X_LB = 10.4
 hwire(3, -X_LB - 0.2, XC[3] + 1.4, T_LB["lbp"])
 hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])

@@ -116,19 +116,20 @@ input power and 10% in frequency, from the same run.
 kit's rppd and nmosHV PCells: the quad as a common-centroid 2 by 4 array
 whose rows face their collectors into one channel, the lower pair in ABBA
 order under the quad's emitter columns, the load pair and its resistors
-mirrored about the same axis, and the two tails below. The picture is made
-by `make layout-png` from the GDS that `make layout` writes. `signoff
-extract` gives 1654 um2 and 126.7 fF of wiring capacitance. The signal nets
-carry (extracted, total to every other net):
+mirrored about the same axis, and the two tails below, with em on one
+TopMetal1 strap along the axis. The picture is made by `make layout-png`
+from the GDS that `make layout` writes. The core covers 1779 um2 and carries
+145.6 fF of wiring capacitance (`signoff run signoff/core.toml`). The signal
+nets carry (extracted, total to every other net, `make netcaps`):
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
-| qbp | 11.3 fF | qbn | 12.3 fF |
-| xp | 7.5 fF | xn | 7.5 fF |
-| ep (xmix_ep) | 7.5 fF | en (xmix_en) | 7.2 fF |
-| lbp | 3.0 fF | lbn | 3.5 fF |
-| ldp | 1.7 fF | ldn | 1.7 fF |
-| tail (xmix_tail) | 20.5 fF | em (xload_em) | 21.4 fF |
+| qbp | 6.9 fF | qbn | 6.8 fF |
+| xp | 7.9 fF | xn | 8.0 fF |
+| ep (xmix_ep) | 8.5 fF | en (xmix_en) | 8.4 fF |
+| lbp | 3.2 fF | lbn | 3.2 fF |
+| ldp | 2.6 fF | ldn | 2.6 fF |
+| tail (xmix_tail) | 21.9 fF | em (xload_em) | 20.4 fF |
 
 Against the schematic core the first drawing lost about 5 dB of input power
 at slow_hot, to coupling between partner tracks and to the tail's wiring;

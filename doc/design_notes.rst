@@ -501,7 +501,7 @@ mixer-tail drain stripe         0.68 mA  0.4 um Metal2          169%
 load-tail drain stripe          0.48 mA  0.4 um Metal2          120%
 tail drain strips (PCell)       0.12 mA  0.16 um Metal1         150%
 quad collectors to x            0.90 mA  0.3 um Metal1, 1 via   600%
-x tracks                        0.90 mA  0.4 um Metal3          225%
+x tracks                        1.8 mA   0.4 um Metal3          450%
 x route from rpup               1.86 mA  0.4 um Metal4          465%
 tail source strips              0.23 mA  0.16 um Metal1         288%
 ==============================  =======  =====================  ========  ============================

@@ -320,17 +320,17 @@ npn13G2 cell in which the two devices of each position mirror through the
 array's centre (common centroid), the two rows face their collectors into
 one channel, the lower pair is one row in ABBA order under the quad's
 emitter columns, and every p net on the left has its n partner mirrored on
-the right. ``signoff extract`` reports 1654 um2 and 126.7 fF of wiring
-capacitance. The figures in this section are extracted unless a line says
+the right. The core covers 1779 um2 (1654 um2 before the redraw of notes 4.7 and 4.8). The figures in this section are extracted unless a line says
 schematic.
 
 4.1 Changes that drawing forced
 -------------------------------
 
 - The damping resistor was 0.4 um long; the kit's rppd PCell draws 0.5 um at
-  the least. It is now 0.5 um and the feedback resistor 2.15 um in place of
-  2.25 um, which keeps the series pair at 412.5 ohm at typical (ngspice
-  operating point of both pairs).
+  the least. It is now 0.5 um. The first drawing kept the series pair at
+  412.5 ohm with a 2.15 um feedback resistor. The feedback resistor is now
+  2.5 um long, and the pair is 457.7 ohm at typical (ngspice operating point
+  of both pairs).
 - Each tail sink is two PCell instances, one a side of the axis, and the
   schematic lists the same two instances, so that LVS compares like with
   like.
@@ -437,6 +437,160 @@ specification's rows keep 2.5 dB and 10%.
   extracted netlist is flat, so the mixer's inner nets are xmix_ep, xmix_en
   and xmix_tail inside the core, not xmix.ep. The probes, and the junction
   table of the measurement scripts with their tests, use the flat names.
+
+4.7 Current density of the drawn core
+-------------------------------------
+
+Every path is held to half the 105 C limits of the SG13G2 Process
+Specification (section 2.15, Maximum Current Densities): 0.5 mA/um on
+Metal1, 1 mA/um on Metal2 to Metal5, 7.5 mA/um on TopMetal1, 0.15 mA a
+contact, 0.2 mA a via from Via1 to Via4, 0.7 mA a TopVia1 and 0.6 mA/um of
+rppd width. Currents are the typical ones plus 20% for the worst corner. A
+resistor head's bar contact counts as the number of square contacts that fit
+along it at the minimum pitch (0.34 um). rc and rpup were widened, and
+lengthened so that an ngspice operating point at typical gives the same
+value (467.9 ohm for rc, 660.3 ohm for rpup against 660.5 ohm before).
+
+em now runs on one TopMetal1 strap along the axis from the load pair to the
+load tail, and the gnd rail carries TopMetal1 over its Metal4 and Metal5,
+split at the axis where em crosses. Each tail sink has one drain stripe,
+halfway along its fingers, with two vias a drain.
+
+The paths below meet the limit, read from ``layout/rfd_core.py``.
+
+=================================  =======  ===================================  ========
+Path                               Current  Drawn                                Fraction
+=================================  =======  ===================================  ========
+rc body                            1.68 mA  4.2 um rppd                          67%
+rc heads, contact                  1.68 mA  12 contacts                          93%
+rc heads, Via1 to Via4             1.68 mA  10 vias a level                      84%
+rpup body                          1.50 mA  3.8 um rppd                          66%
+rpup heads, contact                1.50 mA  11 contacts                          91%
+rpup heads, Via1 to Via4           1.50 mA  9 vias a level                       83%
+rfb and rdamp heads                0.36 mA  6 contacts, 5 vias a level           40%
+vcc rail                           6.36 mA  2.6 um each on Metal3 to Metal5      82%
+gnd rail                           6.0 mA   2.0 um Metal4 and Metal5,            37%
+                                            1.64 um TopMetal1
+gnd rail, TopVia1                  6.0 mA   22 vias                              39%
+gnd bar to rail, Via1 to Via3      6.0 mA   64 vias a level                      47%
+load-pair collector, Via1          1.32 mA  8 vias                               83%
+load-pair emitter, Via2 to Via4    1.32 mA  9 vias a level                       73%
+em bar at the load pair            1.32 mA  1.4 um Metal5                        94%
+em strap                           2.64 mA  1.64 um TopMetal1                    21%
+em strap ends, TopVia1             2.64 mA  4 vias                               94%
+em strap foot, Via3 and Via4       2.64 mA  14 vias a level                      94%
+em bar at the load tail            1.32 mA  1.4 um Metal3                        94%
+load-tail taps, Via2               0.66 mA  4 vias                               83%
+quad emitter, Via2, Via3           0.90 mA  6 vias a level                       75%
+lower collector, Via1, Via2        0.90 mA  8 vias a level                       56%
+lower collector, Via3              0.90 mA  6 vias                               75%
+lower emitter, Via2, Via3          0.90 mA  6 vias a level                       75%
+tail drains, Via1                  0.24 mA  2 vias a drain                       60%
+tail strap feet, Via2, Via3        0.90 mA  6 vias a level                       75%
+=================================  =======  ===================================  ========
+
+The paths below are still over the limit. Widening them or stacking them on
+a second metal adds capacitance to loop nets that are already at or over
+their targets in note 4.8, so they wait for a floor plan with shorter straps.
+Where a trial was drawn, its cost is given.
+
+==============================  =======  =====================  ========  ============================
+Path                            Current  Drawn                  Fraction  Trial
+==============================  =======  =====================  ========  ============================
+load-pair collector riser       1.32 mA  0.8 um Metal2          165%      Metal3 in parallel, ld
+                                                                          +0.54 fF
+ep and en straps                0.90 mA  0.4 um Metal4          225%
+tail straps                     0.90 mA  0.4 um Metal4          225%      0.9 um wide, tail +1.1 fF;
+                                                                          Metal5 in parallel, +2.3 fF
+mixer-tail drain stripe         0.68 mA  0.4 um Metal2          169%
+load-tail drain stripe          0.48 mA  0.4 um Metal2          120%
+tail drain strips (PCell)       0.12 mA  0.16 um Metal1         150%
+quad collectors to x            0.90 mA  0.3 um Metal1, 1 via   600%
+x tracks                        1.8 mA   0.4 um Metal3          450%
+x route from rpup               1.86 mA  0.4 um Metal4          465%
+tail source strips              0.23 mA  0.16 um Metal1         288%
+==============================  =======  =====================  ========  ============================
+
+The drain strips are the PCell's own Metal1. With one stripe halfway along
+the fingers, each strip carries half its drain's current to the stripe. A
+stripe three quarters along gave 0.2 fF less on the tail but 211% here.
+
+4.8 Symmetry and loop capacitance of the drawn core
+---------------------------------------------------
+
+The ep straps now run on past the ends of the en straps to a 0.2 um Metal5
+tie just above those ends. The en tie, also 0.2 um, spans the whole array
+below the quad and crosses the ep straps. Each x track ends at its own
+outermost stub, so that each outer ep strap is crossed by one x track rather
+than two. That took 0.17 fF off each x net, and with the lowered ep tie it
+brought ep within 3% of en. Moving the em straps from the sides of the core
+to TopMetal1 on the axis took them away from the qb straps and the x route.
+The qb channels moved 0.4 um away from the lower pair, which brought qbp's
+coupling into lbp under 0.1 fF, and each qb track now ends at the farthest
+base of its net in its row. Row 1's tracks then no longer overlap, which
+took about 4.2 fF off each qb net, most of it their mutual coupling. The lb pins moved in from the core's sides
+to 10.4 um from the axis, and lbp's track runs 1.2 um past its last tap to
+match the pull of the mixer tail's gate bar on lbn. The lower pair's
+collector stacks and emitter stacks were set apart by 0.35 um, which took
+0.17 fF off ep and en each and 0.37 fF off the tail. One drain stripe in
+each sink in place of two took about 2 fF off the tail and 1.4 fF off em.
+
+The table below gives the extracted totals of the first cut and of the
+layout at commit 47d48a6 (``make netcaps``), against the loop targets.
+
+==============  ==========  ==========  ======
+Net             First cut   Now         Target
+==============  ==========  ==========  ======
+qbp / qbn       11.30 /     6.90 /      --
+                11.38 fF    6.83 fF
+lbp / lbn       3.19 /      3.16 /      3.5
+                3.27 fF     3.18 fF
+xp / xn         8.18 /      7.88 /      8.0
+                8.20 fF     7.96 fF
+ldp / ldn       2.61 fF     2.65 fF     2.2
+xmix_ep / en    9.52 /      8.54 /      8.0
+                9.00 fF     8.37 fF
+xmix_tail       23.01 fF    21.88 fF    21.0
+xload_em        23.16 fF    20.43 fF    21.9
+==============  ==========  ==========  ======
+
+The partner differences are listed below, against a target of 3%.
+
+==================  =========  =====
+Pair                First cut  Now
+==================  =========  =====
+qbp / qbn           0.7%       0.9%
+lbp / lbn           2.4%       0.6%
+xp / xn             0.2%       1.0%
+ldp / ldn           0.0%       0.1%
+fbp / fbn           0.0%       0.0%
+xmix_ep / xmix_en   5.8%       2.1%
+==================  =========  =====
+
+The largest qb coupling into lb or ld is 0.088 fF, from qbp into lbp
+(0.110 fF on the first cut).
+
+The lock testbench (``signoff sim signoff/core.toml lock``, one run each) on
+this layout gives the drifts below.
+
+=========  ========  =======  ==========
+Corner     fin       pin      Drift
+=========  ========  =======  ==========
+tt         40 GHz    -10 dBm  0.046 deg
+slow_hot   40.5 GHz  -13 dBm  0.037 deg
+fast_cold  27 GHz    0 dBm    0.049 deg
+slow_cold  46 GHz    0 dBm    0.79 deg
+=========  ========  =======  ==========
+
+Still over their targets are xmix_tail (21.88 fF against 21.0 fF), xmix_ep
+and xmix_en (8.54 and 8.37 fF against 8.0 fF) and ldp and ldn (2.65 fF
+against 2.2 fF). Moving stubs, ties and via stacks around ep, en and ld
+changed them by 0.2 fF at most, which suggests that most of what remains on
+them lies in the kit's npn13G2 cell itself. The ep tie's extra length over
+the en tie follows from the quad's common centroid, which puts ep's columns
+at the array's two edges. The lb pins are still on the lower pair's row,
+about 28 um from ld. Bringing them beside ld needs the lower pair beside the
+load pair, a floor plan that has not been drawn.
 
 5. The real-number model
 ========================

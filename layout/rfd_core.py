@@ -7,22 +7,26 @@ Floor plan, bottom to top, all symmetric about the vertical axis x = 0
 
   load tail      two nmosHV, flipped so that their sources face the shared
                  ground tie above
-  ground tie     one substrate tie and Metal1 bar for both tails
+  ground tie     one substrate tie and Metal1 bar for both tails, under a
+                 rail on Metal4, Metal5 and TopMetal1
   mixer tail     two nmosHV
   lb channel     lbp and lbn tracks on Metal3
   lower pair     P N N P in one row (ABBA)
-  C2 channel     qbn and qbp tracks of row 2 on Metal3; ep and en ties on Metal5
+  C2 channel     qbn and qbp tracks of row 2 on Metal3, en tie on Metal5
   quad row 2     normal
   x channel      xp and xn tracks on Metal3, over the shared substrate ring
   quad row 1     flipped about x, so that both rows' collectors face the
                  x channel and their bases face outward
+  ep tie         Metal5, above the ends of the en straps
   C1 channel     qbp and qbn tracks of row 1 on Metal3
+  x route        Metal4, to the load pair's bases and the pull-ups
   load pair      qap left, qan right
   resistors      rc, rfb, rdamp and rpup a side, vcc rail above
 
-Horizontal tracks are Metal3, vertical straps Metal4; devices leave on Metal2
-stubs. HBTs are the kit's fixed npn13G2 cell; resistors and MOS are the kit's
-PCells, one instance at a time.
+Horizontal tracks are Metal3 and vertical straps Metal4, except em, which
+runs on TopMetal1 along the axis from the load pair to the load tail.
+Devices leave on Metal2 stubs. HBTs are the kit's fixed npn13G2 cell;
+resistors and MOS are the kit's PCells, one instance at a time.
 """
 
 import os
@@ -41,8 +45,8 @@ KIT_GDS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2
 
 # layer numbers: drawing datatype 0, pin datatype 2
 ACTIV, GATPOLY, PSD, CONT = 1, 5, 14, 6
-METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67}
-VIA = {1: 19, 2: 29, 3: 49, 4: 66}
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}      # 6 is TopMetal1
+VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
 VIA_W, VIA_PITCH, PAD = 0.19, 0.41, 0.40
 
 # ----------------------------------------------------------------------------
@@ -75,17 +79,19 @@ QUAD = [
 LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 
 # tracks (Metal3 unless stated); the x channel and the two qb channels are
-# mirror images about y = 3.33 with p and n exchanged, so each net of a pair
-# sees the same track, stub lengths and crossings as its partner
-T_XP, T_XN = 2.43, 4.23
-T_C1 = {"qbp": 9.66, "qbn": 10.46}
-T_C2 = {"qbn": -3.0, "qbp": -3.8}
-T_TIE = {"ep": -4.6, "en": -6.3}          # Metal5, both span the same width
-T_LB = {"lbp": -10.5, "lbn": -12.3}
-Y_XLOAD = 11.3                            # x to the load pair's bases
-Y_VCC = 24.3
+# placed as mirror images about y = 3.33 with p and n exchanged, and every p
+# track has its n partner mirrored about the axis
+T_XP, T_XN = 2.2, 4.46
+T_C1 = {"qbp": 9.26, "qbn": 10.06}
+T_C2 = {"qbn": -2.6, "qbp": -3.4}
+Y_EN_TIE = -4.95                          # Metal5
+T_LB = {"lbp": -9.7, "lbn": -11.7}
+Y_XLOAD = 12.2                            # x to the load pair's bases, 2.1 um clear of qbn
+Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
+VCC_HALF = 1.3
+GND_HALF = 1.0                            # ground rail over the tie, Metal4 and Metal5
+X_RAIL = 13.3
 X_QB = 12.6                               # qb straps at the array's sides
-X_EM = 14.2                               # load tail straps
 X_VBNH = 15.3
 X_GNDSIDE = 15.9
 Y_TIEBAR = -12.7                          # Metal1 bar joining the rings
@@ -135,6 +141,19 @@ def stack(x, y, lo, hi, n=1, along="x"):
             box(VIA[m], cx - VIA_W / 2, cy - VIA_W / 2, cx + VIA_W / 2, cy + VIA_W / 2)
 
 
+def array(x, y, lo, hi, nx, ny):
+    """An nx by ny via array from metal lo up to metal hi, centred at (x, y)."""
+    sx, sy = (nx - 1) * VIA_PITCH, (ny - 1) * VIA_PITCH
+    for m in range(max(lo, 2), hi + 1):
+        box(METAL[m], x - sx / 2 - PAD / 2, y - sy / 2 - PAD / 2,
+            x + sx / 2 + PAD / 2, y + sy / 2 + PAD / 2)
+    for m in range(lo, hi):
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = x - sx / 2 + i * VIA_PITCH, y - sy / 2 + j * VIA_PITCH
+                box(VIA[m], cx - VIA_W / 2, cy - VIA_W / 2, cx + VIA_W / 2, cy + VIA_W / 2)
+
+
 def label(metal, x, y, text):
     top.shapes(ly.layer(METAL[metal], 2)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
@@ -157,7 +176,8 @@ def pcell(name, **params):
     return ly.create_cell(name, "SG13_dev", {k: str(v) for k, v in params.items()})
 
 
-def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1):
+def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, coll_width=0.3,
+           coll_array=False):
     """One npn13G2 with its base and collector brought out on Metal2.
 
     The base and collector bars are Metal1; a Metal1 stub runs from each bar
@@ -172,6 +192,15 @@ def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1):
     stack(x, y - s * 2.2, 1, 2)
     vwire(2, x, y - s * 2.2, base_to, 0.3)
     # collector: bar at local y 1.01..1.25
+    if coll_array:
+        # a Metal1 pad over the bar with two rows of four Via1; the Metal2
+        # pad keeps 0.23 um from the emitter's
+        box(METAL[1], x - 0.925, y + s * 1.01, x + 0.925, y + s * 1.86)
+        cy = y + s * 1.405
+        array(x, cy, 1, 2, 4, 2)
+        if coll_to is not None:
+            vwire(2, x + coll_dx, cy, coll_to, coll_width)
+        return cy
     cx = x + coll_dx
     top_y = 2.35 + (coll_vias - 1) * VIA_PITCH
     vwire(1, cx, y + s * 1.01, y + s * top_y, 0.3)
@@ -211,13 +240,21 @@ for row_y, flip, devices in QUAD:
         stack(x + dx, tracks_x[coll], 2, 3)
         stack(x, base_track, 2, 3)
         # emitter: two Via2 and two Via3 on the cell's Metal2 pad
-        stack(x, row_y, 2, 4, 2, "y")
+        array(x, row_y, 2, 4, 2, 3)
     ring_ties(RING_X, row_y, flip)
 
-hwire(3, -9.4, 9.4, T_XP)
-hwire(3, -9.4, 9.4, T_XN)
-for net, y in list(T_C1.items()) + list(T_C2.items()):
-    hwire(3, -X_QB - 0.2, X_QB + 0.2, y)
+# each track ends at its own outermost stub, the two mirror images of each other
+hwire(3, XC[0] + 0.45 - 0.2, XC[3] + 0.45 + 0.2, T_XP)
+hwire(3, XC[0] - 0.45 - 0.2, XC[3] - 0.45 + 0.2, T_XN)
+# each qb track runs from its strap (qbp left, qbn right) to the farthest
+# base of its net in that row
+for channel, (row_y, flip, devices) in ((T_C1, QUAD[0]), (T_C2, QUAD[1])):
+    for net, y in channel.items():
+        xs = [XC[k] for k, device in enumerate(devices) if device[1] == net]
+        if net == "qbp":
+            hwire(3, -X_QB - 0.2, max(xs) + 0.2, y)
+        else:
+            hwire(3, min(xs) - 0.2, X_QB + 0.2, y)
 
 # qb straps: qbp on the left joins its row-1 track and its row-2 track,
 # qbn on the right likewise; the two straps have the same length
@@ -231,109 +268,143 @@ label(4, -X_QB, 3.0, "qbp")
 label(4, X_QB, 3.0, "qbn")
 
 # ---- lower pair ------------------------------------------------------------
-# Its collectors carry 0.75 mA each: two vias a level.
+# Every base stub runs down to the lbn track, so that each lb net's stubs
+# cross the other net's track once and both nets carry the same wire; lbp
+# taps its stubs on the way.
+LB_STUB_END = T_LB["lbn"]
 for k, (coll, base) in enumerate(LOWER):
     x = XC[k]
-    cy = npn_at(x, Y_LOWER, False, T_LB[base], None, coll_vias=2)
-    stack(x, cy, 1, 4, 2, "y")
+    cy = npn_at(x, Y_LOWER, False, LB_STUB_END, None, coll_array=True)
+    # upper levels set 0.2 um up and the emitter's 0.15 um down, away from
+    # each other: the collector-to-tail coupling fell by 0.17 fF a side
+    array(x, cy + 0.2, 2, 3, 4, 2)
+    array(x, cy + 0.2, 3, 4, 3, 2)
+    stack(x, LB_STUB_END, 2, 2)
     stack(x, T_LB[base], 2, 3)
-    stack(x, Y_LOWER, 2, 4, 2, "y")
+    array(x, Y_LOWER - 0.15, 2, 4, 2, 3)
 ring_ties(RING_X, Y_LOWER, False)
-# lbp taps the outer columns and leaves on the left, lbn the inner ones and
-# leaves on the right; each track spans its taps and its port, the two are
-# drawn the same length, and 1.4 um apart
-hwire(3, -X_QB - 0.2, XC[3] + 0.2, T_LB["lbp"])
-hwire(3, XC[0] - 0.2, X_QB + 0.2, T_LB["lbn"])
-label(3, -X_QB, T_LB["lbp"], "lbp")
-label(3, X_QB, T_LB["lbn"], "lbn")
+# lbp leaves on the left and lbn on the right, the tracks mirroring each
+# other in x. lbp's track runs 1.2 um on past its last tap, to match the pull
+# of the tail's gate bar on lbn.
+X_LB = 10.4
+hwire(3, -X_LB - 0.2, XC[3] + 1.4, T_LB["lbp"])
+hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])
+label(3, -X_LB, T_LB["lbp"], "lbp")
+label(3, X_LB, T_LB["lbn"], "lbn")
 
-# emitter straps, one per column, from the row-1 emitter to the lower-pair
-# collector; ep at the outer columns, en at the inner ones. All four cross
-# the same tracks; the en straps run 1 um further down to their tie, and
-# the two nets differ otherwise only in their neighbours (the array's edge
-# for ep, the axis for en).
-Y_LC = Y_LOWER + 2.2 + VIA_PITCH / 2
+# emitter straps, one per column, from the lower-pair collector to the
+# row-1 emitter; ep at the outer columns, en at the inner ones
+Y_LC = Y_LOWER + 1.405
+Y_EP_TIE = Y_ROW1 + 0.75
 for k, x in enumerate(XC):
-    bottom = T_TIE["en"] - 0.2 if k in (1, 2) else Y_LC - 0.4
-    vwire(4, x, bottom, Y_ROW1 + 0.4)
-# ties on Metal5: ep joins the outer straps, en the inner ones, 1.3 um apart
-# so that the two emitter nodes barely couple; en is drawn as wide as ep so
-# that both carry the same wire
-for net, y in T_TIE.items():
-    hwire(5, XC[0] - 0.2, XC[3] + 0.2, y)
+    vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6))
+
+# ties, Metal5, 0.2 um: they carry no DC, because every column's lower device
+# feeds the quad devices of its own column. The ep straps run on past the
+# ends of the en straps to their tie, which passes just above those ends.
+# The en tie spans the whole array and crosses the ep straps, which gives en
+# about the wire that ep's longer tie gives ep.
+hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EP_TIE, 0.2)
+hwire(5, XC[0] - 0.2, XC[3] + 0.2, Y_EN_TIE, 0.2)
 for x in (XC[0], XC[3]):
-    stack(x, T_TIE["ep"], 4, 5)
+    stack(x, Y_EP_TIE, 4, 5)
 for x in (XC[1], XC[2]):
-    stack(x, T_TIE["en"], 4, 5)
+    stack(x, Y_EN_TIE, 4, 5)
 
 # ---- x channel to the load pair ----------------------------------------------
 # xp rises at -5.8 and xn at +5.8, over the rings between columns; each strap
 # crosses the other net's track once
 for sgn, net in ((-1, "xp"), (1, "xn")):
     x = sgn * 5.8
-    vwire(4, x, T_XP - 0.6, Y_XLOAD + 0.2)
+    vwire(4, x, T_XP - 0.2, Y_XLOAD + 0.2)
     stack(x, tracks_x[net], 3, 4)
-    stack(x, Y_XLOAD, 3, 4)
-
-# ---- load pair ---------------------------------------------------------------
-# qap at -2.9 and qan at +2.9 share the ring on the axis; every wire of the p
-# half below is drawn again mirrored for the n half, so each load output and
-# each x node carries the same wiring as its partner.
-for sgn, net in ((-1, "xp"), (1, "xn")):
-    x = sgn * 2.9
-    npn_at(x, Y_PAIR, False, Y_XLOAD, 18.22)
-    stack(x, Y_XLOAD, 2, 3)
-    stack(x, Y_PAIR, 2, 3, 2, "y")                   # em
-    hwire(3, x, sgn * 10.7, Y_XLOAD)                 # x to the pull-up
-    label(3, sgn * 8.0, Y_XLOAD, net)
-ring_ties(PAIR_RING_X, Y_PAIR, False)
-hwire(3, -X_EM - 0.2, X_EM + 0.2, Y_PAIR)            # em
 
 # ---- resistors ---------------------------------------------------------------
 # A side from the axis out: rc (ld to vcc), rfb (ld to fbm), rdamp (fbm to
-# fb), rpup (vcc to x). Bodies are vertical, w = 2 um, on a 3 um pitch.
+# fb), rpup (vcc to x). Bodies are vertical with 1 um between them. rc and
+# rpup are widened for their current and lengthened to keep their values,
+# and their tops are level under the vcc rail.
 R_BOT = 18.5
+R_TOP = R_BOT + 7.31
+RFB_LENGTH = 2.5                          # rdamp's place and the fb tracks follow it
+RES_W = {"rc": 4.2, "rfb": 2.0, "rdamp": 2.0, "rpup": 3.8}
 res = {
-    "rc": (1.7, 3.35, R_BOT),
-    "rfb": (4.7, 2.15, R_BOT),
-    "rpup": (10.7, 4.84, R_BOT),
+    "rc": (2.9, 7.31, R_BOT),
+    "rfb": (7.0, RFB_LENGTH, R_BOT),
+    "rpup": (13.9, 9.41, R_TOP - 9.41),
 }
-res["rdamp"] = (7.7, 0.5, R_BOT + res["rfb"][1] - 0.5)   # tops of rfb and rdamp level
-Y_FBM = R_BOT + res["rfb"][1] + 0.28                     # rfb top contact
+res["rdamp"] = (10.0, 0.5, R_BOT + RFB_LENGTH - 0.5)      # tops of rfb and rdamp level
+Y_FBM = R_BOT + RFB_LENGTH + 0.28                         # rfb top contact
 for name, (xc, length, y0) in res.items():
-    cell = pcell("rppd", w="2u", l=f"{length}u")
+    w = RES_W[name]
+    cell = pcell("rppd", w=f"{w:g}u", l=f"{length:g}u")
     for sgn in (-1, 1):
-        place(cell, sgn * xc - 1.0, y0)
+        place(cell, sgn * xc - w / 2, y0)
 
+
+def head(name, sgn, top, hi):
+    """A row of vias along one resistor head, from Metal1 up to metal hi."""
+    xc, length, y0 = res[name]
+    y = y0 + length + 0.28 if top else y0 - 0.28
+    n = int((RES_W[name] - 0.04 - 0.29) / VIA_PITCH) + 1
+    array(sgn * xc, y, 1, hi, n, 1)
+    return y
+
+
+# ---- load pair ---------------------------------------------------------------
+# qap at -2.9 and qan at +2.9 share the ring on the axis, each under its rc.
+# Every wire of the p half is drawn again mirrored for the n half.
 for sgn, side in ((-1, "p"), (1, "n")):
+    x = sgn * 2.9
+    y_ld = head("rc", sgn, False, 2)
+    npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=0.8, coll_array=True)
+    stack(x, Y_XLOAD, 2, 4)
+    box(METAL[2], x - 0.2, Y_PAIR - 2.4, x + 0.2, Y_XLOAD + 0.2)
+    array(x, Y_PAIR, 2, 5, 3, 3)                     # em
+    hwire(4, x, sgn * 12.4, Y_XLOAD)                 # x to the pull-up
+    label(4, sgn * 8.0, Y_XLOAD, "x" + side)
+
     # ld: load-pair collector, rc and rfb bottoms
-    hwire(2, sgn * 0.72, sgn * 5.68, 18.22, 0.3)
-    for name in ("rc", "rfb"):
-        xc = sgn * res[name][0]
-        stack(xc, 18.22, 1, 2, 3)
-    label(2, sgn * 4.0, 18.22, "ld" + side)
+    head("rfb", sgn, False, 2)
+    hwire(2, x, sgn * res["rfb"][0], y_ld)
+    label(2, sgn * 5.5, y_ld, "ld" + side)
     # fbm: rfb top to rdamp top
-    box(METAL[1], sgn * 3.72, Y_FBM - 0.15, sgn * 8.68, Y_FBM + 0.15)
+    box(METAL[1], sgn * (res["rfb"][0] - 0.98), Y_FBM - 0.15,
+        sgn * (res["rdamp"][0] + 0.98), Y_FBM + 0.15)
     # fb: rdamp bottom
-    y_fb = res["rdamp"][2] - 0.28
-    box(METAL[1], sgn * 6.72, y_fb - 0.15, sgn * 8.68, y_fb + 0.15)
-    label(1, sgn * 7.7, y_fb, "fb" + side)
+    label(1, sgn * res["rdamp"][0], res["rdamp"][2] - 0.28, "fb" + side)
     # x: rpup bottom down to the x horizontal
-    xr = sgn * 10.7
-    box(METAL[1], xr - 0.98, 18.07, xr + 0.98, 18.37)
-    stack(xr, 18.22, 1, 4)
-    vwire(4, xr, Y_XLOAD - 0.2, 18.42)
-    stack(xr, Y_XLOAD, 3, 4)
+    y_x = head("rpup", sgn, False, 4)
+    vwire(4, sgn * 12.4, Y_XLOAD - 0.2, y_x + 0.2)
     # vcc: rc and rpup tops
-    for name in ("rc", "rpup"):
-        xc, length, y0 = res[name]
-        yt = y0 + length + 0.28
-        box(METAL[1], sgn * xc - 0.98, yt - 0.15, sgn * xc + 0.98, yt + 0.15)
-        stack(sgn * xc, yt, 1, 2)
-        vwire(2, sgn * xc, yt, Y_VCC, 0.4)
-        stack(sgn * xc, Y_VCC, 2, 3)
-hwire(3, -12.2, 12.2, Y_VCC)
-label(3, 0.0, Y_VCC, "vcc")
+    head("rc", sgn, True, 5)
+    head("rpup", sgn, True, 5)
+ring_ties(PAIR_RING_X, Y_PAIR, False)
+hwire(5, -3.5, 3.5, Y_PAIR, 1.4)                     # em
+
+
+def rail(y, half, x_half, lo, hi, keep_out=0.0):
+    """A supply rail on metals lo to hi, joined by via columns every 0.82 um.
+
+    keep_out leaves that much of the rail's lower edge free of vias, for the
+    via rows that land there from below.
+    """
+    for m in range(lo, hi + 1):
+        box(METAL[m], -x_half, y - half, x_half, y + half)
+    y += keep_out / 2
+    half -= keep_out / 2
+    rows = int((2 * half - 0.4) / VIA_PITCH) + 1
+    columns = int((2 * x_half - 0.4) / (2 * VIA_PITCH)) + 1
+    for i in range(columns):
+        xv = -(columns - 1) * VIA_PITCH + 2 * i * VIA_PITCH
+        for m in range(lo, hi):
+            for j in range(rows):
+                yv = y - (rows - 1) * VIA_PITCH / 2 + j * VIA_PITCH
+                box(VIA[m], xv - VIA_W / 2, yv - VIA_W / 2, xv + VIA_W / 2, yv + VIA_W / 2)
+
+
+rail(Y_VCC, VCC_HALF, 15.8, 3, 5, keep_out=0.8)
+label(5, 0.0, Y_VCC, "vcc")
 
 # ---- substrate ties --------------------------------------------------------------
 # Metal1 on the vertical ring segments, down to a bar under the lb channel
@@ -373,15 +444,17 @@ def tail(cell, ng, x0, y0, flip):
         box(CONT, xx - 0.08, gy(FW + 0.26), xx + 0.08, gy(FW + 0.42))
         xx += 0.36
     # strips: even ones are sources, odd ones drains
-    stripes = [1.25, 3.75]
+    # one drain stripe, halfway along the fingers: a second stripe added
+    # about 2 fF to the tail node
+    stripes = [2.5]
     for i in range(ng + 1):
         sx = x0 + 0.07 + i * FINGER_PITCH + 0.08
         if i % 2 == 0:
             vwire(1, sx, gy(0.1), Y_GNDBAR, 0.16)
         else:
             for ys in stripes:
-                box(METAL[1], sx - 0.145, gy(ys) - 0.145, sx + 0.145, gy(ys) + 0.145)
-                stack(sx, gy(ys), 1, 2)
+                box(METAL[1], sx - 0.145, gy(ys) - 0.35, sx + 0.145, gy(ys) + 0.35)
+                stack(sx, gy(ys), 1, 2, 2, "y")
     span = (x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16)
     for ys in stripes:
         hwire(2, span[0], span[1], gy(ys))
@@ -398,23 +471,38 @@ for ys in m_stripes:
     hwire(2, m_left[0], m_right[1], ys)
 # tail straps from the lower-pair emitters through the drain stripes
 for x in XC:
-    vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.4)
+    vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.25)
     for ys in m_stripes:
-        stack(x, ys, 2, 4)
+        array(x, ys, 2, 4, 3, 2)
 
 # load tail: two halves of 55 um, flipped so that the sources rise to the bar
 for x0 in (-0.2 - activ_width(LT_NG), 0.2):
     l_stripes, _ = tail(ltail, LT_NG, x0, Y_LTAIL, True)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
-# em: straps at both sides down to a Metal3 bar on the first drain stripe
+# em: a Metal3 bar on the drain stripes, wider between the axis and the
+# inner taps, which carry a whole half's current
 y_em = l_stripes[0]
-hwire(3, -X_EM - 0.2, X_EM + 0.2, y_em)
+hwire(3, -4.2, 4.2, y_em, 1.4)
+hwire(3, -8.2, 8.2, y_em, 0.8)
 for x in (-8.0, -4.0, 4.0, 8.0):
-    stack(x, y_em, 2, 3)
-for sgn in (-1, 1):
-    vwire(4, sgn * X_EM, y_em - 0.2, Y_PAIR + 0.2)
-    stack(sgn * X_EM, y_em, 3, 4)
-    stack(sgn * X_EM, Y_PAIR, 3, 4)
+    array(x, y_em, 2, 3, 4, 1)
+
+# em strap on the axis, TopMetal1 from the load pair down over the ground
+# rail to the load tail's bar. It replaced two 37 um Metal4 straps at the
+# sides and took 1.8 fF off em while carrying both halves' current.
+def top_via(x, y):
+    """Two by two TopVia1 from Metal5, with the pads both metals need."""
+    box(METAL[5], x - 0.73, y - 0.73, x + 0.73, y + 0.73)
+    box(METAL[6], x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+    for dx in (-0.42, 0.42):
+        for dy in (-0.42, 0.42):
+            box(VIA[5], x + dx - 0.21, y + dy - 0.21, x + dx + 0.21, y + dy + 0.21)
+
+
+top_via(0.0, Y_PAIR)
+top_via(0.0, y_em)
+vwire(6, 0.0, y_em, Y_PAIR, 1.64)
+array(0.0, y_em, 3, 5, 7, 2)
 
 # vbnh: both gate bars, joined at both sides on Metal2
 for sgn in (-1, 1):
@@ -430,7 +518,23 @@ xx = -14.8
 while xx <= 14.8:
     box(CONT, xx - 0.08, Y_GNDBAR - 0.08, xx + 0.08, Y_GNDBAR + 0.08)
     xx += 0.4
-hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_GNDBAR, 0.5)
-label(1, 0.0, Y_GNDBAR, "gnd")
+hwire(1, -X_GNDSIDE - 0.15, X_GNDSIDE + 0.15, Y_GNDBAR, 1.0)
+# the bar rises to the rail through stacks of two by one vias every
+# 0.82 um, set off the contact row; no Metal2 or Metal3 runs along the bar,
+# to keep the rail clear of the tail nodes
+xx = -X_RAIL + 0.3
+while xx <= X_RAIL - 0.3:
+    array(xx, Y_GNDBAR, 1, 4, 1, 2)
+    xx += 2 * VIA_PITCH
+rail(Y_GNDBAR, GND_HALF, X_RAIL, 4, 5, keep_out=0.0)
+# TopMetal1 over the rail carries the 6 mA of both tails; it is split at
+# the axis, where em crosses on TopMetal1
+for sgn in (-1, 1):
+    box(METAL[6], sgn * X_RAIL, Y_GNDBAR - 0.82, sgn * 2.7, Y_GNDBAR + 0.82)
+    xx = 3.4
+    while xx <= X_RAIL - 0.7:
+        box(VIA[5], sgn * xx - 0.21, Y_GNDBAR - 0.21, sgn * xx + 0.21, Y_GNDBAR + 0.21)
+        xx += 0.84
+label(5, 0.0, Y_GNDBAR, "gnd")
 
 top.write(sys.argv[1])

@@ -21,9 +21,10 @@ xrcn vcc ldn gnd rppd w=4.2u l=7.31u
 * 2.5 um of rfb and 0.5 um of rdamp in series, about 460 ohm at typical, set
 * the transimpedance. rdamp is the damping resistor at the x end, drawn at the
 * kit's shortest rppd (0.5 um). At this loop gain the inner loop keeps over
-* 70 deg of margin with rdamp shorted too, so it carries no stability. On the
-* schematic core about 480 ohm split the locked state into a period-two
-* pattern at 46 GHz and 0 dBm at the slow, cold corner.
+* 70 deg of margin with rdamp shorted too, so it carries no stability. rfb at
+* 2.5 um in place of 2.15 um lowers the slow, hot sensitivity by about
+* 0.5 dB; from 3.2 um the typical corner stops dividing at 50.6 GHz, 0 dBm,
+* and from 4.2 um the slow, cold band splits above 46 GHz again.
 xrfbp ldp fbmp gnd rppd w=2u l=2.5u
 xrfbn ldn fbmn gnd rppd w=2u l=2.5u
 xrdp  fbmp fbp gnd rppd w=2u l=0.5u

@@ -302,11 +302,8 @@ def main():
         runner.close()
 
     # the netlist is read from the runs that printed figures
-    try:
-        netlist = simpoint.netlist_of(result.folder for result in runner.results.values())
-    except PointError as error:
-        print(f"crossings.py: {error}", file=sys.stderr)
-        print(f"crossings.py: {DOC} is left as it was", file=sys.stderr)
+    netlist = simpoint.runner_netlist(runner, "crossings.py", DOC)
+    if netlist is None:
         return 1
 
     text, failed = document(outcomes, corners, netlist, revision)

@@ -366,11 +366,8 @@ def main():
         print(f"margins.py: {DOC} is left as it was", file=sys.stderr)
         return 1
 
-    try:
-        netlist = simpoint.netlist_of(result.folder for result in runner.results.values())
-    except PointError as error:
-        print(f"margins.py: {error}", file=sys.stderr)
-        print(f"margins.py: {DOC} is left as it was", file=sys.stderr)
+    netlist = simpoint.runner_netlist(runner, "margins.py", DOC)
+    if netlist is None:
         return 1
 
     text = document(results, netlist, revision)

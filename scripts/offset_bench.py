@@ -3,7 +3,6 @@
 # offset_bench.py  static loop offsets and each device group's share
 # ----------------------------------------------------------------------------
 
-import os
 import re
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfdmeas as meas
+from lockdeck import environment_file
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "offset.sp"
@@ -83,16 +83,6 @@ def shares(whole, without):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise meas.MeasureError(f"{name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise meas.MeasureError(f"{name} names {path}, which is missing")
-    return path
-
 
 def deck_text(control):
     lines = DECK.read_text().splitlines()

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 import tomllib
 import threading
 import time
@@ -262,6 +263,16 @@ def netlist_of(folders):
         raise PointError(f"the runs simulated different netlists: {found}")
     return next(iter(kinds))
 
+
+
+def runner_netlist(runner, program, doc):
+    """The netlist kind of a runner's runs, or None once the reason is printed."""
+    try:
+        return netlist_of(result.folder for result in runner.results.values())
+    except PointError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        print(f"{program}: {doc} is left as it was", file=sys.stderr)
+        return None
 
 # ----------------------------------------------------------------------------
 # Command line

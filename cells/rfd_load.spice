@@ -18,15 +18,15 @@ xrcp vcc ldp gnd rppd w=4.2u l=7.31u
 xrcn vcc ldn gnd rppd w=4.2u l=7.31u
 
 * feedback resistors and series damping
-* 2.5 um of rfb and 0.5 um of rdamp in series, about 460 ohm at typical, set
+* 2.15 um of rfb and 0.5 um of rdamp in series, about 413 ohm at typical, set
 * the transimpedance. rdamp is the damping resistor at the x end, drawn at the
 * kit's shortest rppd (0.5 um). At this loop gain the inner loop keeps over
-* 70 deg of margin with rdamp shorted too, so it carries no stability. rfb at
-* 2.5 um in place of 2.15 um lowers the slow, hot sensitivity by about
-* 0.5 dB; from 3.2 um the typical corner stops dividing at 50.6 GHz, 0 dBm,
-* and from 4.2 um the slow, cold band splits above 46 GHz again.
-xrfbp ldp fbmp gnd rppd w=2u l=2.5u
-xrfbn ldn fbmn gnd rppd w=2u l=2.5u
+* 70 deg of margin with rdamp shorted too, so it carries no stability. A
+* longer rfb gains sensitivity at the slow, hot corner but carries the quad's
+* offset into more mismatch samples at the slow, cold one: 2.5 um failed 3 of
+* 30 there on this layout.
+xrfbp ldp fbmp gnd rppd w=2u l=2.15u
+xrfbn ldn fbmn gnd rppd w=2u l=2.15u
 xrdp  fbmp fbp gnd rppd w=2u l=0.5u
 xrdn  fbmn fbn gnd rppd w=2u l=0.5u
 

@@ -328,9 +328,8 @@ schematic.
 
 - The damping resistor was 0.4 um long; the kit's rppd PCell draws 0.5 um at
   the least. It is now 0.5 um. The first drawing kept the series pair at
-  412.5 ohm with a 2.15 um feedback resistor. The feedback resistor is now
-  2.5 um long, and the pair is 457.7 ohm at typical (ngspice operating point
-  of both pairs).
+  412.5 ohm with a 2.15 um feedback resistor (ngspice operating point of
+  both pairs), which the redrawn core keeps (note 7.4).
 - Each tail sink is two PCell instances, one a side of the axis, and the
   schematic lists the same two instances, so that LVS compares like with
   like.
@@ -718,8 +717,8 @@ The peer stays a reference design and is not mended.
 The figures in this section are from the lock testbench on the extracted
 core, with the other blocks schematic, run with ``signoff sim`` and 100
 fixed-seed samples (the project's own draw, seeds 1 to 100) unless a line
-says otherwise. The circuit changes that they led to are rhigh series
-resistors in rfd_shift and a longer feedback resistor in rfd_load (note 7.4).
+says otherwise. The circuit change that they led to is rhigh series
+resistors in rfd_shift (note 7.4).
 
 7.1 The failing samples
 -----------------------
@@ -833,11 +832,15 @@ layout was changed.
   40.5 GHz, fell from between -13 and -14 dBm to -14, -14.5, -15, -15.5,
   -16.5 and -16.5 dBm or lower. From 3.2 um typical no longer divides at
   50.6 GHz, 0 dBm (20 deg of drift at 3.2 um, 415 deg at 3.6 um), and from
-  4.2 um the slow_cold gap reopens. At 2.85 um 1 of 100 samples fails at slow_hot and 5 of 100 at
-  slow_cold, and 5 of 30 at -13 dBm. At 2.5 um 1 of 100 fails at slow_hot
-  (97), 2 of 100 at slow_cold (31 and 97), and 6 of 30 at -13 dBm. The
-  design keeps 2.5 um, where every other row still holds (``signoff sim``
-  of every deck testbench at every corner).
+  4.2 um the slow_cold gap reopens. At 2.85 um 1 of 100 samples fails at
+  slow_hot and 5 of 100 at slow_cold, and 5 of 30 at -13 dBm. At 2.5 um
+  1 of 100 fails at slow_hot (97), 2 of 100 at slow_cold (31 and 97), and
+  6 of 30 at -13 dBm, and every other row still holds (``signoff sim`` of
+  every deck testbench at every corner). On the redrawn core of note 4.8,
+  however, 2.5 um failed samples 6, 9 and 10 at slow_cold, inside the
+  specification's own 30-sample row, while 2.15 um passed all 30. The
+  design therefore keeps 2.15 um, and of this attempt only the rhigh
+  resistors stay.
 
 Two more were tried once and not kept. An rsil feedback resistor, whose
 +3100 ppm/K would make the transimpedance rise with temperature, gave about
@@ -855,7 +858,7 @@ carries the quad's offset at slow_cold, and the same two samples (31 and
 97) fail at one corner or the other in every variant. The project rows
 ``mismatch_slow`` (100 samples at each slow corner, -10 dBm) and
 ``mismatch_margin`` (30 samples at slow_hot, 40.5 GHz, -13 dBm) stand in
-signoff/pending with these figures. The cure must act on the quad's DC
+signoff/pending with the figures of the kept circuit. The cure must act on the quad's DC
 offset rather than on the loop's gain: a quad with more devices a position
 (about halving its offset spread, not enough alone by note 7.3), or a
 differential DC servo on the load, slow enough to leave fin/2 alone, which

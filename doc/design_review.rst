@@ -448,8 +448,7 @@ model for chip simulation, which are not built yet, and say so.
      - high
      - The offsets measured and their cause found: the quad's area
        mismatch (design notes 7.2, 7.3). rhigh series resistors in the
-       level shift and 2.5 um feedback resistors raise the division gain
-       at slow_hot (design notes 7.4).
+       level shift raise the division gain at slow_hot (design notes 7.4).
      - mismatch_slow (100 samples at slow_hot and slow_cold) and
        mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
        ``make offsets``.
@@ -461,7 +460,12 @@ model for chip simulation, which are not built yet, and say so.
      - Resistors widened, via arrays at every device terminal and resistor
        head, vcc on Metal3 to Metal5 and gnd on TopMetal1.
      - Design notes 4.7, read from the layout script.
-     - RESULT_H2
+     - Partly met. Resistor bodies and heads, the vcc and gnd rails, the em
+       path and the via arrays at every device terminal are within half the
+       limit. Ten paths are still over (the x route from the pull-ups at
+       465%, the quad collectors to x at 600%, the tail and ep/en straps at
+       225%, among them), listed in design notes 4.7; each widening tried
+       added capacitance to a loop net.
    * - H3
      - qb and lb partners differ by 9% and 17%, qbp couples 0.12 fF into
        lbp, and fb is joined to x outside the drawing.
@@ -469,7 +473,10 @@ model for chip simulation, which are not built yet, and say so.
      - x runs moved, lb stubs crossed once each, qb channels moved away
        from the lower pair.
      - ``make netcaps`` on the extracted core (design notes 4.8).
-     - RESULT_H3
+     - Partners met (``make netcaps``): qb 0.9%, x 1.0%, lb 0.6%, ld 0.05%,
+       fb 0%, ep/en 2.1%; the largest qb coupling into lb is 0.088 fF. Not
+       done: lb still leaves the core about 28 um from ld, and fb is joined
+       to x in the divider's netlist only.
    * - H4
      - The loop's roll-off is set by femtofarads of wiring on lb.
      - high

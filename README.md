@@ -33,7 +33,7 @@ unit of `rfd_bias`.
 |---|---|---|
 | rfd_inbuf | vcc gnd inp inn qbp qbn vbnh | 100 ohm rppd termination, 150 fF coupling, three followers a side at 2.8 mA |
 | rfd_mixer | vcc gnd qbp qbn lbp lbn xp xn vbnh | quad of eight npn13G2, lower pair of four, 3 mA tail |
-| rfd_load | vcc gnd xp xn fbp fbn ldp ldn vbnh | shunt-shunt feedback pair at 1 mA a side, 458 ohm feedback path with series damping resistor, 660 ohm pull-ups into x |
+| rfd_load | vcc gnd xp xn fbp fbn ldp ldn vbnh | shunt-shunt feedback pair at 1 mA a side, 413 ohm feedback path with series damping resistor, 660 ohm pull-ups into x |
 | rfd_core | vcc gnd qbp qbn lbp lbn xp xn fbp fbn ldp ldn vbnh | rfd_mixer and rfd_load, drawn by `layout/rfd_core.py` |
 | rfd_shift | vcc gnd ldp ldn lbp lbn vbnh | three followers a side sharing 1.5 mA, 183 ohm rhigh series resistors (at 27 C) to the lower pair |
 | rfd_outbuf | vcc gnd ldp ldn outp outn vbnh | pre-amplifier at 2.1 mA, output pair at 6.0 mA with 125 ohm loads |

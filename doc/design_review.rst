@@ -398,9 +398,12 @@ keep the schematic results they were closed with.
      - Done.
    * - F7
      - the feedback-resistor fault of ``signoff/divider.toml``
-     - Caught in a copy outside CI: with both rfb drawn 1.15 um long the
-       model's lowest dividing power at 40.5 GHz, slow_hot, rises from -13.5
-       to -9.2 dBm, over the model_sensitivity row's -10 dBm.
+     - With both rfb drawn 1.05 um long in place of 2.15 um the model's
+       lowest dividing power at 40.5 GHz, slow_hot, reads -9.0 dBm, over the
+       model_sensitivity row's -10 dBm (model testbench at each corner on a
+       patched copy, ``signoff sim``, outside CI). At 1.0 um the fast_cold
+       model run stopped on its own agreement check, and at 1.15 um the
+       slow_hot AC operating point failed, so neither was kept.
    * - G1
      - levels rows; ``make crossings``
      - Met at the corners: quad 0.11 V and lower pair 0.28 V worst with the
@@ -452,7 +455,10 @@ model for chip simulation, which are not built yet, and say so.
      - mismatch_slow (100 samples at slow_hot and slow_cold) and
        mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
        ``make offsets``.
-     - Not met, both rows in signoff/pending: RESULT_H1
+     - Not met, both rows in signoff/pending. CI on a clean clone at commit
+       5d22029 (redrawn core): 5 of 200 samples fail at -10 dBm (slow_hot 65,
+       94, 97; slow_cold 31, 97) and 11 of 30 at -13 dBm. The specification's
+       own 30-sample row holds at every corner.
    * - H2
      - The drawn core carries its currents on signal-width metal and
        single vias, 3 to 5 times over the process limits.
@@ -537,4 +543,5 @@ model for chip simulation, which are not built yet, and say so.
      - The core's sinks each have one drain stripe; the other leaves are
        not drawn yet.
      - CI's wall time.
-     - RESULT_H11
+     - The whole of ``.ci/run`` took 23 min on 8 cores at commit 5d22029,
+       with the 230 added mismatch runs.

@@ -43,6 +43,17 @@ unit of `rfd_bias`.
 
 ## 2 Results
 
+The latest whole run of `.ci/run` on a clean clone, at commit 5d22029 (the
+redrawn core, rhigh series resistors in the level shift), took 23 minutes
+on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS. `signoff/divider.toml`
+ended in SIGNOFF FAIL: 31 of 33 rows were met and the two new mismatch rows
+stand in `signoff/pending` (design notes 7), but the feedback-resistor fault
+stopped the fast_cold model run instead of failing its row. The fault now
+draws rfb 1.05 um long, which the model testbench catches at slow_hot
+(-9.0 dBm against -10 dBm) and runs cleanly at the other corners
+(`signoff sim` on a patched copy); no whole CI run has been made since. The
+tables below are from the earlier core drawing and are not yet redone.
+
 The tables below give the worst figure of each row over the corners, samples
 and conditions it names, and follow section 4 of the datasheet
 (`doc/datasheet.rst`). The transistor rows come from `make signoff` at

@@ -70,6 +70,27 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
 
 
+def run_ngspice(folder, deck_name, where, timeout_s):
+    """Run one deck in folder, keep its log beside it, and fail on any error line."""
+    folder = Path(folder)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
+    except FileNotFoundError:
+        raise meas.MeasureError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise meas.MeasureError(f"{where}: ngspice ran over {timeout_s} s") from None
+    text = result.stdout + result.stderr
+    log = folder / (Path(deck_name).stem + ".log")
+    log.write_text(text)
+
+    errors = log_errors(text)
+    if result.returncode != 0 or errors:
+        reason = errors[0] if errors else f"exit code {result.returncode}"
+        raise meas.MeasureError(f"{where}: ngspice failed ({reason}), see {log}")
+    return text
+
+
 def read_figures(folder, fin):
     table = meas.read_table(Path(folder) / "lock.txt")
     figures, _, _ = meas.lock_figures(table.real("time"), table.real("outp"),
@@ -105,20 +126,7 @@ def lock_point(top, fin, pin, folder, includes=()):
     deck.write_text(build_deck(DECK.read_text(), top, fin, pin, header, netlist, includes))
 
     where = f"{top} at {fin / 1e9:g} GHz, {pin:g} dBm"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=POINT_TIMEOUT_S)
-    except FileNotFoundError:
-        raise meas.MeasureError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise meas.MeasureError(f"{where}: ngspice ran over {POINT_TIMEOUT_S} s") from None
-    log = folder / "lock.log"
-    log.write_text(result.stdout + result.stderr)
-
-    errors = log_errors(result.stdout + result.stderr)
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else f"exit code {result.returncode}"
-        raise meas.MeasureError(f"{where}: ngspice failed ({reason}), see {log}")
+    run_ngspice(folder, deck.name, where, POINT_TIMEOUT_S)
     try:
         return read_figures(folder, fin)
     except meas.MeasureError as error:

@@ -4,13 +4,12 @@
 # ----------------------------------------------------------------------------
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rfdmeas as meas
-from lockdeck import environment_file
+from lockdeck import environment_file, run_ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "offset.sp"
@@ -97,19 +96,7 @@ def deck_text(control):
 def run(folder, name, control):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(control))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise meas.MeasureError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise meas.MeasureError(f"{name}: ngspice ran over {TIMEOUT_S} s") from None
-    text = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(text)
-    if result.returncode != 0 or any(line.lstrip().lower().startswith("error")
-                                     for line in text.splitlines()):
-        raise meas.MeasureError(f"{name}: ngspice failed, see {folder / name}.log")
-    return text
+    return run_ngspice(folder, deck.name, name, TIMEOUT_S)
 
 
 def operating_point(folder, name, nominal=(), listing=False):

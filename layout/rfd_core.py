@@ -10,7 +10,8 @@ Floor plan, bottom to top, all symmetric about the vertical axis x = 0
   ground tie     one substrate tie and Metal1 bar for both tails, under a
                  rail on Metal4, Metal5 and TopMetal1
   mixer tail     two nmosHV
-  lb channel     lbp and lbn tracks on Metal3
+  lb channel     lbp and lbn tracks on Metal3, rising on Metal5 at the
+                 core's sides to pins level with ld
   lower pair     P N N P in one row (ABBA)
   C2 channel     qbn and qbp tracks of row 2 on Metal3, en tie on Metal5
   quad row 2     normal
@@ -21,7 +22,8 @@ Floor plan, bottom to top, all symmetric about the vertical axis x = 0
   C1 channel     qbp and qbn tracks of row 1 on Metal3
   x route        Metal4, to the load pair's bases and the pull-ups
   load pair      qap left, qan right
-  resistors      rc, rfb, rdamp and rpup a side, vcc rail above
+  resistors      rc, rfb, rdamp and rpup a side, vcc rail above on Metal3
+                 to TopMetal1
 
 Horizontal tracks are Metal3 and vertical straps Metal4, except em, which
 runs on TopMetal1 along the axis from the load pair to the load tail.
@@ -94,6 +96,9 @@ X_RAIL = 13.3
 X_QB = 12.6                               # qb straps at the array's sides
 X_VBNH = 15.3
 X_GNDSIDE = 15.9
+X_LB_EDGE = 18.0                          # lb risers at the core's sides, Metal5
+LBP_TAIL = 3.4                            # lbp's track past its last tap
+Y_LB_PIN = 18.22                          # level with the ld pins
 Y_TIEBAR = -12.7                          # Metal1 bar joining the rings
 
 # tails: origin y of the PCell (Activ 0..FW in its own frame)
@@ -102,6 +107,7 @@ Y_MTAIL = -18.8
 Y_GNDBAR = Y_MTAIL - 1.35
 Y_LTAIL = Y_GNDBAR - 1.35                 # flipped
 FINGER_PITCH = 0.88
+STRAP_W = 0.9                             # ep, en and tail straps, Metal4
 MT_NG, LT_NG = 16, 11                     # fingers of each tail half
 
 ly = db.Layout()
@@ -284,20 +290,23 @@ for k, (coll, base) in enumerate(LOWER):
     array(x, Y_LOWER - 0.15, 2, 4, 2, 3)
 ring_ties(RING_X, Y_LOWER, False)
 # lbp leaves on the left and lbn on the right, the tracks mirroring each
-# other in x. lbp's track runs 1.2 um on past its last tap, to match the pull
-# of the tail's gate bar on lbn.
-X_LB = 10.4
-hwire(3, -X_LB - 0.2, XC[3] + 1.4, T_LB["lbp"])
-hwire(3, XC[0] - 0.2, X_LB + 0.2, T_LB["lbn"])
-label(3, -X_LB, T_LB["lbp"], "lbp")
-label(3, X_LB, T_LB["lbn"], "lbn")
+# other in x, and each rises on Metal5 at the core's side to a pin level
+# with the ld pins, for a level shift placed beside the core. lbp's track
+# runs on past its last tap to balance the gate bar's pull on lbn and lbn's
+# longer riser.
+hwire(3, -X_LB_EDGE, XC[3] + LBP_TAIL, T_LB["lbp"])
+hwire(3, XC[0] - 0.2, X_LB_EDGE, T_LB["lbn"])
+for sgn, net in ((-1, "lbp"), (1, "lbn")):
+    stack(sgn * (X_LB_EDGE - 0.2), T_LB[net], 3, 5)
+    vwire(5, sgn * (X_LB_EDGE - 0.2), T_LB[net] - 0.2, Y_LB_PIN + 0.2, 0.4)
+    label(5, sgn * (X_LB_EDGE - 0.2), Y_LB_PIN, net)
 
 # emitter straps, one per column, from the lower-pair collector to the
 # row-1 emitter; ep at the outer columns, en at the inner ones
 Y_LC = Y_LOWER + 1.405
 Y_EP_TIE = Y_ROW1 + 0.75
 for k, x in enumerate(XC):
-    vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6))
+    vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6), STRAP_W)
 
 # ties, Metal5, 0.2 um: they carry no DC, because every column's lower device
 # feeds the quad devices of its own column. The ep straps run on past the
@@ -357,7 +366,7 @@ def head(name, sgn, top, hi):
 for sgn, side in ((-1, "p"), (1, "n")):
     x = sgn * 2.9
     y_ld = head("rc", sgn, False, 2)
-    npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=0.8, coll_array=True)
+    npn_at(x, Y_PAIR, False, Y_XLOAD, y_ld, coll_width=1.4, coll_array=True)
     stack(x, Y_XLOAD, 2, 4)
     box(METAL[2], x - 0.2, Y_PAIR - 2.4, x + 0.2, Y_XLOAD + 0.2)
     array(x, Y_PAIR, 2, 5, 3, 3)                     # em
@@ -404,6 +413,12 @@ def rail(y, half, x_half, lo, hi, keep_out=0.0):
 
 
 rail(Y_VCC, VCC_HALF, 15.8, 3, 5, keep_out=0.8)
+# TopMetal1 over the rail, one row of TopVia1 along its middle
+box(METAL[6], -15.8, Y_VCC - VCC_HALF, 15.8, Y_VCC + VCC_HALF)
+xx = -15.8 + 0.63
+while xx <= 15.8 - 0.63:
+    box(VIA[5], xx - 0.21, Y_VCC - 0.21, xx + 0.21, Y_VCC + 0.21)
+    xx += 0.84
 label(5, 0.0, Y_VCC, "vcc")
 
 # ---- substrate ties --------------------------------------------------------------
@@ -426,7 +441,7 @@ def activ_width(ng):
     return 0.30 + ng * FINGER_PITCH
 
 
-def tail(cell, ng, x0, y0, flip):
+def tail(cell, ng, x0, y0, flip, width):
     """One nmosHV: gate bar, sources to the ground bar, drains on Metal2.
 
     Returns the drain stripes' y and their x span.
@@ -444,8 +459,10 @@ def tail(cell, ng, x0, y0, flip):
         box(CONT, xx - 0.08, gy(FW + 0.26), xx + 0.08, gy(FW + 0.42))
         xx += 0.36
     # strips: even ones are sources, odd ones drains
-    # one drain stripe, halfway along the fingers: a second stripe added
-    # about 2 fF to the tail node
+    # One drain stripe, halfway along the fingers, because a second stripe
+    # added about 2 fF to the tail node. Each drain's Metal1 pad runs 1 um
+    # either side of the stripe, where the PCell's own strip would carry too
+    # much current.
     stripes = [2.5]
     for i in range(ng + 1):
         sx = x0 + 0.07 + i * FINGER_PITCH + 0.08
@@ -453,31 +470,31 @@ def tail(cell, ng, x0, y0, flip):
             vwire(1, sx, gy(0.1), Y_GNDBAR, 0.16)
         else:
             for ys in stripes:
-                box(METAL[1], sx - 0.145, gy(ys) - 0.35, sx + 0.145, gy(ys) + 0.35)
+                box(METAL[1], sx - 0.145, gy(ys) - 1.0, sx + 0.145, gy(ys) + 1.0)
                 stack(sx, gy(ys), 1, 2, 2, "y")
     span = (x0 + 0.07 + FINGER_PITCH, x0 + 0.07 + (ng - (ng % 2 == 0)) * FINGER_PITCH + 0.16)
     for ys in stripes:
-        hwire(2, span[0], span[1], gy(ys))
+        hwire(2, span[0], span[1], gy(ys), width)
     return [gy(ys) for ys in stripes], span
 
 
 # mixer tail: two halves of 80 um, sources down to the ground bar
-(m_stripes, m_left), (_, m_right) = [tail(mtail, MT_NG, x0, Y_MTAIL, False)
+(m_stripes, m_left), (_, m_right) = [tail(mtail, MT_NG, x0, Y_MTAIL, False, 0.8)
                                      for x0 in (-0.2 - activ_width(MT_NG), 0.2)]
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_MTAIL + FW + 0.34, 0.26)
 # the drain stripes run on across the axis, so that both halves and all four
 # lower-pair emitters are one tail node
 for ys in m_stripes:
-    hwire(2, m_left[0], m_right[1], ys)
+    hwire(2, m_left[0], m_right[1], ys, 0.8)
 # tail straps from the lower-pair emitters through the drain stripes
 for x in XC:
-    vwire(4, x, m_stripes[0] - 0.2, Y_LOWER + 0.25)
+    vwire(4, x, m_stripes[0] - 0.4, Y_LOWER + 0.25, STRAP_W)
     for ys in m_stripes:
         array(x, ys, 2, 4, 3, 2)
 
 # load tail: two halves of 55 um, flipped so that the sources rise to the bar
 for x0 in (-0.2 - activ_width(LT_NG), 0.2):
-    l_stripes, _ = tail(ltail, LT_NG, x0, Y_LTAIL, True)
+    l_stripes, _ = tail(ltail, LT_NG, x0, Y_LTAIL, True, 0.6)
 hwire(1, -X_VBNH - 0.2, X_VBNH + 0.2, Y_LTAIL - FW - 0.34, 0.26)
 # em: a Metal3 bar on the drain stripes, wider between the axis and the
 # inner taps, which carry a whole half's current

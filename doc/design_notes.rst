@@ -320,7 +320,7 @@ npn13G2 cell in which the two devices of each position mirror through the
 array's centre (common centroid), the two rows face their collectors into
 one channel, the lower pair is one row in ABBA order under the quad's
 emitter columns, and every p net on the left has its n partner mirrored on
-the right. The core covers 1779 um2 (1654 um2 before the redraw of notes 4.7 and 4.8). The figures in this section are extracted unless a line says
+the right. The core covers 1996 um2 (1779 um2 before the lb pins moved to its sides, 1654 um2 on the first cut). The figures in this section are extracted unless a line says
 schematic.
 
 4.1 Changes that drawing forced
@@ -450,12 +450,17 @@ along it at the minimum pitch (0.34 um). rc and rpup were widened, and
 lengthened so that an ngspice operating point at typical gives the same
 value (467.9 ohm for rc, 660.3 ohm for rpup against 660.5 ohm before).
 
-em now runs on one TopMetal1 strap along the axis from the load pair to the
-load tail, and the gnd rail carries TopMetal1 over its Metal4 and Metal5,
-split at the axis where em crosses. Each tail sink has one drain stripe,
-halfway along its fingers, with two vias a drain.
+em runs on one TopMetal1 strap along the axis from the load pair to the load
+tail. The gnd rail carries TopMetal1 over its Metal4 and Metal5, split at the
+axis where em crosses, and the vcc rail now carries TopMetal1 over its Metal3
+to Metal5. The ep, en and tail straps are 0.9 um wide, the load-pair
+collector risers 1.4 um, and the drain stripes 0.8 um (mixer tail) and
+0.6 um (load tail). Each tail drain has a Metal1 pad 0.29 um wide that runs
+1 um either side of its stripe, so that the PCell's own 0.16 um strip beyond
+it carries at most 60% of its half of the drain current.
 
-The paths below meet the limit, read from ``layout/rfd_core.py``.
+The table below lists every supply, collector, emitter and tail path, read
+from ``layout/rfd_core.py`` at commit 50ea97b.
 
 =================================  =======  ===================================  ========
 Path                               Current  Drawn                                Fraction
@@ -467,12 +472,15 @@ rpup body                          1.50 mA  3.8 um rppd                         
 rpup heads, contact                1.50 mA  11 contacts                          91%
 rpup heads, Via1 to Via4           1.50 mA  9 vias a level                       83%
 rfb and rdamp heads                0.36 mA  6 contacts, 5 vias a level           40%
-vcc rail                           6.36 mA  2.6 um each on Metal3 to Metal5      82%
+vcc rail                           6.36 mA  2.6 um TopMetal1 over 2.6 um         33%
+                                            Metal3 to Metal5
+vcc rail, TopVia1                  6.36 mA  37 vias                              25%
 gnd rail                           6.0 mA   2.0 um Metal4 and Metal5,            37%
                                             1.64 um TopMetal1
 gnd rail, TopVia1                  6.0 mA   22 vias                              39%
 gnd bar to rail, Via1 to Via3      6.0 mA   64 vias a level                      47%
 load-pair collector, Via1          1.32 mA  8 vias                               83%
+load-pair collector riser          1.32 mA  1.4 um Metal2                        94%
 load-pair emitter, Via2 to Via4    1.32 mA  9 vias a level                       73%
 em bar at the load pair            1.32 mA  1.4 um Metal5                        94%
 em strap                           2.64 mA  1.64 um TopMetal1                    21%
@@ -480,116 +488,127 @@ em strap ends, TopVia1             2.64 mA  4 vias                              
 em strap foot, Via3 and Via4       2.64 mA  14 vias a level                      94%
 em bar at the load tail            1.32 mA  1.4 um Metal3                        94%
 load-tail taps, Via2               0.66 mA  4 vias                               83%
+load-tail drain stripe             0.48 mA  0.6 um Metal2                        80%
 quad emitter, Via2, Via3           0.90 mA  6 vias a level                       75%
+ep and en straps                   0.90 mA  0.9 um Metal4                        100%
 lower collector, Via1, Via2        0.90 mA  8 vias a level                       56%
 lower collector, Via3              0.90 mA  6 vias                               75%
 lower emitter, Via2, Via3          0.90 mA  6 vias a level                       75%
-tail drains, Via1                  0.24 mA  2 vias a drain                       60%
+tail straps                        0.90 mA  0.9 um Metal4                        100%
 tail strap feet, Via2, Via3        0.90 mA  6 vias a level                       75%
+mixer-tail drain stripe            0.68 mA  0.8 um Metal2                        85%
+tail drains, Via1                  0.24 mA  2 vias a drain                       60%
+tail drain pads (Metal1)           0.12 mA  0.29 um Metal1                       83%
+tail drain strips (PCell)          0.072 mA 0.16 um Metal1, 1 um from the        90%
+                                            stripe
+quad collectors to x               0.90 mA  0.3 um Metal1, 1 via                 600%
+x tracks                           1.8 mA   0.4 um Metal3                        450%
+x route from rpup                  1.86 mA  0.4 um Metal4                        465%
+tail source strips                 0.23 mA  0.16 um Metal1                       288%
 =================================  =======  ===================================  ========
 
-The paths below are still over the limit. Widening them or stacking them on
-a second metal adds capacitance to loop nets that are already at or over
-their targets in note 4.8, so they wait for a floor plan with shorter straps.
-Where a trial was drawn, its cost is given.
+The last four paths are still over the limit. Each was redrawn within it
+and extracted (``make netcaps``), and each cost more loop capacitance than
+the divider can give, so the drawing keeps them as before:
 
-==============================  =======  =====================  ========  ============================
-Path                            Current  Drawn                  Fraction  Trial
-==============================  =======  =====================  ========  ============================
-load-pair collector riser       1.32 mA  0.8 um Metal2          165%      Metal3 in parallel, ld
-                                                                          +0.54 fF
-ep and en straps                0.90 mA  0.4 um Metal4          225%
-tail straps                     0.90 mA  0.4 um Metal4          225%      0.9 um wide, tail +1.1 fF;
-                                                                          Metal5 in parallel, +2.3 fF
-mixer-tail drain stripe         0.68 mA  0.4 um Metal2          169%
-load-tail drain stripe          0.48 mA  0.4 um Metal2          120%
-tail drain strips (PCell)       0.12 mA  0.16 um Metal1         150%
-quad collectors to x            0.90 mA  0.3 um Metal1, 1 via   600%
-x tracks                        1.8 mA   0.4 um Metal3          450%
-x route from rpup               1.86 mA  0.4 um Metal4          465%
-tail source strips              0.23 mA  0.16 um Metal1         288%
-==============================  =======  =====================  ========  ============================
+- Quad collectors and x tracks: a Via1 array on every collector bar, a
+  stack to Metal5 beside the emitter strap, 2 um Metal5 tracks and a
+  TopMetal1 route from each rpup. xp and xn rose by 7.2 fF each (to 15.1
+  and 15.2 fF), xmix_ep by 2.7 fF and xmix_en by 2.3 fF.
+- x route alone at 1.9 um on Metal4, tracks and collectors unchanged: xp
+  and xn rose by 1.05 and 1.09 fF, xmix_ep by 0.34 fF and the qb nets by
+  about 0.2 fF.
+- Tail source strips: each source carried on a Metal2 strap with two Via1
+  down to the ground bar, the drains on a Metal3 stripe. xmix_tail rose by
+  3.0 fF and xload_em by 2.0 fF, most of it between the drain pads and the
+  source straps on Metal2.
 
-The drain strips are the PCell's own Metal1. With one stripe halfway along
-the fingers, each strip carries half its drain's current to the stripe. A
-stripe three quarters along gave 0.2 fF less on the tail but 211% here.
+The x paths need a floor plan in which the pull-ups feed the quad through a
+short, wide path of their own. The source strips can only be relieved inside
+the PCell, which has no room for wider Metal1 beside the drain strips.
 
 4.8 Symmetry and loop capacitance of the drawn core
 ---------------------------------------------------
 
-The ep straps now run on past the ends of the en straps to a 0.2 um Metal5
-tie just above those ends. The en tie, also 0.2 um, spans the whole array
-below the quad and crosses the ep straps. Each x track ends at its own
-outermost stub, so that each outer ep strap is crossed by one x track rather
-than two. That took 0.17 fF off each x net, and with the lowered ep tie it
-brought ep within 3% of en. Moving the em straps from the sides of the core
-to TopMetal1 on the axis took them away from the qb straps and the x route.
-The qb channels moved 0.4 um away from the lower pair, which brought qbp's
-coupling into lbp under 0.1 fF, and each qb track now ends at the farthest
-base of its net in its row. Row 1's tracks then no longer overlap, which
-took about 4.2 fF off each qb net, most of it their mutual coupling. The lb pins moved in from the core's sides
-to 10.4 um from the axis, and lbp's track runs 1.2 um past its last tap to
-match the pull of the mixer tail's gate bar on lbn. The lower pair's
-collector stacks and emitter stacks were set apart by 0.35 um, which took
-0.17 fF off ep and en each and 0.37 fF off the tail. One drain stripe in
-each sink in place of two took about 2 fF off the tail and 1.4 fF off em.
+The ep straps run on past the ends of the en straps to a 0.2 um Metal5 tie
+just above those ends. The en tie, also 0.2 um, spans the whole array below
+the quad and crosses the ep straps. Each x track ends at its own outermost
+stub, so that each outer ep strap is crossed by one x track rather than two.
+The em straps run on TopMetal1 along the axis, away from the qb straps and
+the x route. The qb channels sit 0.4 um away from the lower pair, and each qb
+track ends at the farthest base of its net in its row. The lower pair's
+collector stacks and emitter stacks are set apart by 0.35 um, and each sink
+has one drain stripe.
 
-The table below gives the extracted totals of the first cut and of the
-layout at commit 47d48a6 (``make netcaps``), against the loop targets.
+The lb pins are at the core's sides, level with the ld pins (18.22 um above
+the quad's second row) and 12.3 um from them in x. Each lb track runs out on
+Metal3 and rises on a 0.4 um Metal5 strap at 17.8 um from the axis, 28 um
+long. lbp's track runs 3.4 um past its last tap to balance lbn's longer
+riser and the tail's gate bar.
+
+The table below gives the extracted totals (``make netcaps`` at commit
+50ea97b) against the loop targets, with the totals before this redraw.
 
 ==============  ==========  ==========  ======
-Net             First cut   Now         Target
+Net             Before      Now         Target
 ==============  ==========  ==========  ======
-qbp / qbn       11.30 /     6.90 /      --
-                11.38 fF    6.83 fF
-lbp / lbn       3.19 /      3.16 /      3.5
-                3.27 fF     3.18 fF
-xp / xn         8.18 /      7.88 /      8.0
-                8.20 fF     7.96 fF
-ldp / ldn       2.61 fF     2.65 fF     2.2
-xmix_ep / en    9.52 /      8.54 /      8.0
-                9.00 fF     8.37 fF
-xmix_tail       23.01 fF    21.88 fF    21.0
-xload_em        23.16 fF    20.43 fF    21.9
+qbp / qbn       6.90 /      7.02 /      --
+                6.83 fF     6.97 fF
+lbp / lbn       3.16 /      5.69 /      3.5
+                3.18 fF     5.71 fF
+xp / xn         7.88 /      8.07 /      8.0
+                7.96 fF     8.15 fF
+ldp / ldn       2.65 fF     2.68 fF     2.2
+xmix_ep / en    8.54 /      8.94 /      8.0
+                8.37 fF     8.86 fF
+xmix_tail       21.88 fF    22.85 fF    21.0
+xload_em        20.43 fF    20.68 fF    21.9
 ==============  ==========  ==========  ======
+
+Most of the rise on lb (2.5 fF a side) is the 28 um riser to the new pins.
+That wire replaces part of the level shift's output wiring at the divider's
+level, which the core's own extraction does not see. The wider straps and
+stripes added 0.96 fF on the tail, 0.40 and 0.49 fF on ep and en, about
+0.19 fF on each x net and 0.03 fF on ld.
 
 The partner differences are listed below, against a target of 3%.
 
-==================  =========  =====
-Pair                First cut  Now
-==================  =========  =====
-qbp / qbn           0.7%       0.9%
-lbp / lbn           2.4%       0.6%
-xp / xn             0.2%       1.0%
-ldp / ldn           0.0%       0.1%
-fbp / fbn           0.0%       0.0%
-xmix_ep / xmix_en   5.8%       2.1%
-==================  =========  =====
+==================  ======  =====
+Pair                Before  Now
+==================  ======  =====
+qbp / qbn           0.9%    0.9%
+lbp / lbn           0.6%    0.4%
+xp / xn             1.0%    1.0%
+ldp / ldn           0.1%    0.1%
+fbp / fbn           0.0%    0.0%
+xmix_ep / xmix_en   2.1%    0.9%
+==================  ======  =====
 
-The largest qb coupling into lb or ld is 0.088 fF, from qbp into lbp
-(0.110 fF on the first cut).
+The largest qb coupling into lb or ld is 0.114 fF, from qbp into lbp, over
+the 0.1 fF bound (0.088 fF before). Moving the lb risers from 16.6 to
+17.8 um off the axis took it from 0.123 to 0.114 fF; without the risers it
+is 0.102 fF, so most of the rise comes with the wider straps and lbp's
+longer track.
 
-The lock testbench (``signoff sim signoff/core.toml lock``, one run each) on
-this layout gives the drifts below.
+The lock testbench of the whole divider (``signoff sim signoff/divider.toml
+lock``, one run each) on this layout gives the drifts below.
 
-=========  ========  =======  ==========
-Corner     fin       pin      Drift
-=========  ========  =======  ==========
-tt         40 GHz    -10 dBm  0.046 deg
-slow_hot   40.5 GHz  -13 dBm  0.037 deg
-fast_cold  27 GHz    0 dBm    0.049 deg
-slow_cold  46 GHz    0 dBm    0.79 deg
-=========  ========  =======  ==========
+=========  ==========  =======  ==========  ===========
+Corner     fin         pin      Drift       Swing
+=========  ==========  =======  ==========  ===========
+tt         40 GHz      -10 dBm  0.042 deg   453 mVpp
+slow_hot   40.5 GHz    -13 dBm  2.03 deg    144 mVpp
+fast_cold  27 GHz      0 dBm    0.047 deg   438 mVpp
+slow_cold  46 GHz      0 dBm    0.48 deg    459 mVpp
+slow_cold  48.3 GHz    0 dBm    0.12 deg    450 mVpp
+=========  ==========  =======  ==========  ===========
 
-Still over their targets are xmix_tail (21.88 fF against 21.0 fF), xmix_ep
-and xmix_en (8.54 and 8.37 fF against 8.0 fF) and ldp and ldn (2.65 fF
-against 2.2 fF). Moving stubs, ties and via stacks around ep, en and ld
-changed them by 0.2 fF at most, which suggests that most of what remains on
-them lies in the kit's npn13G2 cell itself. The ep tie's extra length over
-the en tie follows from the quad's common centroid, which puts ep's columns
-at the array's two edges. The lb pins are still on the lower pair's row,
-about 28 um from ld. Bringing them beside ld needs the lower pair beside the
-load pair, a floor plan that has not been drawn.
+slow_hot at 40.5 GHz and -13 dBm still divides, but the drift rose from
+0.037 deg and the swing fell to 144 mVpp, below the 300 mVpp that the margin
+search counts, so the project's slow_hot margin row is expected to fail on
+this layout. ``make margins`` was not run. The loss follows the added lb and
+tail capacitance. ``signoff run signoff/core.toml`` passes on this layout
+(DRC, LVS, the core lock rows and the layout fault).
 
 5. The real-number model
 ========================

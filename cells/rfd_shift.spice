@@ -39,10 +39,12 @@ xsinkp efp vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.
 xsinkn efn vbnh gnd gnd sg13_hv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
 
 * wire loads
+* lb leaves the core beside ld, whose extraction carries the riser, so the
+* shift's own lb wire is short
 xwvcs vcs gnd cparasitic c=4f
 xwefp efp gnd cparasitic c=3f
 xwefn efn gnd cparasitic c=3f
-xwlbp lbp gnd cparasitic c=4f
-xwlbn lbn gnd cparasitic c=4f
+xwlbp lbp gnd cparasitic c=1.5f
+xwlbn lbn gnd cparasitic c=1.5f
 
 .ends rfd_shift

@@ -524,8 +524,21 @@ the divider can give, so the drawing keeps them as before:
   source straps on Metal2.
 
 The x paths need a floor plan in which the pull-ups feed the quad through a
-short, wide path of their own. The source strips can only be relieved inside
-the PCell, which has no room for wider Metal1 beside the drain strips.
+short, wide path of their own. Splitting each rpup into four rppd segments of
+2.64 kohm, one for each quad column, was examined and not drawn. A segment
+carries 0.375 mA at the worst corner and needs at least 0.63 um of rppd
+width. At 0.7 um it is about 6.9 um long, by the sheet and end resistance
+that the two drawn rpup sizes imply. The load pair sits 0.38 um above
+row 1 of the quad, which leaves no room for a segment above the two inner
+columns, and above the outer columns rfb and rdamp stop a segment of that
+length. Segments beside the outer columns would need an estimated 25 um of route
+a side to reach the inner collectors, more wire on x than the present x
+route that they replace; this was not extracted. The floor plan must therefore move the load pair before
+the pull-ups can be split.
+
+The source strips can only be relieved inside the PCell, which has no room
+for wider Metal1 beside the drain strips. The Metal2-strap trial above was
+not repeated; its cost (3.0 fF on xmix_tail and 2.0 fF on xload_em) stands.
 
 4.8 Symmetry and loop capacitance of the drawn core
 ---------------------------------------------------
@@ -546,24 +559,28 @@ Metal3 and rises on a 0.4 um Metal5 strap at 17.8 um from the axis, 28 um
 long. lbp's track runs 3.4 um past its last tap to balance lbn's longer
 riser and the tail's gate bar.
 
-The table below gives the extracted totals (``make netcaps`` at commit
-50ea97b) against the loop targets, with the totals before this redraw.
+The lb tracks are 0.3 um wide on Metal3. They carry only base current, and
+the narrower tracks took 0.15 fF off each lb net and 0.07 fF off the tail.
 
-==============  ==========  ==========  ======
-Net             Before      Now         Target
-==============  ==========  ==========  ======
-qbp / qbn       6.90 /      7.02 /      --
-                6.83 fF     6.97 fF
-lbp / lbn       3.16 /      5.69 /      3.5
-                3.18 fF     5.71 fF
-xp / xn         7.88 /      8.07 /      8.0
-                7.96 fF     8.15 fF
-ldp / ldn       2.65 fF     2.68 fF     2.2
-xmix_ep / en    8.54 /      8.94 /      8.0
-                8.37 fF     8.86 fF
-xmix_tail       21.88 fF    22.85 fF    21.0
-xload_em        20.43 fF    20.68 fF    21.9
-==============  ==========  ==========  ======
+The table below gives the extracted totals (``make netcaps`` at commit
+LBCOMMIT) against the loop targets, with the totals at commit 50ea97b and
+before the redraw of that commit.
+
+==============  ==========  ==========  ==========  ======
+Net             Before      50ea97b     Now         Target
+==============  ==========  ==========  ==========  ======
+qbp / qbn       6.90 /      7.03 /      7.03 /      --
+                6.83 fF     6.97 fF     6.97 fF
+lbp / lbn       3.16 /      5.69 /      5.55 /      3.5
+                3.18 fF     5.71 fF     5.56 fF
+xp / xn         7.88 /      8.07 /      8.07 /      8.0
+                7.96 fF     8.15 fF     8.15 fF
+ldp / ldn       2.65 fF     2.68 fF     2.68 fF     2.2
+xmix_ep / en    8.54 /      8.94 /      8.94 /      8.0
+                8.37 fF     8.86 fF     8.86 fF
+xmix_tail       21.88 fF    22.85 fF    22.77 fF    21.0
+xload_em        20.43 fF    20.68 fF    20.68 fF    21.9
+==============  ==========  ==========  ==========  ======
 
 Most of the rise on lb (2.5 fF a side) is the 28 um riser to the new pins.
 That wire replaces part of the level shift's output wiring at the divider's
@@ -573,42 +590,63 @@ stripes added 0.96 fF on the tail, 0.40 and 0.49 fF on ep and en, about
 
 The partner differences are listed below, against a target of 3%.
 
-==================  ======  =====
-Pair                Before  Now
-==================  ======  =====
-qbp / qbn           0.9%    0.9%
-lbp / lbn           0.6%    0.4%
-xp / xn             1.0%    1.0%
-ldp / ldn           0.1%    0.1%
-fbp / fbn           0.0%    0.0%
-xmix_ep / xmix_en   2.1%    0.9%
-==================  ======  =====
+==================  ======  =======  =====
+Pair                Before  50ea97b  Now
+==================  ======  =======  =====
+qbp / qbn           0.9%    0.9%     0.9%
+lbp / lbn           0.6%    0.4%     0.3%
+xp / xn             1.0%    1.0%     1.0%
+ldp / ldn           0.1%    0.1%     0.1%
+fbp / fbn           0.0%    0.0%     0.0%
+xmix_ep / xmix_en   2.1%    0.9%     0.9%
+==================  ======  =======  =====
 
-The largest qb coupling into lb or ld is 0.114 fF, from qbp into lbp, over
-the 0.1 fF bound (0.088 fF before). Moving the lb risers from 16.6 to
-17.8 um off the axis took it from 0.123 to 0.114 fF; without the risers it
-is 0.102 fF, so most of the rise comes with the wider straps and lbp's
-longer track.
+The largest qb coupling into lb or ld is 0.113 fF, from qbp into lbp, still
+over the 0.1 fF bound (0.088 fF before the redraw of commit 50ea97b). Without
+the lb risers it is 0.102 fF. Most of the rest is between qbp's Metal3 track
+under row 2 and lbp's Metal3 track 5.9 um below it, which face each other
+over 21 um with no Metal3 between them; qbn's track is screened by qbp's and
+lbn's by lbp's. Moving either track apart lowers the coupling only slowly and
+raises the lb totals, as the trials below show (``make netcaps`` on the
+present layout with the change named, 0.3 um lb tracks throughout).
+
+=======================================  ========  ==========  ============
+Change                                   qbp-lbp   lbp / lbn   xmix_ep
+=======================================  ========  ==========  ============
+none                                     0.113 fF  5.55 /      8.94 fF
+                                                   5.56 fF
+qb channels under row 2 0.2 um up,       0.110 fF  5.55 /      8.95 fF
+row 1's mirrored                                   5.56 fF
+as above, lb tracks at -10.1 and         0.104 fF  5.67 /      8.95 fF
+-11.9 um                                           5.66 fF
+as above, lb tracks at -10.3 and         0.101 fF  5.72 /      8.95 fF
+-12.1 um                                           5.73 fF
+=======================================  ========  ==========  ============
+
+None reaches the bound without raising the loop nets, so the drawing keeps
+the tracks where they are. A grounded Metal3 screen between the two tracks
+was not tried; it would load qb, and the lower pair's collector pads beside
+it would load ep and en.
 
 The lock testbench of the whole divider (``signoff sim signoff/divider.toml
-lock``, one run each) on this layout gives the drifts below.
+lock``, one run each, ``--samples 0``) on this layout gives the drifts below.
 
 =========  ==========  =======  ==========  ===========
 Corner     fin         pin      Drift       Swing
 =========  ==========  =======  ==========  ===========
-tt         40 GHz      -10 dBm  0.042 deg   453 mVpp
-slow_hot   40.5 GHz    -13 dBm  2.03 deg    144 mVpp
-fast_cold  27 GHz      0 dBm    0.047 deg   438 mVpp
-slow_cold  46 GHz      0 dBm    0.48 deg    459 mVpp
-slow_cold  48.3 GHz    0 dBm    0.12 deg    450 mVpp
+tt         40 GHz      -10 dBm  0.046 deg   453 mVpp
+slow_hot   40.5 GHz    -13 dBm  0.049 deg   362 mVpp
+slow_hot   40.5 GHz    -14 dBm  no lock     1 mVpp
+fast_cold  27 GHz      0 dBm    0.054 deg   442 mVpp
+slow_cold  46 GHz      0 dBm    0.57 deg    456 mVpp
+slow_cold  48.3 GHz    0 dBm    0.14 deg    448 mVpp
+tt         50.6 GHz    0 dBm    0.83 deg    444 mVpp
 =========  ==========  =======  ==========  ===========
 
-slow_hot at 40.5 GHz and -13 dBm still divides, but the drift rose from
-0.037 deg and the swing fell to 144 mVpp, below the 300 mVpp that the margin
-search counts, so the project's slow_hot margin row is expected to fail on
-this layout. ``make margins`` was not run. The loss follows the added lb and
-tail capacitance. ``signoff run signoff/core.toml`` passes on this layout
-(DRC, LVS, the core lock rows and the layout fault).
+slow_hot at 40.5 GHz divides at -13 dBm with 362 mVpp (354 mVpp with the
+0.4 um lb tracks) and does not divide at -14 dBm, as before. ``make margins``
+was not run. ``signoff run signoff/core.toml`` passes on this layout (DRC,
+LVS, the core lock rows and the layout fault).
 
 5. The real-number model
 ========================

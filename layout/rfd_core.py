@@ -294,8 +294,8 @@ ring_ties(RING_X, Y_LOWER, False)
 # with the ld pins, for a level shift placed beside the core. lbp's track
 # runs on past its last tap to balance the gate bar's pull on lbn and lbn's
 # longer riser.
-hwire(3, -X_LB_EDGE, XC[3] + LBP_TAIL, T_LB["lbp"])
-hwire(3, XC[0] - 0.2, X_LB_EDGE, T_LB["lbn"])
+hwire(3, -X_LB_EDGE, XC[3] + LBP_TAIL, T_LB["lbp"], 0.3)
+hwire(3, XC[0] - 0.2, X_LB_EDGE, T_LB["lbn"], 0.3)
 for sgn, net in ((-1, "lbp"), (1, "lbn")):
     stack(sgn * (X_LB_EDGE - 0.2), T_LB[net], 3, 5)
     vwire(5, sgn * (X_LB_EDGE - 0.2), T_LB[net] - 0.2, Y_LB_PIN + 0.2, 0.4)

@@ -563,7 +563,7 @@ The lb tracks are 0.3 um wide on Metal3. They carry only base current, and
 the narrower tracks took 0.15 fF off each lb net and 0.07 fF off the tail.
 
 The table below gives the extracted totals (``make netcaps`` at commit
-LBCOMMIT) against the loop targets, with the totals at commit 50ea97b and
+963e746) against the loop targets, with the totals at commit 50ea97b and
 before the redraw of that commit.
 
 ==============  ==========  ==========  ==========  ======

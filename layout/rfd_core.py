@@ -13,7 +13,8 @@ Floor plan, bottom to top, all symmetric about the vertical axis x = 0
   lb channel     lbp and lbn tracks on Metal3, rising on Metal5 at the
                  core's sides to pins level with ld
   lower pair     P N N P in one row (ABBA)
-  C2 channel     qbn and qbp tracks of row 2 on Metal3, en tie on Metal5
+  C2 channel     qbp and qbn tracks of row 2 on Metal3, twisted at the
+                 axis, en tie on Metal5
   quad row 2     normal
   x channel      xp and xn tracks on Metal3, over the shared substrate ring
   quad row 1     flipped about x, so that both rows' collectors face the
@@ -80,15 +81,20 @@ QUAD = [
 # columns under the ep emitter straps, the N devices under en
 LOWER = [("ep", "lbp"), ("en", "lbn"), ("en", "lbn"), ("ep", "lbp")]
 
-# tracks (Metal3 unless stated); the x channel and the two qb channels are
-# placed as mirror images about y = 3.33 with p and n exchanged, and every p
-# track has its n partner mirrored about the axis
+# tracks (Metal3 unless stated); the x channel lies between the two qb
+# channels, and every p track has its n partner mirrored about the axis
 T_XP, T_XN = 2.2, 4.46
-T_C1 = {"qbp": 9.26, "qbn": 10.06}
-T_C2 = {"qbn": -2.6, "qbp": -3.4}
+# qbn's row-1 track sits 0.3 um above qbp's. Level with it, qbn's total came
+# out 2% under qbp's, and 0.8 um above it put 0.1 fF more on qbn.
+T_C1 = {"qbp": 9.26, "qbn": 9.56}
+# Row 2's channel is twisted at the axis. Each net taps its bases from the
+# upper track and reaches them over the lower one, so qbp and qbn each face
+# lbp for half the array and lbp sees no differential qb signal.
+Y_C2_UP, Y_C2_LOW = -2.6, -3.4
+X_TWIST = 0.65                            # qbp's Metal2 jog
 Y_EN_TIE = -4.95                          # Metal5
 T_LB = {"lbp": -9.7, "lbn": -11.7}
-Y_XLOAD = 12.2                            # x to the load pair's bases, 2.1 um clear of qbn
+Y_XLOAD = 12.2                            # x to the load pair's bases, 2.6 um clear of qbn
 Y_VCC = 27.09                             # vcc rail centre, Metal3 to Metal5
 VCC_HALF = 1.3
 GND_HALF = 1.0                            # ground rail over the tie, Metal4 and Metal5
@@ -241,7 +247,7 @@ for row_y, flip, devices in QUAD:
         x = XC[k]
         side = -1.0 if k < 2 else 1.0
         dx = 0.45 * side if not flip else -0.45 * side
-        base_track = (T_C1 if flip else T_C2)[base]
+        base_track = T_C1[base] if flip else Y_C2_UP
         npn_at(x, row_y, flip, base_track, tracks_x[coll], coll_dx=dx)
         stack(x + dx, tracks_x[coll], 2, 3)
         stack(x, base_track, 2, 3)
@@ -254,21 +260,32 @@ hwire(3, XC[0] + 0.45 - 0.2, XC[3] + 0.45 + 0.2, T_XP)
 hwire(3, XC[0] - 0.45 - 0.2, XC[3] - 0.45 + 0.2, T_XN)
 # each qb track runs from its strap (qbp left, qbn right) to the farthest
 # base of its net in that row
-for channel, (row_y, flip, devices) in ((T_C1, QUAD[0]), (T_C2, QUAD[1])):
-    for net, y in channel.items():
-        xs = [XC[k] for k, device in enumerate(devices) if device[1] == net]
-        if net == "qbp":
-            hwire(3, -X_QB - 0.2, max(xs) + 0.2, y)
-        else:
-            hwire(3, min(xs) - 0.2, X_QB + 0.2, y)
+for net, y in T_C1.items():
+    xs = [XC[k] for k, device in enumerate(QUAD[0][2]) if device[1] == net]
+    if net == "qbp":
+        hwire(3, -X_QB - 0.2, max(xs) + 0.2, y)
+    else:
+        hwire(3, min(xs) - 0.2, X_QB + 0.2, y)
+
+# row 2: qbn turns on Metal3 at the axis, qbp crosses under it on Metal2.
+# The other way round put 0.3 fF more on the net that took the Metal2 jog.
+hwire(3, -0.2, X_QB + 0.2, Y_C2_LOW)
+vwire(3, 0.0, Y_C2_LOW - 0.2, Y_C2_UP + 0.2)
+hwire(3, XC[0] - 0.2, 0.0, Y_C2_UP)
+hwire(3, X_TWIST - 0.2, XC[3] + 0.2, Y_C2_UP)
+stack(X_TWIST, Y_C2_UP, 2, 3)
+vwire(2, X_TWIST, Y_C2_LOW - 0.2, Y_C2_UP + 0.2)
+hwire(2, -X_TWIST - 0.2, X_TWIST + 0.2, Y_C2_LOW)
+stack(-X_TWIST, Y_C2_LOW, 2, 3)
+hwire(3, -X_QB - 0.2, -X_TWIST + 0.2, Y_C2_LOW)
 
 # qb straps: qbp on the left joins its row-1 track and its row-2 track,
-# qbn on the right likewise; the two straps have the same length
-vwire(4, -X_QB, T_C2["qbp"] - 0.2, T_C1["qbp"] + 0.2)
-stack(-X_QB, T_C2["qbp"], 3, 4)
+# qbn on the right likewise
+vwire(4, -X_QB, Y_C2_LOW - 0.2, T_C1["qbp"] + 0.2)
+stack(-X_QB, Y_C2_LOW, 3, 4)
 stack(-X_QB, T_C1["qbp"], 3, 4)
-vwire(4, X_QB, T_C2["qbn"] - 0.2, T_C1["qbn"] + 0.2)
-stack(X_QB, T_C2["qbn"], 3, 4)
+vwire(4, X_QB, Y_C2_LOW - 0.2, T_C1["qbn"] + 0.2)
+stack(X_QB, Y_C2_LOW, 3, 4)
 stack(X_QB, T_C1["qbn"], 3, 4)
 label(4, -X_QB, 3.0, "qbp")
 label(4, X_QB, 3.0, "qbn")

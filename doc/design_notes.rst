@@ -553,6 +553,15 @@ track ends at the farthest base of its net in its row. The lower pair's
 collector stacks and emitter stacks are set apart by 0.35 um, and each sink
 has one drain stripe.
 
+Row 2's qb channel is twisted at the axis. Both nets tap their bases from
+the upper track (y = -2.6 um) and reach them over the lower one (y = -3.4 um),
+qbp from the left and qbn from the right, so each net runs the lower track,
+which faces lbp's track, over half the array. qbn turns on Metal3 at the
+axis and qbp crosses under it on Metal2. With the two roles exchanged, the
+net that took the Metal2 jog carried 0.3 fF more than its partner. Row 1's
+qbn track sits 0.3 um above qbp's (9.56 um against 9.26 um), which keeps the
+qb totals within 1.3% of each other.
+
 The lb pins are at the core's sides, level with the ld pins (18.22 um above
 the quad's second row) and 12.3 um from them in x. Each lb track runs out on
 Metal3 and rises on a 0.4 um Metal5 strap at 17.8 um from the axis, 28 um
@@ -562,91 +571,116 @@ riser and the tail's gate bar.
 The lb tracks are 0.3 um wide on Metal3. They carry only base current, and
 the narrower tracks took 0.15 fF off each lb net and 0.07 fF off the tail.
 
-The table below gives the extracted totals (``make netcaps`` at commit
-963e746) against the loop targets, with the totals at commit 50ea97b and
-before the redraw of that commit.
+The table below gives the extracted totals (``make netcaps``) at commits
+50ea97b, 963e746 and 524a4de (the twisted qb channel) against the loop
+targets.
 
 ==============  ==========  ==========  ==========  ======
-Net             Before      50ea97b     Now         Target
+Net             50ea97b     963e746     524a4de     Target
 ==============  ==========  ==========  ==========  ======
-qbp / qbn       6.90 /      7.03 /      7.03 /      --
-                6.83 fF     6.97 fF     6.97 fF
-lbp / lbn       3.16 /      5.69 /      5.55 /      3.5
-                3.18 fF     5.71 fF     5.56 fF
-xp / xn         7.88 /      8.07 /      8.07 /      8.0
-                7.96 fF     8.15 fF     8.15 fF
-ldp / ldn       2.65 fF     2.68 fF     2.68 fF     2.2
-xmix_ep / en    8.54 /      8.94 /      8.94 /      8.0
-                8.37 fF     8.86 fF     8.86 fF
-xmix_tail       21.88 fF    22.85 fF    22.77 fF    21.0
-xload_em        20.43 fF    20.68 fF    20.68 fF    21.9
+qbp / qbn       7.03 /      7.03 /      7.13 /      --
+                6.97 fF     6.97 fF     7.04 fF
+lbp / lbn       5.69 /      5.55 /      5.55 /      3.5
+                5.71 fF     5.56 fF     5.56 fF
+xp / xn         8.07 /      8.07 /      8.07 /      8.0
+                8.15 fF     8.15 fF     8.13 fF
+ldp / ldn       2.68 fF     2.68 fF     2.68 fF     2.2
+xmix_ep / en    8.94 /      8.94 /      8.94 /      8.0
+                8.86 fF     8.86 fF     8.87 fF
+xmix_tail       22.85 fF    22.77 fF    22.77 fF    21.0
+xload_em        20.68 fF    20.68 fF    20.70 fF    21.9
 ==============  ==========  ==========  ==========  ======
 
-Most of the rise on lb (2.5 fF a side) is the 28 um riser to the new pins.
-That wire replaces part of the level shift's output wiring at the divider's
-level, which the core's own extraction does not see. The wider straps and
-stripes added 0.96 fF on the tail, 0.40 and 0.49 fF on ep and en, about
-0.19 fF on each x net and 0.03 fF on ld.
+Before the redraw of commit 50ea97b the totals were 6.90 and 6.83 fF on qb,
+3.16 and 3.18 fF on lb, 7.88 and 7.96 fF on x, 2.65 fF on ld, 8.54 and
+8.37 fF on ep and en, 21.88 fF on the tail and 20.43 fF on em. Most of the
+rise on lb (2.5 fF a side) is the 28 um riser to the new pins. That wire
+replaces part of the level shift's output wiring at the divider's level,
+which the core's own extraction does not see. The wider straps and stripes
+added 0.96 fF on the tail, 0.40 and 0.49 fF on ep and en, about 0.19 fF on
+each x net and 0.03 fF on ld. The twist added 0.10 fF to qbp and 0.07 fF to
+qbn and left the loop nets within 0.02 fF.
 
 The partner differences are listed below, against a target of 3%.
 
-==================  ======  =======  =====
-Pair                Before  50ea97b  Now
-==================  ======  =======  =====
-qbp / qbn           0.9%    0.9%     0.9%
-lbp / lbn           0.6%    0.4%     0.3%
-xp / xn             1.0%    1.0%     1.0%
-ldp / ldn           0.1%    0.1%     0.1%
-fbp / fbn           0.0%    0.0%     0.0%
-xmix_ep / xmix_en   2.1%    0.9%     0.9%
-==================  ======  =======  =====
+==================  =======  =======  =======
+Pair                50ea97b  963e746  524a4de
+==================  =======  =======  =======
+qbp / qbn           0.9%     0.9%     1.3%
+lbp / lbn           0.4%     0.3%     0.2%
+xp / xn             1.0%     1.0%     0.7%
+ldp / ldn           0.1%     0.1%     0.0%
+fbp / fbn           0.0%     0.0%     0.0%
+xmix_ep / xmix_en   0.9%     0.9%     0.8%
+==================  =======  =======  =======
 
-The largest qb coupling into lb or ld is 0.113 fF, from qbp into lbp, still
-over the 0.1 fF bound (0.088 fF before the redraw of commit 50ea97b). Without
-the lb risers it is 0.102 fF. Most of the rest is between qbp's Metal3 track
-under row 2 and lbp's Metal3 track 5.9 um below it, which face each other
-over 21 um with no Metal3 between them; qbn's track is screened by qbp's and
-lbn's by lbp's. Moving either track apart lowers the coupling only slowly and
-raises the lb totals, as the trials below show (``make netcaps`` on the
-present layout with the change named, 0.3 um lb tracks throughout).
+The qb couplings into lb and ld before and after the twist are given below,
+against a bound of 0.1 fF. Couplings under 0.002 fF are not listed. Before
+the redraw of commit 50ea97b, qbp-lbp was 0.088 fF.
 
-=======================================  ========  ==========  ============
-Change                                   qbp-lbp   lbp / lbn   xmix_ep
-=======================================  ========  ==========  ============
-none                                     0.113 fF  5.55 /      8.94 fF
+=========  ========  ========
+Coupling   963e746   524a4de
+=========  ========  ========
+qbp-lbp    0.113 fF  0.071 fF
+qbn-lbp    0.015 fF  0.060 fF
+qbn-lbn    0.012 fF  0.016 fF
+qbn-ldn    0.002 fF  --
+=========  ========  ========
+
+Before the twist, most of the qbp-lbp coupling lay between qbp's Metal3
+track under row 2 and lbp's Metal3 track 5.9 um below it, which faced each
+other over 21 um with no Metal3 between them. qbn's track was screened by
+qbp's and lbn's by lbp's. The twist shares that run between the two qb nets,
+so lbp now sees nearly the same coupling from each and almost none of the
+differential qb signal. Moving the tracks apart and a grounded screen were
+tried first, with ``make netcaps`` on the layout of commit 963e746 and the
+change named below.
+
+=======================================  ========  ==========  ==============
+Change                                   qbp-lbp   lbp / lbn   Cost
+=======================================  ========  ==========  ==============
+none                                     0.113 fF  5.55 /      --
                                                    5.56 fF
-qb channels under row 2 0.2 um up,       0.110 fF  5.55 /      8.95 fF
+qb channels under row 2 0.2 um up,       0.110 fF  5.55 /      --
 row 1's mirrored                                   5.56 fF
-as above, lb tracks at -10.1 and         0.104 fF  5.67 /      8.95 fF
+as above, lb tracks at -10.1 and         0.104 fF  5.67 /      lb +0.11 fF
 -11.9 um                                           5.66 fF
-as above, lb tracks at -10.3 and         0.101 fF  5.72 /      8.95 fF
+as above, lb tracks at -10.3 and         0.101 fF  5.72 /      lb +0.17 fF
 -12.1 um                                           5.73 fF
-=======================================  ========  ==========  ============
+0.3 um Metal3 screen on the rings        0.012 fF  5.53 /      qbp +0.30 fF,
+at y = -4.8 um, 26 um long                         5.56 fF     ep/en +0.32 /
+                                                               +0.37 fF
+as above at y = -4.3 um                  0.012 fF  5.53 /      qbp +1.03 fF,
+                                                   5.56 fF     ep/en +0.18 /
+                                                               +0.21 fF
+twist with qbp's Metal3 turn and         0.076 fF  5.55 /      qbn +0.34 fF
+qbn's Metal2 jog                                   5.56 fF     (4.7% apart)
+=======================================  ========  ==========  ==============
 
-None reaches the bound without raising the loop nets, so the drawing keeps
-the tracks where they are. A grounded Metal3 screen between the two tracks
-was not tried; it would load qb, and the lower pair's collector pads beside
-it would load ep and en.
+The screen removes the coupling, but it faces qbp's whole track at about
+1 um and the lower pair's collector pads below it, so qbp and the emitter
+nets gain far more than the 0.1 fF that the loop can give.
 
 The lock testbench of the whole divider (``signoff sim signoff/divider.toml
-lock``, one run each, ``--samples 0``) on this layout gives the drifts below.
+lock``, one run each, ``--samples 0``) at commit 524a4de gives the drifts
+below.
 
 =========  ==========  =======  ==========  ===========
 Corner     fin         pin      Drift       Swing
 =========  ==========  =======  ==========  ===========
 tt         40 GHz      -10 dBm  0.046 deg   453 mVpp
 slow_hot   40.5 GHz    -13 dBm  0.049 deg   362 mVpp
-slow_hot   40.5 GHz    -14 dBm  no lock     1 mVpp
 fast_cold  27 GHz      0 dBm    0.054 deg   442 mVpp
 slow_cold  46 GHz      0 dBm    0.57 deg    456 mVpp
-slow_cold  48.3 GHz    0 dBm    0.14 deg    448 mVpp
-tt         50.6 GHz    0 dBm    0.83 deg    444 mVpp
+slow_cold  48.3 GHz    0 dBm    0.14 deg    447 mVpp
+tt         50.6 GHz    0 dBm    0.82 deg    444 mVpp
 =========  ==========  =======  ==========  ===========
 
-slow_hot at 40.5 GHz divides at -13 dBm with 362 mVpp (354 mVpp with the
-0.4 um lb tracks) and does not divide at -14 dBm, as before. ``make margins``
-was not run. ``signoff run signoff/core.toml`` passes on this layout (DRC,
-LVS, the core lock rows and the layout fault).
+These match the figures at commit 963e746 within 0.01 deg and 1 mVpp. At
+963e746, slow_hot at 40.5 GHz did not divide at -14 dBm. That point and
+``make margins`` were not run again. ``signoff run signoff/core.toml``
+passes at commit 524a4de (DRC, LVS, the core lock rows and the layout
+fault).
 
 5. The real-number model
 ========================

@@ -460,7 +460,8 @@ collector risers 1.4 um, and the drain stripes 0.8 um (mixer tail) and
 it carries at most 60% of its half of the drain current.
 
 The table below lists every supply, collector, emitter and tail path, read
-from ``layout/rfd_core.py`` at commit 50ea97b.
+from ``layout/rfd_core.py`` at commit 50ea97b. The twisted qb channel of
+commit 524a4de carries base current only and leaves the table unchanged.
 
 =================================  =======  ===================================  ========
 Path                               Current  Drawn                                Fraction
@@ -524,17 +525,48 @@ the divider can give, so the drawing keeps them as before:
   source straps on Metal2.
 
 The x paths need a floor plan in which the pull-ups feed the quad through a
-short, wide path of their own. Splitting each rpup into four rppd segments of
-2.64 kohm, one for each quad column, was examined and not drawn. A segment
-carries 0.375 mA at the worst corner and needs at least 0.63 um of rppd
-width. At 0.7 um it is about 6.9 um long, by the sheet and end resistance
-that the two drawn rpup sizes imply. The load pair sits 0.38 um above
-row 1 of the quad, which leaves no room for a segment above the two inner
-columns, and above the outer columns rfb and rdamp stop a segment of that
-length. Segments beside the outer columns would need an estimated 25 um of route
-a side to reach the inner collectors, more wire on x than the present x
-route that they replace; this was not extracted. The floor plan must therefore move the load pair before
-the pull-ups can be split.
+short path of their own. A split of each rpup into four rppd segments, one
+above each quad column, was drawn and extracted (``make netcaps`` on commit
+524a4de with the change, and rfd_load's two pull-ups replaced by eight
+segments). The segment was sized as follows:
+
+- It carries 0.375 mA at the worst corner, a quarter of rpup's 1.50 mA.
+- A head needs three contacts (83%), which sets the width to 1 um. The
+  body then runs at 63% of the rppd limit and two vias a level carry it
+  (94%).
+- 10.01 um of length gives 2641.8 ohm at typical, so four in parallel give
+  660.4 ohm against 660.2 ohm for the drawn rpup (ngspice operating point
+  of both).
+
+The segment bodies stand above row 1 of the quad, from 11 um to 21 um above
+row 2's centre, and their tops share a Metal3 vcc bar that rises at the core's sides on
+Metal5. The load pair and its resistors move up by 11.7 um to clear them.
+At each quad collector, its x track is extended 1.2 um or 1.9 um sideways
+on Metal3 to a Metal4 route that runs up past row 1 to the segment. The x
+tracks then carry only the feedback current and the difference between
+columns, and the route from rpup goes away. The quad collector stubs were
+left as drawn. The extracted totals in fF are listed below. "Off" is the
+route's distance from the column centre. Without the x risers at 5.8 um
+from the axis, each load-pair base is fed over the inner column's route.
+
+================================  =============  =============  =====
+Trial                             xp / xn        ep / en        em
+================================  =============  =============  =====
+none (commit 524a4de)             8.07 / 8.13    8.94 / 8.87    20.70
+routes 1.2 um off, x risers kept  12.18 / 11.27  10.48 / 10.08  22.10
+routes 1.9 um off, x risers kept  11.16 / 10.69  9.60 / 9.29    22.17
+routes 1.9 um off, no x risers    10.88 / 10.28  9.52 / 9.27    22.19
+================================  =============  =============  =====
+
+In the best of these, x rises by 2.8 and 2.2 fF (5.9% apart), ep and en by
+0.58 and 0.40 fF, qbp and qbn by 0.22 and 0.28 fF and em by 1.5 fF, while
+ld and lb stay within 0.02 fF. Most of the rise is the eight routes past
+row 1, which run beside the ep and en straps and cross both x tracks and
+the row-1 qb tracks, and the segments' heads. The split therefore was not
+kept, and no lock run was made on it. The three x paths stay over the limit
+as the table gives them.
+Even with the split, the quad collector stubs carry a whole device current
+and would still need a via array and a wider stub in the x channel.
 
 The source strips can only be relieved inside the PCell, which has no room
 for wider Metal1 beside the drain strips. The Metal2-strap trial above was

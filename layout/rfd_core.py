@@ -89,7 +89,7 @@ T_XP, T_XN = 2.2, 4.46
 T_C1 = {"qbp": 9.26, "qbn": 9.56}
 # Row 2's channel is twisted at the axis. Each net taps its bases from the
 # upper track and reaches them over the lower one, so qbp and qbn each face
-# lbp for half the array and lbp sees no differential qb signal.
+# lbp for half the array and lbp sees little of the differential qb signal.
 Y_C2_UP, Y_C2_LOW = -2.6, -3.4
 X_TWIST = 0.65                            # qbp's Metal2 jog
 Y_EN_TIE = -4.95                          # Metal5

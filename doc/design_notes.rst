@@ -840,8 +840,9 @@ The peer stays a reference design and is not mended.
 The figures in this section are from the lock testbench on the extracted
 core, with the other blocks schematic, run with ``signoff sim`` and 100
 fixed-seed samples (the project's own draw, seeds 1 to 100) unless a line
-says otherwise. The circuit change that they led to is rhigh series
-resistors in rfd_shift (note 7.4).
+says otherwise. The circuit changes that they led to are rhigh series
+resistors in rfd_shift and six input followers a side in rfd_inbuf
+(note 7.4).
 
 7.1 The failing samples
 -----------------------
@@ -920,6 +921,21 @@ where 2 VT is 40 mV, 60 to 75 mV on lb unbalances the lower pair. At
 125 C the same offsets raise the lowest dividing power by 2 to 4 dB, which
 is as much as the nominal circuit had to spare at -10 dBm.
 
+The input buffer is the second source of the same offset. The quad's
+switching offset is the sum of its own and the DC that the buffer leaves on
+qb, and the two act alike. In the CI run at commit 5d22029 the qb DC while
+dividing (mean of qbp - qbn over the last 2 ns of the lock testbench) had a
+sigma of 5.8 mV at slow_hot and 4.5 mV at slow_cold, and the failing
+slow_hot samples 94 and 97 held the two largest positive values of the 100
+(15.8 and 14.2 mV). Samples with negative values as large (79, 60, 21) divided.
+Setting the six follower areas of rfd_inbuf back to nominal, in copies of
+the decks of that run, mends all five failing samples (slow_hot 65, 94, 97
+and slow_cold 31, 97), just as the quad's areas do. An operating point of
+rfd_inbuf alone at slow_hot (100 samples, outside CI) gives 6.3 mV sigma on
+qb with three followers a side at 0.93 mA, 4.6 mV with four and 3.6 mV with
+six. Each npn13G2 instance draws its own area at 10% sigma whatever its
+size, so only more instances average the offset down.
+
 The model's rules of note 5.2 agree that this is not the latch mode. The
 fit of the circuit before these changes at slow_hot gives a division gain K |Hn(fin/2)| of 1.47 at 40 GHz and
 -10 dBm and 1.06 at -13 dBm. The latch gain 2 K^2 Re{Hn(fin)} is -1.7, so
@@ -965,6 +981,21 @@ layout was changed.
   design therefore keeps 2.15 um, and of this attempt only the rhigh
   resistors stay.
 
+- Six input followers a side at 0.47 mA each in place of three at
+  0.93 mA. The qb DC while dividing fell from 5.8 to 3.2 mV sigma at
+  slow_hot and from 4.5 to 2.2 mV at slow_cold. Without mismatch nothing
+  moved: slow_hot divides at 40.5 GHz and -13 dBm (0.05 deg, 356 mVpp
+  against 381 mVpp) and not at -14 dBm, and fast_cold at 27 GHz, slow_cold
+  at 46 and 48.3 GHz and typical at 50.6 GHz, 0 dBm, held. On the core of
+  commit 5d22029 the 100-sample draws failed 3 of 200 (slow_hot 7 at
+  5.08 deg, slow_cold 1 and 7) against 5 of 200, and 12 of 30 at -13 dBm
+  against 11. With the lb risers of note 4.8 (commit 0f558c6) they fail
+  5 of 200: slow_hot 1 and 7 at 5.06 and 5.07 deg, slow_cold 1, 7 and 79
+  at 55, 31 and 5.10 deg. At commit 966b721, 12 of 30 fail at -13 dBm. Samples 1 and 7 carry the largest positive qb DC of their draw
+  (6.8 and 6.7 mV), and setting the follower areas back to nominal mends all
+  four of their failures. Kept, since it halves the offset at its source
+  at no cost, though it does not close the rows.
+
 Two more were tried once and not kept. An rsil feedback resistor, whose
 +3100 ppm/K would make the transimpedance rise with temperature, gave about
 1 dB at slow_hot, but rsil's 7 ohm per square makes 400 ohm about 60 um
@@ -973,28 +1004,72 @@ lower pair (split tails, 200 ohm and a 16 by 16 um MIM between them), which
 removes the lower pair's gain at DC, reopened the slow_cold gap (37 and
 54 deg at 46.4 and 48.3 GHz) and lost 27 GHz at fast_cold.
 
+Two ways of taking the DC out of the loop were also run once without
+mismatch (lock testbench, one run a point) and dropped:
+
+- AC coupling in the level shift: a 13 by 13 um MIM from each follower's
+  emitter, and lb biased through 3.3 kohm of rhigh from the followers'
+  common mode. It held lb's DC within 5 mV in the failing slow_cold samples
+  but still failed them (10 and 15 deg), and without mismatch it lost
+  -13 dBm at slow_hot, 46 and 48.3 GHz at slow_cold (47 and 69 deg) and
+  50.6 GHz at typical (42 deg).
+- AC coupling from the input followers to the quad: a 26 by 26 um MIM a
+  side and the quad's bases biased through 1.7 kohm of rppd from the
+  followers' common mode. It removes the buffer's offset from qb, but
+  slow_hot no longer divided at 40.5 GHz and -13 dBm.
+
 7.5 What stays open
 -------------------
 
 Every change that raises the division gain at slow_hot raises the gain that
-carries the quad's offset at slow_cold, and the same two samples (31 and
-97) fail at one corner or the other in every variant. The project rows
-``mismatch_slow`` (100 samples at each slow corner, -10 dBm) and
-``mismatch_margin`` (30 samples at slow_hot, 40.5 GHz, -13 dBm) stand in
-signoff/pending with the figures of the kept circuit. The cure must act on the quad's DC
-offset rather than on the loop's gain: a quad with more devices a position
-(about halving its offset spread, not enough alone by note 7.3), or a
-differential DC servo on the load, slow enough to leave fin/2 alone, which
-takes the DC at x away from lb.
+carries the quad's offset at slow_cold, and the offset itself comes from
+two places, the quad and the input followers, each about as large as the
+other. The project rows ``mismatch_slow`` (100 samples at each slow corner,
+-10 dBm) and ``mismatch_margin`` (30 samples at slow_hot, 40.5 GHz,
+-13 dBm) stand in signoff/pending with the figures of the kept circuit.
+Three of the five failures at -10 dBm lie within 0.1 deg of the 5 deg
+bound. ``mismatch_margin`` is out of reach of the offset alone. Without
+mismatch slow_hot divides at -13 dBm and not at -14 dBm, so any spread
+loses samples there, and the row needs about 3 dB more division gain at
+slow_hot that does not reach fast_cold or slow_cold. The next cures to try
+are a larger quad (four devices a position, which costs x and qb
+capacitance) together with a follower offset servo whose own devices are
+many enough not to add offset, or division gain that tracks temperature,
+such as a core current that rises with it.
 
 7.6 The lb node
 ---------------
 
 The lb node's capacitance at slow_hot, from the operating point of the
 lock testbench, is about 17.5 fF of lower-pair base (two devices, 8.2 fF
-base-emitter and 0.5 fF base-collector each), 3.0 to 3.5 fF of extracted
-wiring inside the core, 4 fF of estimated level-shift wiring and about
-1 fF estimated for the rhigh body. Wiring is therefore about 28% of the node, and the
-roll-off is still set by the lower pair's own capacitance through the
-series resistor rather than by a drawn element. At fast_cold the base holds
-7.4 fF a device and at slow_cold 9.0 fF.
+base-emitter and 0.5 fF base-collector each), 5.55 fF of extracted wiring in
+the core (``make netcaps`` at commit 963e746, the 28 um riser to the pins
+beside ld included), 1.5 fF of estimated level-shift wiring and about 1 fF
+estimated for the rhigh body. The table gives the budget.
+
+==========================  ========  =====
+Part                        C (fF)    Share
+==========================  ========  =====
+lower-pair bases (device)   17.5      69%
+core wiring (extracted)     5.55      22%
+level-shift wiring (est.)   1.5       6%
+rhigh body (est.)           1.0       4%
+total                       25.5
+==========================  ========  =====
+
+At fast_cold the base holds 7.4 fF a device and at slow_cold 9.0 fF. The
+roll-off is set by the lower pair's own capacitance through the series
+resistor, and wiring is 28% of the node. The two cases of the design review
+now hold on the drawn core (commit 0f558c6 core, lock testbench, one run
+each): with 1 fF more on each lb net slow_hot still divides at 40.5 GHz and
+-13 dBm (0.04 deg, 308 mVpp), and with the level shift's wire estimate
+removed fast_cold still divides at 27 GHz and 0 dBm (0.06 deg).
+
+A drawn MIM on each lb net, with the series resistor shortened to keep the
+pole, was tried so that a drawn element would dominate the node. 9.8 fF
+with 132 ohm (2.5 by 2.5 um) and 19.3 fF with 104 ohm (3.5 by 3.5 um) both
+held fast_cold, slow_cold and typical, but the slow_hot swing at 40.5 GHz
+and -13 dBm fell from 354 to 320 and 227 mVpp, and with 1 fF more on lb the
+larger one stopped dividing there. A fixed capacitor does not shrink at
+125 C as the base's diffusion capacitance does, so it takes the pole down
+where gain is shortest. Neither was kept.

@@ -163,18 +163,24 @@ releases pd at 2.05 ns and reads 0.04 deg of drift worst over the last
 ==========
 
 The lowest dividing power and the bands below come from ``make margins`` at
-commit 5b4f3dc (extracted core). A point counts there as dividing when its
-drift is at most 5 deg and its swing at least 300 mVpp, which puts the tt
-band at 0 dBm at 71.2 GHz where the drift alone reaches 77.3 GHz.
+commit 966b721 (extracted core, no mismatch). A point counts there as
+dividing when its drift is at most 5 deg and its swing at least 300 mVpp,
+which puts the tt band at 0 dBm at 69.1 GHz although the drift alone stays
+under 5 deg further up.
 
 =========  ============  ==============  ==================  ==================
 Corner     38 GHz        40.5 GHz        Band at -10 dBm     Band at 0 dBm
 =========  ============  ==============  ==================  ==================
-tt         -20.0 dBm     -19.5 dBm       22.9 to 81.1 GHz    21.2 to 71.2 GHz
-slow_hot   -13.5 dBm     -12.5 dBm       20.5 to 49.3 GHz    22.2 to 68.5 GHz
-slow_cold  -19.5 dBm     -19.0 dBm       20.7 to 77.1 GHz    19.0 to 65.8 GHz
-fast_cold  -23.0 dBm     -23.5 dBm       29.4 to 95.1 GHz    26.9 to 86.1 GHz
+tt         -19.5 dBm     -19.0 dBm       22.0 to 79.5 GHz    20.3 to 69.1 GHz
+slow_hot   -13.5 dBm     -13.0 dBm       20.1 to 49.8 GHz    16.2 to 67.8 GHz
+slow_cold  -18.5 dBm     -18.0 dBm       19.0 to 71.2 GHz    17.5 to 62.0 GHz
+fast_cold  -23.5 dBm     -23.5 dBm       28.0 to 91.4 GHz    25.8 to 82.7 GHz
 =========  ============  ==============  ==================  ==================
+
+In mismatch the slow corners have less to spare. At 40 GHz and -10 dBm,
+5 of 200 samples (100 at slow_hot and 100 at slow_cold) fail, and at
+slow_hot, 40.5 GHz and -13 dBm, 12 of 30 fail (``signoff sim``, design
+notes 7).
 
 9. Layout
 =========
@@ -182,8 +188,9 @@ fast_cold  -23.0 dBm     -23.5 dBm       29.4 to 95.1 GHz    26.9 to 86.1 GHz
 The core is drawn by ``layout/rfd_core.py``: the quad as a common-centroid
 2 by 4 array of the kit's npn13G2 cell, the lower pair in ABBA order, the
 load pair and its resistors mirrored about the same axis, and the sinks
-below. It measures 1654 um2 and carries 126.7 fF of wiring capacitance
-(``signoff extract``). The picture is made by ``make layout-png``.
+below. It measures 36.0 by 55.4 um (1995 um2). The lb pins sit at its two
+sides, level with the ld pins, so that the level shift can be placed beside
+it. The picture is made by ``make layout-png``.
 
 .. image:: rfd_core_layout.png
 

@@ -840,9 +840,8 @@ The peer stays a reference design and is not mended.
 The figures in this section are from the lock testbench on the extracted
 core, with the other blocks schematic, run with ``signoff sim`` and 100
 fixed-seed samples (the project's own draw, seeds 1 to 100) unless a line
-says otherwise. The circuit changes that they led to are rhigh series
-resistors in rfd_shift and six input followers a side in rfd_inbuf
-(note 7.4).
+says otherwise. The circuit change that they led to is rhigh series
+resistors in rfd_shift (note 7.4).
 
 7.1 The failing samples
 -----------------------
@@ -986,15 +985,38 @@ layout was changed.
   slow_hot and from 4.5 to 2.2 mV at slow_cold. Without mismatch nothing
   moved: slow_hot divides at 40.5 GHz and -13 dBm (0.05 deg, 356 mVpp
   against 381 mVpp) and not at -14 dBm, and fast_cold at 27 GHz, slow_cold
-  at 46 and 48.3 GHz and typical at 50.6 GHz, 0 dBm, held. On the core of
-  commit 5d22029 the 100-sample draws failed 3 of 200 (slow_hot 7 at
-  5.08 deg, slow_cold 1 and 7) against 5 of 200, and 12 of 30 at -13 dBm
-  against 11. With the lb risers of note 4.8 (commit 0f558c6) they fail
-  5 of 200: slow_hot 1 and 7 at 5.06 and 5.07 deg, slow_cold 1, 7 and 79
-  at 55, 31 and 5.10 deg. At commit 966b721, 12 of 30 fail at -13 dBm. Samples 1 and 7 carry the largest positive qb DC of their draw
-  (6.8 and 6.7 mV), and setting the follower areas back to nominal mends all
-  four of their failures. Kept, since it halves the offset at its source
-  at no cost, though it does not close the rows.
+  at 46 and 48.3 GHz and typical at 50.6 GHz, 0 dBm, held. The table gives
+  the failing samples in the project's draw, on the core of commit 5d22029
+  and on the core of commit 6791643, where lb leaves beside ld. Adding
+  devices ahead of the core changes every later device's draw, so the two
+  variants fail different samples.
+
+  ===========  ==================  =========================  ==========
+  Core         Followers           40 GHz, -10 dBm            40.5 GHz,
+                                   (100 a slow corner)        -13 dBm
+  ===========  ==================  =========================  ==========
+  5d22029      3 (CI)              5 of 200: slow_hot 65,     11 of 30
+                                   94, 97, slow_cold 31, 97
+  5d22029      6 (signoff sim)     3 of 200: slow_hot 7,      12 of 30
+                                   slow_cold 1, 7
+  6791643      3 (signoff sim)     5 of 200: slow_hot 65,     --
+                                   94, 97, slow_cold 31, 97
+  6791643      6 (CI at 353b55a)   3 of 200: slow_hot 7,      12 of 30
+                                   slow_cold 1, 7
+  ===========  ==================  =========================  ==========
+
+  Samples 1 and 7 of the six-follower draw carry the largest positive qb DC
+  of that draw (6.8 and 6.7 mV), and setting the follower areas back to
+  nominal mends all their failures. Because they fall among the first 30,
+  the six-follower circuit failed the specification's own 30-sample row at
+  both slow corners (slow_hot 7 at 5.10 deg, slow_cold 1 and 7 at 47 and
+  24 deg), which the three-follower circuit meets in the same project's
+  seeds (worst 1.77 deg, slow_hot sample 9). Three against five failures in
+  200 is within chance, so the attempt showed no lower failure rate for six
+  more input devices. It was not kept, and the design keeps three
+  followers. Both circuits fail a few per cent of samples at the slow
+  corners, and which of them meets the 30-sample row in a given draw is a
+  matter of which samples the draw holds (note 7.5).
 
 Two more were tried once and not kept. An rsil feedback resistor, whose
 +3100 ppm/K would make the transimpedance rise with temperature, gave about
@@ -1027,11 +1049,17 @@ two places, the quad and the input followers, each about as large as the
 other. The project rows ``mismatch_slow`` (100 samples at each slow corner,
 -10 dBm) and ``mismatch_margin`` (30 samples at slow_hot, 40.5 GHz,
 -13 dBm) stand in signoff/pending with the figures of the kept circuit.
-Three of the five failures at -10 dBm lie within 0.1 deg of the 5 deg
-bound. ``mismatch_margin`` is out of reach of the offset alone. Without
+``mismatch_margin`` is out of reach of the offset alone. Without
 mismatch slow_hot divides at -13 dBm and not at -14 dBm, so any spread
 loses samples there, and the row needs about 3 dB more division gain at
-slow_hot that does not reach fast_cold or slow_cold. The next cures to try
+slow_hot that does not reach fast_cold or slow_cold. A draw of seed 7000 (``signoff sim --seed 7000``, 30 samples at each
+corner, 40 GHz and -10 dBm, commit cfb3366 with six input followers) fails
+one sample, 70000007, at slow_hot (no division) and at slow_cold (5.8 deg),
+while tt and fast_cold hold (worst 0.39 and 0.34 deg). The specification's
+own 30-sample row is therefore met in the project's draw but not in every
+draw. That
+sample's qb DC is only 0.6 mV, and setting the quad's areas to nominal mends
+it at both corners, as the load pair's do at slow_hot. The next cures to try
 are a larger quad (four devices a position, which costs x and qb
 capacitance) together with a follower offset servo whose own devices are
 many enough not to add offset, or division gain that tracks temperature,

@@ -464,32 +464,44 @@ model for chip simulation, which are not built yet, and say so.
        single vias, 3 to 5 times over the process limits.
      - high
      - Resistors widened, via arrays at every device terminal and resistor
-       head, vcc on Metal3 to Metal5 and gnd on TopMetal1.
-     - Design notes 4.7, read from the layout script.
-     - Partly met. Resistor bodies and heads, the vcc and gnd rails, the em
-       path and the via arrays at every device terminal are within half the
-       limit. Ten paths are still over (the x route from the pull-ups at
-       465%, the quad collectors to x at 600%, the tail and ep/en straps at
-       225%, among them), listed in design notes 4.7; each widening tried
-       added capacitance to a loop net.
+       head, vcc on Metal3 to TopMetal1 and gnd on TopMetal1, ep, en and
+       tail straps 0.9 um, drain stripes 0.6 to 0.8 um.
+     - Design notes 4.7, read from the layout script at commit 6791643.
+     - Partly met. Every path but four is within half the limit. The quad
+       collectors to x (600%), the x tracks (450%), the x route from the
+       pull-ups (465%) and the tail source strips (288%) are not, and stand
+       in signoff/pending (core_current_density). Each fix drawn and
+       extracted cost the loop: split pull-ups 2.2 to 2.8 fF on x, wide x
+       tracks 7.2 fF, source straps 3.0 fF on the tail.
    * - H3
      - qb and lb partners differ by 9% and 17%, qbp couples 0.12 fF into
        lbp, and fb is joined to x outside the drawing.
      - medium
      - x runs moved, lb stubs crossed once each, qb channels moved away
-       from the lower pair.
-     - ``make netcaps`` on the extracted core (design notes 4.8).
-     - Partners met (``make netcaps``): qb 0.9%, x 1.0%, lb 0.6%, ld 0.05%,
-       fb 0%, ep/en 2.1%; the largest qb coupling into lb is 0.088 fF. Not
-       done: lb still leaves the core about 28 um from ld, and fb is joined
-       to x in the divider's netlist only.
+       from the lower pair, row 2's qb channel twisted at the axis, lb
+       brought out to pins level with ld.
+     - ``make netcaps`` on the extracted core at commit 524a4de (design
+       notes 4.8).
+     - Met for partners and coupling: qb 1.3%, x 0.7%, lb 0.2%, ld 0.0%,
+       fb 0.0%, ep/en 0.8%. qbp couples 0.071 fF and qbn 0.060 fF into lbp,
+       so lbp sees little of the differential qb signal, and qbn couples
+       0.016 fF into lbn. The lb pins sit at the core's sides, level with
+       ld and 12.3 um from it. fb is still joined to x in the divider's
+       netlist only.
    * - H4
      - The loop's roll-off is set by femtofarads of wiring on lb.
      - high
-     - Not fixed. The lb node's budget is recorded (design notes 7.6).
-     - margin rows on the extracted core.
-     - Open: wiring is about 28% of lb, and the roll-off is still set by the
-       lower pair's own capacitance through the series resistor.
+     - The lb node's budget recorded (design notes 7.6): 69% lower-pair
+       base, 22% core wiring with the riser to the pins, 6% estimated
+       level-shift wiring, 4% resistor body. A drawn MIM on lb with a
+       shorter series resistor was tried and dropped, because a fixed
+       capacitor takes the pole down at 125 C and cost slow_hot swing.
+     - Lock testbench on the drawn core (commit 0f558c6), one run each,
+       and the margin rows.
+     - The two cases now hold: with 1 fF more on each lb net slow_hot
+       divides at 40.5 GHz and -13 dBm (0.04 deg, 308 mVpp), and with the
+       level shift's wire estimate removed fast_cold divides at 27 GHz and
+       0 dBm (0.06 deg). Wiring is still 28% of the node.
    * - H5
      - Coupling from qb into lb breaks the margin point.
      - high

@@ -150,32 +150,29 @@ the circuit.
 ### 2.2 Margins
 
 The row figures show that each point divides, not how far it is from the
-edge. The margins below come from `make margins` at commit 5b4f3dc (the
-circuit of 3343fe3), which searches the lock testbench at each corner with
-the extracted core and no mismatch, and writes `doc/margins.rst`. A point
-divides when its drift is at most 5 deg and its swing at least 300 mVpp. The
-lowest power is the lowest input power that divides, to 0.5 dB; the bands
-are the lowest and highest dividing input frequency, to 1%.
+edge. The margins below come from `make margins` at commit 966b721, which
+searches the lock testbench at each corner with the extracted core and no
+mismatch, and writes `doc/margins.rst`. The only later change to the
+circuit is the twisted qb channel of design notes 4.8, which added 0.1 fF to
+each qb net and nothing to the loop nets. A point divides when its drift is
+at most 5 deg and its swing at least 300 mVpp. The lowest power is the
+lowest input power that divides, to 0.5 dB; the bands are the lowest and
+highest dividing input frequency, to 1%.
 
 | Corner | Lowest power at 38 GHz | Lowest power at 40.5 GHz | Band at -10 dBm | Band at 0 dBm | Input margin at -10 dBm |
 |---|---|---|---|---|---|
-| tt | -20.0 dBm | -19.5 dBm | 22.9 to 81.1 GHz | 21.2 to 71.2 GHz | 9.5 dB |
-| slow_hot | -13.5 dBm | -12.5 dBm | 20.5 to 49.3 GHz | 22.2 to 68.5 GHz, also at 19.0 GHz | 2.5 dB |
-| slow_cold | -19.5 dBm | -19.0 dBm | 20.7 to 77.1 GHz | 19.0 to 65.8 GHz | 9.0 dB |
-| fast_cold | -23.0 dBm | -23.5 dBm | 29.4 to 95.1 GHz | 26.9 to 86.1 GHz | 13.0 dB |
+| tt | -19.5 dBm | -19.0 dBm | 22.0 to 79.5 GHz | 20.3 to 69.1 GHz | 9.0 dB |
+| slow_hot | -13.5 dBm | -13.0 dBm | 20.1 to 49.8 GHz | 16.2 to 67.8 GHz | 3.0 dB |
+| slow_cold | -18.5 dBm | -18.0 dBm | 19.0 to 71.2 GHz | 17.5 to 62.0 GHz | 8.0 dB |
+| fast_cold | -23.5 dBm | -23.5 dBm | 28.0 to 91.4 GHz | 25.8 to 82.7 GHz | 13.5 dB |
 
-Against the specification every corner keeps at least 2.5 dB of input power
+Against the specification every corner keeps at least 3 dB of input power
 at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
-46 GHz. The gap that the schematic core had in the slow_cold band above
-46 GHz is gone. Two of the project's own margin rows are met but thin:
-
-- At slow_hot, 40.5 GHz, -13 dBm the divider still locks (drift 0.04 deg,
-  the margin_power row), but its swing is 288 mVpp, under the 300 mVpp that
-  the search counts as dividing, so the search reads -12.5 dBm. The
-  specification's -10 dBm keeps 2.5 dB.
-- At fast_cold the 0 dBm band starts at 26.9 GHz, 0.4% below the 27 GHz
-  margin row; the specification's 30 GHz keeps 10%. The series resistor of
-  design notes 4.3 trades the one against the other.
+46 GHz. Without mismatch the slow_hot corner divides at 40.5 GHz and
+-13 dBm but not at -14 dBm, so its 3 dB is exact to the search's 0.5 dB
+step, and in mismatch 12 of 30 samples fail there (design notes 7). The
+fast_cold band at 0 dBm now starts at 25.8 GHz, 4% below the 27 GHz margin
+row.
 
 `make crossings` at commit bab36a6 (the same circuit) runs every testbench
 at the four crossings of the specified ranges that the corners leave out,

@@ -57,8 +57,11 @@ voffn  qbn  qbon dc 0
 set num_threads=1
 set wr_singlescale
 * A 1 Tohm shunt on every node lets the operating point converge at every
-* corner and moves no figure.
-option rshunt=1e12
+* corner and moves no figure. Each AC point solves its operating point from
+* scratch, and at fast_cold one point of the offset sweep failed with the
+* default gmin of 1e-12. 1e-14 solves every point and moves no figure by more
+* than 1e-4 of itself at any corner.
+option rshunt=1e12 gmin=1e-14
 
 * levels for the second shift
 op

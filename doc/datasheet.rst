@@ -66,32 +66,32 @@ Output load            one copy of the input buffer (100 ohm termination)
 ==================
 
 The table gives the worst figure over the corners unless a condition is
-named. The division, swing, current, stability and stress figures come from
-``make signoff`` at commit 3343fe3, whose circuit is unchanged since, and the
-lowest dividing powers from ``make margins`` at commit 5b4f3dc. The locking
-range comes from the edge testbench, the model figures from the model
-testbench (``signoff sim`` at commit 0428717) and the peer figures from the
-peer testbench (``signoff sim`` at commit 5ea1190).
+named. The division, swing, current, stability, stress and mismatch figures
+come from the whole CI run at commit 9484879, the model and peer figures
+from the CI run at commit 75fb8df (the same circuit), and the lowest
+dividing powers from ``make margins`` at commit 966b721, whose circuit had
+six input followers a side in place of the kept three (design notes 7.4).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
 =====================================  ==========================  ==============  =========
-Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.07 deg        extracted
-Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.70 deg worst  extracted
+Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.39 deg        extracted
+Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.77 deg worst  extracted
                                        corner
-Locking range, transistors             0 dBm, tt                   21.0 to         extracted
-                                                                   77.3 GHz
-Locking range, model                   0 dBm, tt                   21.3 to         model
-                                                                   77.1 GHz
-Lowest dividing power                  40.5 GHz, tt                -19.5 dBm       extracted
-Lowest dividing power                  40.5 GHz, slow_hot          -12.5 dBm       extracted
-Output swing                           40 GHz input, -10 dBm       439 mVpp        extracted
+Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   5 of 200 fail   extracted
+                                       and slow_cold
+Division in 30 mismatch samples        40.5 GHz, -13 dBm,          11 of 30 fail   extracted
+                                       slow_hot
+Locking range, model                   0 dBm, tt                   3.58 : 1        model
+Lowest dividing power                  40.5 GHz, tt                -19.0 dBm       extracted
+Lowest dividing power                  40.5 GHz, slow_hot          -13.0 dBm       extracted
+Output swing                           40 GHz input, -10 dBm       437 mVpp        extracted
 Supply current                         3.3 V, tt, dividing         22.2 mA         extracted
 Supply current, power-down             pd high, 3.6 V              0.61 uA         extracted
-Active-load loop phase margin          input off                   75.0 deg        extracted
+Active-load loop phase margin          input off                   74.8 deg        extracted
 Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.20 V          extracted
-Core area                              drawn rfd_core              1654 um2        extracted
-Sensitivity advantage over the         40 GHz, each corner         5.5 dB worst    schematic
+Core area                              drawn rfd_core              1995 um2        extracted
+Sensitivity advantage over the         40 GHz, each corner         5.25 dB worst   schematic
 resistive-load peer                                                                peer
 =====================================  ==========================  ==============  =========
 
@@ -101,7 +101,7 @@ resistive-load peer                                                             
 The figure shows the lowest dividing power against the input frequency at
 each corner. The solid lines are the model's lower boundary and the dashed
 lines the power above which its offset rule closes the curve. The circles are
-transistor points of ``make margins`` at commit 5b4f3dc (extracted core): the
+transistor points of ``make margins`` at commit 966b721 (extracted core, six input followers): the
 lowest dividing power at 38 and 40.5 GHz and the band edges at -10 and 0 dBm,
 judged by the lock rows' own test (drift at most 5 deg). The plot is made by
 ``make plots``.
@@ -122,8 +122,8 @@ slow_cold  19.3 to 71.0 GHz    3.67                -19.1 dBm
 fast_cold  26.2 to 96.1 GHz    3.67                -24.1 dBm
 =========  ==================  ==================  ==================  ==============
 
-Away from typical the model is less close. In the ``make margins`` points the
-upper edge at 0 dBm lies between 69.8 and 72.7 GHz at slow_hot and between
+Away from typical the model is less close. In the ``make margins`` points of
+commit 5b4f3dc the upper edge at 0 dBm lies between 69.8 and 72.7 GHz at slow_hot and between
 86.1 and 86.9 GHz at fast_cold, 3 to 7% and 11% below the model. The lower
 edge at slow_hot is 22.2 GHz with an island at 19.0 GHz, against the model's
 17.2 GHz.

@@ -803,6 +803,29 @@ to 8% of the transistors' edge at typical.
 - The Icarus sweep took 73 s for 1117 grid points; the grid is now 31 fins
   by 21 amplitudes.
 
+5.5 Operating point of the block AC deck at fast_cold
+----------------------------------------------------
+
+The CI run at commit 9484879 stopped the model testbench and the peer
+testbench at fast_cold. ngspice solves the operating point of every AC point
+from scratch, and at the 90 mV point of the quad-offset sweep it failed after
+gmin and source stepping. The run still wrote that point, with the previous
+point's gain, and the testbench refused the log's error. With
+``gmin=1e-14`` in place of the default 1e-12 every point converges at every
+corner, and the gains and loop responses of the other points move by less
+than 1e-4 of themselves (the deck run again on CI's own folders, outside
+CI). The deck now sets it.
+
+The next CI run, at commit 75fb8df, passed every corner of the model and peer
+testbenches but stopped the same deck in the feedback-resistor fault's copy
+at slow_cold, so that fault could not be judged. Run again on that run's
+folders outside CI, gmin 1e-13 mends the faulted slow_cold deck and breaks
+the faulted slow_hot one, and 1e-15 mends slow_cold and was not run at the
+other corners. A fixed gmin therefore only moves the failure. The deck needs
+an operating point that does not start from scratch at each AC point (a
+nodeset from the first solution, or a retry with other stepping); it is not
+built, and the fault stands in signoff/pending.
+
 6. The resistive-load peer
 ==========================
 

@@ -450,15 +450,20 @@ model for chip simulation, which are not built yet, and say so.
        corners, settling at fin with a DC offset.
      - high
      - The offsets measured and their cause found: the quad's area
-       mismatch (design notes 7.2, 7.3). rhigh series resistors in the
-       level shift raise the division gain at slow_hot (design notes 7.4).
+       mismatch and the input followers' offset on qb, each about half
+       (design notes 7.2, 7.3). rhigh series resistors in the level shift
+       raise the division gain at slow_hot. Six input followers halve qb's
+       offset but did not lower the failure rate and were not kept (design
+       notes 7.4).
      - mismatch_slow (100 samples at slow_hot and slow_cold) and
        mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
-       ``make offsets``.
+       ``make offsets``; a draw of seed 7000.
      - Not met, both rows in signoff/pending. CI on a clean clone at commit
-       5d22029 (redrawn core): 5 of 200 samples fail at -10 dBm (slow_hot 65,
-       94, 97; slow_cold 31, 97) and 11 of 30 at -13 dBm. The specification's
-       own 30-sample row holds at every corner.
+       9484879: 5 of 200 samples fail at -10 dBm (slow_hot 65, 94, 97;
+       slow_cold 31, 97) and 11 of 30 at -13 dBm. The specification's own
+       30-sample row holds at every corner in the project's draw (worst
+       1.77 deg), but a draw of seed 7000 with six followers failed one
+       sample at both slow corners.
    * - H2
      - The drawn core carries its currents on signal-width metal and
        single vias, 3 to 5 times over the process limits.
@@ -555,5 +560,5 @@ model for chip simulation, which are not built yet, and say so.
      - The core's sinks each have one drain stripe; the other leaves are
        not drawn yet.
      - CI's wall time.
-     - The whole of ``.ci/run`` took 23 min on 8 cores at commit 5d22029,
-       with the 230 added mismatch runs.
+     - The whole of ``.ci/run`` took 25 min on 8 cores at commit
+       75fb8df, with the 230 mismatch runs of the project rows.

@@ -43,55 +43,53 @@ unit of `rfd_bias`.
 
 ## 2 Results
 
-The latest whole run of `.ci/run` on a clean clone, at commit 5d22029 (the
-redrawn core, rhigh series resistors in the level shift), took 23 minutes
-on 8 cores. `signoff/core.toml` ended in SIGNOFF PASS. `signoff/divider.toml`
-ended in SIGNOFF FAIL: 31 of 33 rows were met and the two new mismatch rows
-stand in `signoff/pending` (design notes 7), but the feedback-resistor fault
-stopped the fast_cold model run instead of failing its row. The fault now
-draws rfb 1.05 um long, which the model testbench catches at slow_hot
-(-9.0 dBm against -10 dBm) and runs cleanly at the other corners
-(`signoff sim` on a patched copy); no whole CI run has been made since. The
-tables below are from the earlier core drawing and are not yet redone.
-
 The tables below give the worst figure of each row over the corners, samples
 and conditions it names, and follow section 4 of the datasheet
-(`doc/datasheet.rst`). The transistor rows come from `make signoff` at
-commit 3343fe3, whose circuit is unchanged since, which runs `signoff run` on
-both configurations and leaves the full tables in
-`build/signoff/*/spec/table.md`. The model and peer rows come from the edge,
-model and peer testbenches (`signoff sim`, one corner each, at commits
-0428717 and 5ea1190). Every transistor figure is on the extracted core: the drawn
-rfd_core is extracted by `signoff extract` (Magic, capacitance only) and the
-other blocks are transistors from their schematics with estimated wire
-loads. The peer is schematic, and the model rows are the model's. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
+(`doc/datasheet.rst`). They come from the whole `.ci/run` on a clean clone
+with an empty HOME, which runs `signoff run` on both configurations and
+leaves the full tables in `build/signoff/*/spec/table.md`. The transistor
+rows are from the run at commit 9484879, and the model and peer rows from the
+run at commit 75fb8df, whose only change is the model AC deck's gmin
+(design notes 5.5). Every transistor figure is on the extracted core: the
+drawn rfd_core is extracted by `signoff extract` (Magic, capacitance only)
+and the other blocks are transistors from their schematics with estimated
+wire loads. signoff labels these rows "met on the schematic" because four of
+the five blocks are schematic. The peer is schematic, and the model rows are
+the model's. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
 slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-`signoff/core.toml` ended in SIGNOFF PASS: zero DRC errors, an LVS match,
-the extraction, division on the extracted core at 38, 39.25 and 40.5 GHz and
--10 dBm at every corner (worst 0.070 deg, fast_cold, 39.25 GHz), and the
-planted layout fault caught. `signoff/divider.toml` ended in SIGNOFF PASS on
-a clean clone at commit fcca65c (CI, 1191 s): all 31 rows, both planted
-circuit faults caught, and the two stretch rows met. `signoff/pending` still
-lists the lower pair's forward bias at one crossing, a project row outside
-the sign-off configurations (section 2.2).
+`signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, the
+extraction, division on the extracted core at 38, 39.25 and 40.5 GHz and
+-10 dBm at every corner, and the planted layout fault caught. Of the
+divider's rows every specification row and every project row is met except
+the two mismatch rows of design notes 7, which stand in `signoff/pending`
+with the core's four current paths still over the limit and the lower
+pair's forward bias at one crossing (section 2.2).
+
+The whole `.ci/run` at commit 75fb8df took 25 minutes on 8 cores and ended
+in SIGNOFF FAIL for the divider, so the divider is not signed off: the
+specification rows are met or open in `signoff/pending`, but the
+feedback-resistor fault could not be judged, because the model AC deck's
+operating point failed at slow_cold in the faulted copy (design notes 5.5).
+That fault check stands in `signoff/pending`, and no whole CI run has been
+made since.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Division at 40 GHz, -10 dBm, typical | drift at most 5 deg | 0.05 deg | tt |
-| Division at 40 GHz, -10 dBm, every corner | drift at most 5 deg | 0.06 deg | fast_cold |
-| Division at 38, 39.25 and 40.5 GHz, -10 dBm | drift at most 5 deg | 0.07 deg | fast_cold, 39.25 GHz |
-| Mean output period against 2/fin | at most 0.1% | 0.0005% | fast_cold, 39.25 GHz |
-| Division in 30 mismatch samples at each corner, 40 GHz, -10 dBm | drift at most 5 deg | 1.70 deg | slow_hot, sample 9 |
-| Division at 30 and 46 GHz, 0 dBm | drift at most 5 deg | 0.80 deg | slow_cold, 46 GHz |
-| Output swing, 40 GHz input | at least 300 mVpp | 439 mVpp | fast_cold |
+| Division at 40 GHz, -10 dBm, every corner | drift at most 5 deg | 0.14 deg | slow_cold |
+| Division at 38, 39.25 and 40.5 GHz, -10 dBm | drift at most 5 deg | 0.39 deg | slow_cold, 39.25 GHz |
+| Mean output period against 2/fin | at most 0.1% | 0.0027% | slow_cold, 39.25 GHz |
+| Division in 30 mismatch samples at each corner, 40 GHz, -10 dBm | drift at most 5 deg | 1.77 deg | slow_hot, sample 9 |
+| Division at 30 and 46 GHz, 0 dBm | drift at most 5 deg | 0.78 deg | slow_hot, 46 GHz |
+| Output swing, 40 GHz input | at least 300 mVpp | 437 mVpp | fast_cold |
 | Kicked output 1 ns after the kick, input off | at most 10 mV | 0.08 mV | fast_cold |
-| Phase margin of the active-load loop | at least 45 deg | 75.0 deg | fast_cold |
+| Phase margin of the active-load loop | at least 45 deg | 74.8 deg | fast_cold |
 | Largest npn13G2 Vce, dividing at 3.6 V, 125 C | at most 1.5 V | 1.20 V | slow_hot, -10 dBm |
 | Supply current, 3.3 V, typical | at most 28 mA | 22.2 mA | tt |
-| Model's upper edge at 0 dBm against the transistors' | within 8% | 0.24% (77.14 against 77.32 GHz) | tt |
-| Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | 5.5 dB (-13.25 against -7.75 dBm) | slow_hot |
-| Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.62 (21.3 to 77.1 GHz) | tt |
+| Model's upper edge at 0 dBm against the transistors' | within 8% | 1.63% | tt |
+| Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | 5.25 dB | slow_hot |
+| Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.58 | tt |
 
 The project adds rows of its own for levels, power-down, the kick, the stress
 runs, forward base-collector bias while dividing, and margins of 3 dB in
@@ -101,23 +99,25 @@ input power and 10% in frequency, from the same run.
 |---|---|---|---|
 | Mixer tail sink drain, input off, 3.0 and 3.6 V | at least 0.25 V | 0.45 V | slow_cold, 3.0 V |
 | Quad forward base-collector bias, input off | at most 0.3 V | 0.11 V | slow_hot, 3.6 V |
-| Lower-pair forward base-collector bias, input off | at most 0.3 V | 0.28 V | fast_cold, 3.0 V |
-| Quad forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.64 V | fast_cold, 30 GHz |
-| Lower-pair forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.44 V | fast_cold, 30 GHz |
-| Quad forward base-collector bias in the stress runs | at most 0.7 V | 0.58 V | tt, 0 dBm |
-| Lower-pair forward base-collector bias in the stress runs | at most 0.7 V | 0.29 V | fast_cold, -10 dBm |
-| Kick on ld in the kick runs | at least 200 mV | 252 mV | fast_cold |
+| Lower-pair forward base-collector bias, input off | at most 0.3 V | 0.29 V | fast_cold, 3.0 V |
+| Quad forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.61 V | fast_cold, 30 GHz |
+| Lower-pair forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.42 V | fast_cold, 46 GHz |
+| Quad forward base-collector bias in the stress runs | at most 0.7 V | 0.58 V | slow_hot, 0 dBm |
+| Lower-pair forward base-collector bias in the stress runs | at most 0.7 V | 0.30 V | fast_cold, -10 dBm |
+| Kick on ld in the kick runs | at least 200 mV | 251 mV | fast_cold |
 | Supply current with pd high, 3.6 V | at most 20 uA | 0.61 uA | slow_hot |
-| Division after pd falls, 3.6 V | drift at most 5 deg | 0.04 deg | slow_hot |
-| Division in the stress runs, 3.6 V, 125 C | drift at most 5 deg | 0.14 deg | slow_hot, 0 dBm |
-| Swing in the stress runs, 3.6 V, 125 C | at least 300 mVpp | 420 mVpp | fast_cold, 0 dBm |
-| Division at 38 and 40.5 GHz, -13 dBm | drift at most 5 deg | 0.10 deg | fast_cold, 38 GHz |
-| Division at 27 GHz, 0 dBm | drift at most 5 deg | 0.07 deg | fast_cold |
-| Division at 50.6 GHz, 0 dBm | drift at most 5 deg | 0.84 deg | slow_hot |
-| Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.77 deg | slow_cold |
-| Model's lower edge at 0 dBm against the transistors' | within 8% | 1.26% (21.29 against 21.02 GHz) | tt |
-| Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.50 dBm | slow_hot |
-| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.66 dB (-24.16 against -23.50 dBm) | fast_cold |
+| Division after pd falls, 3.6 V | drift at most 5 deg | 0.02 deg | slow_cold |
+| Division in the stress runs, 3.6 V, 125 C | drift at most 5 deg | 0.19 deg | slow_hot, 0 dBm |
+| Swing in the stress runs, 3.6 V, 125 C | at least 300 mVpp | 419 mVpp | fast_cold, 0 dBm |
+| Division at 38 and 40.5 GHz, -13 dBm | drift at most 5 deg | 0.13 deg | slow_cold, 40.5 GHz |
+| Division at 27 GHz, 0 dBm | drift at most 5 deg | 0.06 deg | fast_cold |
+| Division at 50.6 GHz, 0 dBm | drift at most 5 deg | 1.00 deg | slow_hot |
+| Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.88 deg | slow_hot |
+| Division at 40 GHz, -10 dBm, 100 mismatch samples at each slow corner | drift at most 5 deg | 5 of 200 fail (slow_hot 65, 94, 97, slow_cold 31, 97), pending | slow_hot, sample 97 |
+| Division at 40.5 GHz, -13 dBm, 30 mismatch samples at slow_hot | drift at most 5 deg | 11 of 30 fail, pending | slow_hot |
+| Model's lower edge at 0 dBm against the transistors' | within 8% | 2.63% | tt |
+| Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.9 dBm | -13.9 dBm_WHERE |
+| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.48 dB | -0.48 dB_WHERE |
 
 ### 2.1 The drawn core
 
@@ -128,19 +128,28 @@ kit's rppd and nmosHV PCells: the quad as a common-centroid 2 by 4 array
 whose rows face their collectors into one channel, the lower pair in ABBA
 order under the quad's emitter columns, the load pair and its resistors
 mirrored about the same axis, and the two tails below, with em on one
-TopMetal1 strap along the axis. The picture is made by `make layout-png`
-from the GDS that `make layout` writes. The core covers 1779 um2 and carries
-145.6 fF of wiring capacitance (`signoff run signoff/core.toml`). The signal
-nets carry (extracted, total to every other net, `make netcaps`):
+TopMetal1 strap along the axis and vcc and gnd on TopMetal1 over lower
+metal. The lb pins sit at the core's sides, level with the ld pins. The
+picture is made by `make layout-png` from the GDS that `make layout` writes.
+The core covers 1995 um2 (`signoff run signoff/core.toml`). The signal nets
+carry the wiring below (extracted, total to every other net, `make netcaps`
+at commit 524a4de, the layout of the CI run).
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
-| qbp | 6.9 fF | qbn | 6.8 fF |
-| xp | 7.9 fF | xn | 8.0 fF |
-| ep (xmix_ep) | 8.5 fF | en (xmix_en) | 8.4 fF |
-| lbp | 3.2 fF | lbn | 3.2 fF |
-| ldp | 2.6 fF | ldn | 2.6 fF |
-| tail (xmix_tail) | 21.9 fF | em (xload_em) | 20.4 fF |
+| qbp | 7.13 fF | qbn | 7.04 fF |
+| xp | 8.07 fF | xn | 8.13 fF |
+| ep (xmix_ep) | 8.94 fF | en (xmix_en) | 8.87 fF |
+| lbp | 5.55 fF | lbn | 5.56 fF |
+| ldp | 2.68 fF | ldn | 2.68 fF |
+| tail (xmix_tail) | 22.77 fF | em (xload_em) | 20.70 fF |
+
+Partners differ by at most 1.3% (qb), and the largest qb coupling into lb or
+ld is 0.071 fF (qbp into lbp, with 0.060 fF from qbn into lbp). lb carries
+2.5 fF more than before because its riser to the new pins is now inside the
+core; the level shift's own lb wire estimate fell by the same amount. Four
+current paths remain over half the process limit (design notes 4.7, in
+`signoff/pending`).
 
 Against the schematic core the first drawing lost about 5 dB of input power
 at slow_hot, to coupling between partner tracks and to the tail's wiring;
@@ -152,9 +161,11 @@ the circuit.
 The row figures show that each point divides, not how far it is from the
 edge. The margins below come from `make margins` at commit 966b721, which
 searches the lock testbench at each corner with the extracted core and no
-mismatch, and writes `doc/margins.rst`. The only later change to the
-circuit is the twisted qb channel of design notes 4.8, which added 0.1 fF to
-each qb net and nothing to the loop nets. A point divides when its drift is
+mismatch, and writes `doc/margins.rst`. That circuit had six input
+followers a side, which the design then dropped (design notes 7.4), and the
+qb channel was twisted after it (design notes 4.8). Neither change moved a
+nominal lock point by a step in the runs of those notes, but `make margins`
+has not been run again on the kept circuit. A point divides when its drift is
 at most 5 deg and its swing at least 300 mVpp. The lowest power is the
 lowest input power that divides, to 0.5 dB; the bands are the lowest and
 highest dividing input frequency, to 1%.
@@ -170,7 +181,7 @@ Against the specification every corner keeps at least 3 dB of input power
 at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
 46 GHz. Without mismatch the slow_hot corner divides at 40.5 GHz and
 -13 dBm but not at -14 dBm, so its 3 dB is exact to the search's 0.5 dB
-step, and in mismatch 12 of 30 samples fail there (design notes 7). The
+step, and in mismatch 11 of 30 samples fail there (design notes 7). The
 fast_cold band at 0 dBm now starts at 25.8 GHz, 4% below the 27 GHz margin
 row.
 
@@ -182,7 +193,8 @@ pair's forward bias with the input off reaches 0.32 V at ss devices with bcs
 passives, -40 C and 3.0 V, over the project's 0.3 V bound, and is listed in
 `signoff/pending` (design notes 3).
 
-`signoff/pending` still lists the lower pair's forward bias at that crossing.
+`signoff/pending` lists that crossing, the two mismatch rows and the core's
+four current paths over the limit.
 The full model, edge and peer figures at each corner are in the datasheet.
 
 ## 3 Tools

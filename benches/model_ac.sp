@@ -57,10 +57,11 @@ voffn  qbn  qbon dc 0
 set num_threads=1
 set wr_singlescale
 * A 1 Tohm shunt on every node lets the operating point converge at every
-* corner and moves no figure. Each AC point solves its operating point from
-* scratch, and at fast_cold one point of the offset sweep failed with the
-* default gmin of 1e-12. 1e-14 solves every point and moves no figure by more
-* than 1e-4 of itself at any corner.
+* corner and moves no figure. gmin 1e-14 moves no figure by more than 1e-4
+* of itself at any corner; a point whose operating point fails at it is run
+* again at the gmins of the retry list below, each such run is echoed as a
+* retry line, and the bench accepts one failed operating point per retry
+* line and nothing else.
 option rshunt=1e12 gmin=1e-14
 
 * levels for the second shift
@@ -72,24 +73,61 @@ alter vlevn dc = $&rest
 * gain at 1 GHz against the quad's static offset
 * 1 GHz sits above the npn13G2 thermal time constants and far below the
 * loop poles; the true DC gain carries the self-heating and is not wanted.
+* Each AC point solves its operating point from scratch. The divider under
+* test is a separate circuit that the sweep does not read, and a latch at DC
+* with more than one solution; powered down for the sweep, it no longer joins
+* each point's operating point, where it made single points fail to converge.
+let supply = v(vcc)
+alter vpd dc = $&supply
 set appendwrite
 foreach offset 0 0.005 0.01 0.015 0.02 0.025 0.03 0.035 0.04 0.05 0.06 0.07 0.08 0.09 0.1 0.12 0.14 0.16 0.18 0.2 0.25 0.3 0.35 0.4 0.5 0.6
   let half = $offset / 2
   let minus = -half
   alter voffp dc = $&half
   alter voffn dc = $&minus
+  set before = $curplot
   ac lin 1 1e9 1e9
+  strcmp same $curplot $before
+  foreach retry 1e-13 1e-15 1e-12
+    if $same = 0
+      echo model_ac: retry: offset $offset at gmin $retry
+      option gmin=$retry
+      ac lin 1 1e9 1e9
+      strcmp same $curplot $before
+    end
+  end
+  option gmin=1e-14
+  if $same = 0
+    echo Error: model_ac: no operating point at offset $offset
+    quit 1
+  end
   let offset = $offset * unitvec(1)
   let gain = (v(ldp) - v(ldn)) / (v(levp) - v(levn))
   wrdata model_gain.txt offset gain
 end
 unset appendwrite
+alter vpd dc = 0
 
 * quad switched
 * 0.4 V of static offset steers each lower-pair side to one collector
 alter voffp dc = 0.2
 alter voffn dc = -0.2
+set before = $curplot
 ac dec 50 1e8 2e11
+strcmp same $curplot $before
+foreach retry 1e-13 1e-15 1e-12
+  if $same = 0
+    echo model_ac: retry: switched quad at gmin $retry
+    option gmin=$retry
+    ac dec 50 1e8 2e11
+    strcmp same $curplot $before
+  end
+end
+option gmin=1e-14
+if $same = 0
+  echo Error: model_ac: no operating point for the switched-quad run
+  quit 1
+end
 let loop   = (v(ldp) - v(ldn)) / (v(levp) - v(levn))
 let output = (v(loutp) - v(loutn)) / (v(levp) - v(levn))
 let pins   = v(inp) - v(inn)

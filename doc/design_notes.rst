@@ -821,10 +821,33 @@ testbenches but stopped the same deck in the feedback-resistor fault's copy
 at slow_cold, so that fault could not be judged. Run again on that run's
 folders outside CI, gmin 1e-13 mends the faulted slow_cold deck and breaks
 the faulted slow_hot one, and 1e-15 mends slow_cold and was not run at the
-other corners. A fixed gmin therefore only moves the failure. The deck needs
-an operating point that does not start from scratch at each AC point (a
-nodeset from the first solution, or a retry with other stepping); it is not
-built, and the fault stands in signoff/pending.
+other corners. A fixed gmin therefore only moves the failure.
+
+Cause: every operating point of the deck also solves the divider under test,
+which the offset sweep does not read. That divider is a latch at DC with
+more than one solution, and the failing points failed in its input buffer
+(ngspice: trouble with xdut.xin.xqp1). Fix, in three parts:
+
+- The deck powers the divider under test down (pd at vdd) for the offset
+  sweep and up again for the switched-quad run that reads it. The two
+  circuits share no node, and the sweep's gains moved by 4e-6 of
+  themselves against the gmin 1e-15 run of the faulted slow_cold deck.
+- The deck compares ngspice's current plot before and after each AC run. A
+  point without a new plot is run again at gmin 1e-13, 1e-15 and 1e-12 in
+  turn, each run echoed as a retry line, and a point that none of them
+  solves stops the deck with an error. A failed point can no longer reuse
+  the previous point's data.
+- The bench accepts one failed operating point for each retry line and no
+  other ngspice error (tests/test_model_log.py).
+
+With the divider under test powered down but the default gmin, the fast_cold
+deck still failed at the 90 mV point, and the retry at gmin 1e-13 solved it
+(``signoff sim signoff/divider.toml model`` at fast_cold, deck run again
+outside CI with the default gmin). With gmin 1e-14 first, the model
+testbench at all four corners, unpatched and in the feedback-resistor
+fault's copy, needed no retry; the fault's copy gives -9.02 dBm of model
+sensitivity at slow_hot, 40.5 GHz, and is caught (same command on the
+patched copy, this commit's deck).
 
 6. The resistive-load peer
 ==========================

@@ -72,10 +72,38 @@ def run_ngspice(deck_text, folder, name):
     text = result.stdout + result.stderr
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise ModelError(f"{name}: ngspice reported '{line.strip()}' (see {log})")
+    try:
+        check_log(text)
+    except ModelError as error:
+        raise ModelError(f"{name}: {error} (see {log})") from None
     return log
+
+
+# A failed operating point prints these errors; the deck then runs the point
+# again and echoes one retry line for each failed run.
+RETRY_LINE     = "model_ac: retry:"
+OP_FAILED      = "error: the operating point could not be simulated successfully."
+OP_FAILED_WHY  = ("error: transient op failed, timestep too small",)
+
+
+def check_log(text):
+    """Reject every ngspice error except one failed operating point a retry.
+
+    ngspice writes the errors to stderr and the deck's retry lines to stdout,
+    so the two are counted over the whole log, not matched by position.
+    """
+    lines = [line.strip() for line in text.splitlines()]
+    retries = sum(line.startswith(RETRY_LINE) for line in lines)
+    failed = 0
+    for line in lines:
+        lowered = line.lower()
+        if lowered == OP_FAILED:
+            failed += 1
+        elif lowered.startswith("error") and not (retries and lowered in OP_FAILED_WHY):
+            raise ModelError(f"ngspice reported '{line}'")
+    if failed != retries:
+        raise ModelError(f"{failed} failed operating points against {retries} retry lines")
+    return retries
 
 
 def block_runs(folder):

@@ -57,3 +57,14 @@ terms.
 | netcaps/known.spice | every partner net, f, a, p and bare suffixes, lbp/lbn 5% apart, xp above xn |
 | netcaps/garbled.spice | known.spice with one value that does not parse |
 | netcaps/no_fbp.spice | known.spice without fbp |
+
+`model_ac_retry.log` is cut from the log of `benches/model_ac.sp` run by
+`signoff sim signoff/divider.toml model --corner fast_cold` with the default
+gmin, which failed one operating point of the offset sweep and solved it on
+the deck's first retry: two analysis lines, the retry line, and the failed
+point's messages. ngspice writes the errors to stderr, so in the log they
+follow every stdout line; the case keeps that order.
+
+| File | Contents |
+|---|---|
+| model_ac_retry.log | one retry line and one failed operating point |

@@ -1105,7 +1105,17 @@ while tt and fast_cold hold (worst 0.39 and 0.34 deg). The specification's
 own 30-sample row is therefore met in the project's draw but not in every
 draw. That
 sample's qb DC is only 0.6 mV, and setting the quad's areas to nominal mends
-it at both corners, as the load pair's do at slow_hot. The next cures to try
+it at both corners, as the load pair's do at slow_hot.
+
+The kept three-follower circuit was drawn with a new seed as well
+(``signoff sim signoff/divider.toml lock --corner tt,slow_hot,slow_cold,fast_cold
+--at fin=40e9 --at pin=-10 --samples 30 --seed 9100``, commit a759a60,
+extracted core). One sample of the 120, 91000028, fails at both slow
+corners: 21.9 deg of drift at slow_cold and 5.10 deg at slow_hot. The next
+worst are 0.64 deg (slow_hot) and 0.45 deg (slow_cold), and tt and
+fast_cold hold with 0.41 and 0.37 deg. So the kept circuit, too, meets the
+specification's 30-sample row in the project's draw and not in this one,
+with one sample failing at both slow corners as in the seed-7000 draw. The next cures to try
 are a larger quad (four devices a position, which costs x and qb
 capacitance) together with a follower offset servo whose own devices are
 many enough not to add offset, or division gain that tracks temperature,

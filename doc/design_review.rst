@@ -457,13 +457,15 @@ model for chip simulation, which are not built yet, and say so.
        notes 7.4).
      - mismatch_slow (100 samples at slow_hot and slow_cold) and
        mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
-       ``make offsets``; a draw of seed 7000.
+       ``make offsets``; draws of seed 7000 (six followers, commit
+       cfb3366) and seed 9100 (kept circuit, commit a759a60).
      - Not met, both rows in signoff/pending. CI on a clean clone at commit
        9484879: 5 of 200 samples fail at -10 dBm (slow_hot 65, 94, 97;
        slow_cold 31, 97) and 11 of 30 at -13 dBm. The specification's own
        30-sample row holds at every corner in the project's draw (worst
-       1.77 deg), but a draw of seed 7000 with six followers failed one
-       sample at both slow corners.
+       1.77 deg), but in the seed-9100 draw of the kept circuit sample
+       91000028 fails at slow_cold (21.9 deg) and slow_hot (5.10 deg), as
+       one sample failed at both slow corners in the seed-7000 draw.
    * - H2
      - The drawn core carries its currents on signal-width metal and
        single vias, 3 to 5 times over the process limits.

@@ -32,11 +32,11 @@ $(GDS): layout/rfd_core.py
 # net totals, partner balance and qb couplings of the extracted core
 netcaps: $(GDS)
 	$(SIGNOFF) extract signoff/core.toml rfd_core --out build/netcaps --to build/netcaps
-	$(PYTHON) scripts/netcaps.py build/netcaps/rfd_core.spice
+	$(PYTHON) layout/netcaps.py build/netcaps/rfd_core.spice
 
 # the committed picture of the drawn core
 layout-png: $(GDS)
-	$(KLAYOUT_PYTHON) scripts/layout_png.py $(GDS) doc/rfd_core_layout.png --width 400
+	$(KLAYOUT_PYTHON) plots/layout_png.py $(GDS) doc/rfd_core_layout.png --width 400
 
 # ----------------------------------------------------------------------------
 # The divider at typical
@@ -71,10 +71,10 @@ lock-copy:
 .PHONY: margins crossings offsets model-tb plots
 
 margins: $(GDS)
-	$(PYTHON) scripts/margins.py $(if $(CORNER),--corner $(CORNER))
+	$(PYTHON) searches/margins.py $(if $(CORNER),--corner $(CORNER))
 
 crossings: $(GDS)
-	$(PYTHON) scripts/crossings.py $(if $(CORNER),--corner $(CORNER))
+	$(PYTHON) searches/crossings.py $(if $(CORNER),--corner $(CORNER))
 
 # static offsets and each device group's share, 100 samples a slow corner
 offsets: $(GDS)
@@ -82,7 +82,7 @@ offsets: $(GDS)
 
 # datasheet curves; the transistor points come from make margins
 plots: $(GDS) layout-png
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) plots/plots.py
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -3,7 +3,7 @@ RFD2 offset testbench
 * offset.sp  static loop offsets with the input off
 * ----------------------------------------------------------------------------
 
-* scripts/offset_bench.py adds the control block: one operating point with
+* benches/offset_bench.py adds the control block: one operating point with
 * the whole mismatch draw, then one a device group with that group's HBT
 * areas put back to nominal
 

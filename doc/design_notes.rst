@@ -718,11 +718,11 @@ fault).
 ========================
 
 The model takes its parameters from one deck of block AC runs at each corner
-(``benches/model_ac.sp``): the input gain from the pins to the quad bases
+(``model/model_ac.sp``): the input gain from the pins to the quad bases
 with the whole divider at rest, the gain g(v) of the opened outer loop (lower
 pair, switched quad, load and level shift) at 1 GHz against a static quad
 offset v, and that loop's response with the quad switched, to ld and to the
-outputs. ``scripts/rfdmodel.py`` fits them and writes the parameter include
+outputs. ``model/rfdmodel.py`` fits them and writes the parameter include
 of ``model/rfd_div2.sv``. The notes below record where the planned equations
 of the architecture's model section failed against the transistors and what
 replaced them. Every transistor figure is on the extracted core.
@@ -912,7 +912,7 @@ apart in place of 50 ps.
 7.2 Offsets with the input off
 ------------------------------
 
-``make offsets`` runs the offset testbench (``scripts/offset_bench.py``)
+``make offsets`` runs the offset testbench (``benches/offset_bench.py``)
 in 100 samples at slow_hot and slow_cold. Each sample is one operating
 point with the whole mismatch draw and one more for each HBT group with that
 group's emitter areas set back to nominal. A group's share is the

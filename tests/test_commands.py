@@ -13,7 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-SCRIPTS = ROOT / "scripts"
+SCRIPTS = ROOT / "benches"
 
 FIN = 40e9
 T = 2 / FIN

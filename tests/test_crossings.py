@@ -8,9 +8,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import crossings
-from crossings import Limit, Outcome
+sys.path.insert(0, str(ROOT))
+from searches import crossings
+from searches.crossings import Limit, Outcome
 
 CORNERS = [{"name": "tt", "process": "tt"}, {"name": "slow_hot", "process": "ss"}]
 

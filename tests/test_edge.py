@@ -7,11 +7,11 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import edge_bench
-import model_bench
-import rfdmeas as meas
-from rfdmodel import ModelError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import edge_bench
+from model import model_bench
+from benches import rfdmeas as meas
+from model.rfdmodel import ModelError
 
 
 # ----------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import rfdmeas as meas
+sys.path.insert(0, str(ROOT))
+from benches import rfdmeas as meas
 
 FIN = 40e9
 T = 2 / FIN

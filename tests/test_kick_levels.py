@@ -11,8 +11,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "scripts"))
-import rfdmeas as meas
+sys.path.insert(0, str(ROOT))
+from benches import rfdmeas as meas
 
 KICK = 2e-9
 

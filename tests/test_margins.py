@@ -10,10 +10,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "scripts"))
-import margins
-import simpoint
-from margins import Band, Edge
+sys.path.insert(0, str(ROOT))
+from searches import margins
+from searches import simpoint
+from searches.margins import Band, Edge
 
 GHZ = 1e9
 

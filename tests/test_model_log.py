@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import model_bench
-from rfdmodel import ModelError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import model_bench
+from model.rfdmodel import ModelError
 
 CASE = Path(__file__).resolve().parent / "cases" / "model_ac_retry.log"
 

@@ -9,8 +9,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "netcaps"
-sys.path.insert(0, str(ROOT / "scripts"))
-import netcaps
+sys.path.insert(0, str(ROOT))
+from layout import netcaps
 
 
 def totals_ff(name):

@@ -9,9 +9,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "scripts"))
-import offset_bench as bench
-import rfdmeas as meas
+sys.path.insert(0, str(ROOT))
+from benches import offset_bench as bench
+from benches import rfdmeas as meas
 
 LISTING = (CASES / "offset_listing.txt").read_text()
 

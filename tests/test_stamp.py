@@ -10,10 +10,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
-import simpoint
+sys.path.insert(0, str(ROOT))
+from searches import simpoint
 
-GENERATOR = ("scripts", "cells")
+GENERATOR = ("plots", "cells")
 
 
 def git(repo, *arguments):
@@ -33,7 +33,7 @@ def own_repository(monkeypatch):
 
 @pytest.fixture
 def repo(tmp_path):
-    for name, text in {"scripts/plots.py": "print('plot')\n",
+    for name, text in {"plots/plots.py": "print('plot')\n",
                        "cells/rfd_shift.spice": "* rfd_shift\n",
                        "doc/sensitivity.png": "picture\n"}.items():
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
@@ -50,7 +50,7 @@ def test_clean_generator_is_stamped_with_head(repo):
 
 def test_stamp_follows_a_new_commit(repo):
     first = simpoint.clean_commit(GENERATOR, repo)
-    (repo / "scripts" / "plots.py").write_text("print('plot again')\n")
+    (repo / "plots" / "plots.py").write_text("print('plot again')\n")
     git(repo, "commit", "-q", "-am", "second")
     second = simpoint.clean_commit(GENERATOR, repo)
     assert second != first
@@ -59,17 +59,17 @@ def test_stamp_follows_a_new_commit(repo):
 
 @pytest.mark.parametrize("change", ["edit", "stage", "add", "remove"])
 def test_uncommitted_generator_is_refused(repo, change):
-    script = repo / "scripts" / "plots.py"
+    script = repo / "plots" / "plots.py"
     if change == "edit":
         script.write_text("print('edited')\n")
     elif change == "stage":
         script.write_text("print('staged')\n")
-        git(repo, "add", "scripts/plots.py")
+        git(repo, "add", "plots/plots.py")
     elif change == "add":
         (repo / "cells" / "rfd_extra.spice").write_text("* rfd_extra\n")
     else:
         script.unlink()
-    with pytest.raises(simpoint.PointError, match="uncommitted changes in (scripts|cells)/"):
+    with pytest.raises(simpoint.PointError, match="uncommitted changes in (plots|cells)/"):
         simpoint.clean_commit(GENERATOR, repo)
 
 

@@ -10,8 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "scripts"))
-import rfdmeas as meas
+sys.path.insert(0, str(ROOT))
+from benches import rfdmeas as meas
 
 # Nodes of the sample deck, three subcircuit levels deep, and the Vce that
 # the deck computed itself from hierarchical node names

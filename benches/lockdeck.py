@@ -8,8 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "lock.sp"

@@ -12,10 +12,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
-import simpoint
-from simpoint import PointError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
+from searches import simpoint
+from searches.simpoint import PointError
 
 CONFIG   = "signoff/divider.toml"
 OUT      = "build/margins"

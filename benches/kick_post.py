@@ -6,8 +6,8 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
 
 
 def main():

@@ -7,9 +7,9 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
-from lockdeck import environment_file, run_ngspice
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
+from benches.lockdeck import environment_file, run_ngspice
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "offset.sp"

@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
-import rfdmodel
-import simpoint
-from pngtext import add_text_chunk
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
+from model import rfdmodel
+from searches import simpoint
+from plots.pngtext import add_text_chunk
 
 import matplotlib
 matplotlib.use("Agg")
@@ -33,7 +33,7 @@ COLOURS = {"tt": "black", "slow_hot": "tab:red", "slow_cold": "tab:blue",
 
 # The stamp names HEAD, so the plots are refused while any of these, which
 # the plots and their runs are made from, differs from it.
-GENERATOR = ("Makefile", "scripts", "benches", "cells", "layout", "signoff")
+GENERATOR = ("Makefile", "benches", "model", "searches", "plots", "cells", "layout", "signoff")
 
 DIVIDES_DRIFT_DEG = 5.0
 CURVE_FINS        = np.geomspace(10e9, 110e9, 90)

@@ -10,17 +10,17 @@ import subprocess
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import rfdmeas as meas
-import rfdmodel
-from rfdmodel import ModelError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import rfdmeas as meas
+from model import rfdmodel
+from model.rfdmodel import ModelError
 
 ROOT       = Path(__file__).resolve().parents[1]
-AC_DECK    = ROOT / "benches" / "model_ac.sp"
+AC_DECK    = ROOT / "model" / "model_ac.sp"
 TOP_CELLS  = [ROOT / "cells" / "rfd_div2.spice"]
 MODEL_SV   = ROOT / "model" / "rfd_div2.sv"
 BENCH_SV   = ROOT / "model" / "tb_rfd_div2.sv"
-GENERATOR  = "scripts/model_bench.py"
+GENERATOR  = "model/model_bench.py"
 
 NGSPICE_TIMEOUT_S = 1200
 ICARUS_TIMEOUT_S  = 1200

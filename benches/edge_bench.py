@@ -9,11 +9,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockdeck
-import model_bench
-import rfdmeas as meas
-from rfdmodel import ModelError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import lockdeck
+from model import model_bench
+from benches import rfdmeas as meas
+from model.rfdmodel import ModelError
 
 TOP      = "rfd_div2"
 TOP_CELL = Path(__file__).resolve().parents[1] / "cells" / "rfd_div2.spice"

@@ -11,11 +11,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lockdeck
-import model_bench
-import rfdmeas as meas
-from rfdmodel import ModelError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import lockdeck
+from model import model_bench
+from benches import rfdmeas as meas
+from model.rfdmodel import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 LOG  = "peer_points.log"

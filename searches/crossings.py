@@ -10,11 +10,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import simpoint
-from simpoint import PointError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from searches import simpoint
+from searches.simpoint import PointError
 
-CONFIG   = "scripts/crossings.toml"
+CONFIG   = "searches/crossings.toml"
 LIMITS   = "signoff/divider.toml"
 OUT      = "build/crossings"
 DOC      = "doc/crossings.rst"

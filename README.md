@@ -229,8 +229,20 @@ Run the tests, print the pending list and run the whole sign-off:
 
     make check
 
-Both draw the core first (`make layout`, into `build/gds/`). Testbenches are
-plain ngspice decks in `benches/`, and their post scripts are in `scripts/`.
+Both draw the core first (`make layout`, into `build/gds/`). The tree holds
+the work as follows.
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block |
+| `layout/` | the core's layout script and the reader of its extracted net capacitances (`make netcaps`) |
+| `benches/` | the ngspice testbenches, their post scripts, the edge, offset and peer testbenches, and the measurement library `rfdmeas.py` that they share |
+| `model/` | the real-number model, its self-checking testbench, the block AC deck, the fit and the model testbench that runs them |
+| `searches/` | `make margins` and `make crossings`, and the point runner they share |
+| `plots/` | `make plots` and `make layout-png` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | the tests of every measurement, with their cases and planted faults |
+
 `make layout-png` redraws `doc/rfd_core_layout.png` from the GDS.
 `make margins` and `make crossings` run outside CI (about 23 and 6 minutes on 8 cores)
 and rewrite `doc/margins.rst` and `doc/crossings.rst`, each naming the netlist
@@ -238,8 +250,8 @@ that its run folders show was simulated. `make plots` runs the
 model testbench at each corner and the lock testbench at typical, reads the
 transistor points that `make margins` left in `build/margins/points.csv`,
 and redraws `doc/sensitivity.png` and `doc/output_40g.png`, stamped with the
-commit at HEAD. It refuses to run while `Makefile`, `scripts/`, `benches/`,
-`cells/`, `layout/` or `signoff/` differ from that commit. The review of the plan is in `doc/design_review.rst`,
+commit at HEAD. It refuses to run while `Makefile` or any folder of the table
+above but `tests/` differs from that commit. The review of the plan is in `doc/design_review.rst`,
 and each design failure met so far, with cause and fix, in
 `doc/design_notes.rst`.
 
@@ -248,9 +260,9 @@ and each design failure met so far, with cause and fix, in
 `model/rfd_div2.sv` is the divider's real-number model for chip simulation;
 its ports, equations and agreement with the transistors are in section 10 of
 the datasheet, and the reasons for its rules in design notes 5. The model
-testbench (`scripts/model_bench.py`, run by `signoff` at every corner) runs
-the block AC deck `benches/model_ac.sp` through the corner's header and
-netlist, fits the parameters (`scripts/rfdmodel.py`), writes
+testbench (`model/model_bench.py`, run by `signoff` at every corner) runs
+the block AC deck `model/model_ac.sp` through the corner's header and
+netlist, fits the parameters (`model/rfdmodel.py`), writes
 `rfd_div2_params.svh` and the sweep's grid into its run folder, and runs the
 self-checking Icarus testbench `model/tb_rfd_div2.sv`, which must divide at
 every grid point inside the curve, stay still outside it, follow pd and

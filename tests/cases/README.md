@@ -58,7 +58,7 @@ terms.
 | netcaps/garbled.spice | known.spice with one value that does not parse |
 | netcaps/no_fbp.spice | known.spice without fbp |
 
-`model_ac_retry.log` is cut from the log of `benches/model_ac.sp` run by
+`model_ac_retry.log` is cut from the log of `model/model_ac.sp` run by
 `signoff sim signoff/divider.toml model --corner fast_cold` with the default
 gmin, which failed one operating point of the offset sweep and solved it on
 the deck's first retry: two analysis lines, the retry line, and the failed

@@ -45,34 +45,26 @@ unit of `rfd_bias`.
 
 The tables below give the worst figure of each row over the corners, samples
 and conditions it names, and follow section 4 of the datasheet
-(`doc/datasheet.rst`). They come from the whole `.ci/run` on a clean clone
-with an empty HOME, which runs `signoff run` on both configurations and
-leaves the full tables in `build/signoff/*/spec/table.md`. The transistor
-rows are from the run at commit 9484879, and the model and peer rows from the
-run at commit 75fb8df, whose only change is the model AC deck's gmin
-(design notes 5.5). Every transistor figure is on the extracted core: the
-drawn rfd_core is extracted by `signoff extract` (Magic, capacitance only)
-and the other blocks are transistors from their schematics with estimated
-wire loads. signoff labels these rows "met on the schematic" because four of
-the five blocks are schematic. The peer is schematic, and the model rows are
-the model's. The corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C),
-slow_cold (ss, 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
+(`doc/datasheet.rst`). They come from the whole `.ci/run` at commit a759a60
+on a clean clone with an empty HOME, which runs `signoff run` on both
+configurations and leaves the full tables in `build/signoff/*/spec/table.md`.
+Every transistor figure is on the extracted core: the drawn rfd_core is
+extracted by `signoff extract` (Magic, capacitance only) and the other blocks
+are transistors from their schematics with estimated wire loads. signoff
+labels these rows "met on the schematic" because four of the five blocks are
+schematic. The peer is schematic, and the model rows are the model's. The
+corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C), slow_cold (ss,
+3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-`signoff/core.toml` ends in SIGNOFF PASS: zero DRC errors, an LVS match, the
-extraction, division on the extracted core at 38, 39.25 and 40.5 GHz and
--10 dBm at every corner, and the planted layout fault caught. Of the
-divider's rows every specification row and every project row is met except
-the two mismatch rows of design notes 7, which stand in `signoff/pending`
-with the core's four current paths still over the limit and the lower
-pair's forward bias at one crossing (section 2.2).
-
-The whole `.ci/run` at commit 75fb8df took 25 minutes on 8 cores and ended
-in SIGNOFF FAIL for the divider, so the divider is not signed off: the
-specification rows are met or open in `signoff/pending`, but the
-feedback-resistor fault could not be judged, because the model AC deck's
-operating point failed at slow_cold in the faulted copy (design notes 5.5).
-That fault check stands in `signoff/pending`, and no whole CI run has been
-made since.
+That run took 28 minutes on 8 cores. `signoff/core.toml` ends in SIGNOFF
+PASS: zero DRC errors, an LVS match, the extraction, division on the
+extracted core at 38, 39.25 and 40.5 GHz and -10 dBm at every corner, and
+the planted layout fault caught. `signoff/divider.toml` ends in SIGNOFF
+OPEN, so the divider is not signed off. Every specification row and every
+project row is met except the two mismatch rows of design notes 7, and both
+planted faults are caught. The two rows stand in `signoff/pending` with the
+core's four current paths still over the limit and the lower pair's forward
+bias at one crossing (section 2.2).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -80,7 +72,7 @@ made since.
 | Division at 40 GHz, -10 dBm, every corner | drift at most 5 deg | 0.14 deg | slow_cold |
 | Division at 38, 39.25 and 40.5 GHz, -10 dBm | drift at most 5 deg | 0.39 deg | slow_cold, 39.25 GHz |
 | Mean output period against 2/fin | at most 0.1% | 0.0027% | slow_cold, 39.25 GHz |
-| Division in 30 mismatch samples at each corner, 40 GHz, -10 dBm | drift at most 5 deg | 1.77 deg | slow_hot, sample 9 |
+| Division in 30 mismatch samples at each corner, 40 GHz, -10 dBm | drift at most 5 deg | 1.77 deg (project draw; a draw of seed 9100 fails one sample at both slow corners, design notes 7.5) | slow_hot, sample 9 |
 | Division at 30 and 46 GHz, 0 dBm | drift at most 5 deg | 0.78 deg | slow_hot, 46 GHz |
 | Output swing, 40 GHz input | at least 300 mVpp | 437 mVpp | fast_cold |
 | Kicked output 1 ns after the kick, input off | at most 10 mV | 0.08 mV | fast_cold |
@@ -116,8 +108,8 @@ input power and 10% in frequency, from the same run.
 | Division at 40 GHz, -10 dBm, 100 mismatch samples at each slow corner | drift at most 5 deg | 5 of 200 fail (slow_hot 65, 94, 97, slow_cold 31, 97), pending | slow_hot, sample 97 |
 | Division at 40.5 GHz, -13 dBm, 30 mismatch samples at slow_hot | drift at most 5 deg | 11 of 30 fail, pending | slow_hot |
 | Model's lower edge at 0 dBm against the transistors' | within 8% | 2.63% | tt |
-| Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.9 dBm | -13.9 dBm_WHERE |
-| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.48 dB | -0.48 dB_WHERE |
+| Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.9 dBm | slow_hot |
+| Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.48 dB | slow_hot |
 
 ### 2.1 The drawn core
 

@@ -66,24 +66,27 @@ Output load            one copy of the input buffer (100 ohm termination)
 ==================
 
 The table gives the worst figure over the corners unless a condition is
-named. The division, swing, current, stability, stress and mismatch figures
-come from the whole CI run at commit 9484879, the model and peer figures
-from the CI run at commit 75fb8df (the same circuit), and the lowest
-dividing powers from ``make margins`` at commit 966b721, whose circuit had
-six input followers a side in place of the kept three (design notes 7.4).
+named. The division, swing, current, stability, stress, mismatch, model and
+peer figures come from the whole CI run at commit a759a60, and the lowest
+dividing powers from ``make margins`` on the same circuit (stamp
+33c7d73-dirty, whose uncommitted changes touch only the model AC deck and
+the model testbench).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
 =====================================  ==========================  ==============  =========
 Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.39 deg        extracted
 Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.77 deg worst  extracted
-                                       corner
+                                       corner, project draw
+Division in 30 mismatch samples        40 GHz, -10 dBm, each       1 of 120 fail   extracted
+                                       corner, seed 9100           at both slow
+                                                                   corners
 Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   5 of 200 fail   extracted
                                        and slow_cold
 Division in 30 mismatch samples        40.5 GHz, -13 dBm,          11 of 30 fail   extracted
                                        slow_hot
 Locking range, model                   0 dBm, tt                   3.58 : 1        model
-Lowest dividing power                  40.5 GHz, tt                -19.0 dBm       extracted
+Lowest dividing power                  40.5 GHz, tt                -19.5 dBm       extracted
 Lowest dividing power                  40.5 GHz, slow_hot          -13.0 dBm       extracted
 Output swing                           40 GHz input, -10 dBm       437 mVpp        extracted
 Supply current                         3.3 V, tt, dividing         22.2 mA         extracted
@@ -101,7 +104,7 @@ resistive-load peer                                                             
 The figure shows the lowest dividing power against the input frequency at
 each corner. The solid lines are the model's lower boundary and the dashed
 lines the power above which its offset rule closes the curve. The circles are
-transistor points of ``make margins`` at commit 966b721 (extracted core, six input followers): the
+transistor points of ``make margins`` (stamp 33c7d73-dirty, extracted core): the
 lowest dividing power at 38 and 40.5 GHz and the band edges at -10 and 0 dBm,
 judged by the lock rows' own test (drift at most 5 deg). The plot is made by
 ``make plots``.
@@ -115,18 +118,20 @@ a bisection of the lock testbench to 0.5% in fin.
 =========  ==================  ==================  ==================  ==============
 Corner     Model band, 0 dBm   Model range ratio   Model, 40.5 GHz     Transistors
 =========  ==================  ==================  ==================  ==============
-tt         21.3 to 77.1 GHz    3.62                -19.2 dBm           21.0 to
-                                                                       77.3 GHz
-slow_hot   17.2 to 75.0 GHz    4.36                -13.5 dBm
-slow_cold  19.3 to 71.0 GHz    3.67                -19.1 dBm
-fast_cold  26.2 to 96.1 GHz    3.67                -24.1 dBm
+tt         20.8 to 74.5 GHz    3.58                -19.2 dBm           20.3 to
+                                                                       75.8 GHz
+slow_hot   17.2 to 74.2 GHz    4.31                -13.9 dBm
+slow_cold  17.6 to 69.1 GHz    3.93                -18.3 dBm
+fast_cold  25.7 to 92.2 GHz    3.58                -24.2 dBm
 =========  ==================  ==================  ==================  ==============
 
-Away from typical the model is less close. In the ``make margins`` points of
-commit 5b4f3dc the upper edge at 0 dBm lies between 69.8 and 72.7 GHz at slow_hot and between
-86.1 and 86.9 GHz at fast_cold, 3 to 7% and 11% below the model. The lower
-edge at slow_hot is 22.2 GHz with an island at 19.0 GHz, against the model's
-17.2 GHz.
+Away from typical the model is less close. In the ``make margins`` points
+(stamp 33c7d73-dirty) the band at 0 dBm runs from 16.0 to 69.1 GHz at
+slow_hot, 17.5 to 63.2 GHz at slow_cold and 25.8 to 83.5 GHz at fast_cold,
+so the model's upper edge is 7%, 9% and 10% high there, and its lower edge
+7% high at slow_hot. Those margins points judge swing as well as drift,
+which the model's edges do not, so the comparison is not exact; the edge
+testbench is run at typical only.
 
 The peer testbench finds the lowest dividing power at 40 GHz of the divider
 and of its resistive-load peer (rfd_div2_res, schematic, the same 5 mA core
@@ -136,10 +141,10 @@ model's figure at the same corner with the divider's. Its results are below.
 =========  ===========  ===========  =========  ==========  ===========
 Corner     Divider      Peer         Advantage  Model       Model error
 =========  ===========  ===========  =========  ==========  ===========
-tt         -19.75 dBm   -12.75 dBm   7.0 dB     -19.24 dBm  +0.51 dB
-slow_hot   -13.25 dBm   -7.75 dBm    5.5 dB     -13.60 dBm  -0.35 dB
-slow_cold  -19.25 dBm   -11.75 dBm   7.5 dB     -19.17 dBm  +0.08 dB
-fast_cold  -23.50 dBm   -16.25 dBm   7.25 dB    -24.16 dBm  -0.66 dB
+tt         -19.50 dBm   -13.00 dBm   6.5 dB     -19.28 dBm  +0.23 dB
+slow_hot   -13.50 dBm   -8.25 dBm    5.25 dB    -13.98 dBm  -0.48 dB
+slow_cold  -18.25 dBm   -11.25 dBm   7.0 dB     -18.39 dBm  -0.14 dB
+fast_cold  -24.00 dBm   -16.25 dBm   7.75 dB    -24.23 dBm  -0.23 dB
 =========  ===========  ===========  =========  ==========  ===========
 
 6. Output
@@ -162,8 +167,8 @@ releases pd at 2.05 ns and reads 0.04 deg of drift worst over the last
 8. Margins
 ==========
 
-The lowest dividing power and the bands below come from ``make margins`` at
-commit 966b721 (extracted core, no mismatch). A point counts there as
+The lowest dividing power and the bands below come from ``make margins``
+(stamp 33c7d73-dirty, extracted core, no mismatch). A point counts there as
 dividing when its drift is at most 5 deg and its swing at least 300 mVpp,
 which puts the tt band at 0 dBm at 69.1 GHz although the drift alone stays
 under 5 deg further up.
@@ -171,15 +176,15 @@ under 5 deg further up.
 =========  ============  ==============  ==================  ==================
 Corner     38 GHz        40.5 GHz        Band at -10 dBm     Band at 0 dBm
 =========  ============  ==============  ==================  ==================
-tt         -19.5 dBm     -19.0 dBm       22.0 to 79.5 GHz    20.3 to 69.1 GHz
-slow_hot   -13.5 dBm     -13.0 dBm       20.1 to 49.8 GHz    16.2 to 67.8 GHz
-slow_cold  -18.5 dBm     -18.0 dBm       19.0 to 71.2 GHz    17.5 to 62.0 GHz
-fast_cold  -23.5 dBm     -23.5 dBm       28.0 to 91.4 GHz    25.8 to 82.7 GHz
+tt         -20.0 dBm     -19.5 dBm       21.8 to 80.3 GHz    20.3 to 69.8 GHz
+slow_hot   -14.0 dBm     -13.0 dBm       20.1 to 50.3 GHz    16.0 to 69.1 GHz
+slow_cold  -18.5 dBm     -18.0 dBm       19.0 to 71.2 GHz    17.5 to 63.2 GHz
+fast_cold  -23.5 dBm     -24.0 dBm       28.0 to 92.3 GHz    25.8 to 83.5 GHz
 =========  ============  ==============  ==================  ==================
 
 In mismatch the slow corners have less to spare. At 40 GHz and -10 dBm,
 5 of 200 samples (100 at slow_hot and 100 at slow_cold) fail, and at
-slow_hot, 40.5 GHz and -13 dBm, 12 of 30 fail (``signoff sim``, design
+slow_hot, 40.5 GHz and -13 dBm, 11 of 30 fail (CI at commit a759a60, design
 notes 7).
 
 9. Layout

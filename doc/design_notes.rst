@@ -847,7 +847,8 @@ outside CI with the default gmin). With gmin 1e-14 first, the model
 testbench at all four corners, unpatched and in the feedback-resistor
 fault's copy, needed no retry; the fault's copy gives -9.02 dBm of model
 sensitivity at slow_hot, 40.5 GHz, and is caught (same command on the
-patched copy, this commit's deck).
+patched copy, this commit's deck). The whole CI run at commit a759a60
+judged both planted faults, and caught both.
 
 6. The resistive-load peer
 ==========================

@@ -459,8 +459,8 @@ model for chip simulation, which are not built yet, and say so.
        mismatch_margin (30 samples at slow_hot, 40.5 GHz, -13 dBm) rows;
        ``make offsets``; draws of seed 7000 (six followers, commit
        cfb3366) and seed 9100 (kept circuit, commit a759a60).
-     - Not met, both rows in signoff/pending. CI on a clean clone at commit
-       9484879: 5 of 200 samples fail at -10 dBm (slow_hot 65, 94, 97;
+     - Not met, both rows in signoff/pending. CI on a clean clone at commits
+       9484879 and a759a60: 5 of 200 samples fail at -10 dBm (slow_hot 65, 94, 97;
        slow_cold 31, 97) and 11 of 30 at -13 dBm. The specification's own
        30-sample row holds at every corner in the project's draw (worst
        1.77 deg), but in the seed-9100 draw of the kept circuit sample

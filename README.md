@@ -151,31 +151,28 @@ the circuit.
 ### 2.2 Margins
 
 The row figures show that each point divides, not how far it is from the
-edge. The margins below come from `make margins` at commit 966b721, which
-searches the lock testbench at each corner with the extracted core and no
-mismatch, and writes `doc/margins.rst`. That circuit had six input
-followers a side, which the design then dropped (design notes 7.4), and the
-qb channel was twisted after it (design notes 4.8). Neither change moved a
-nominal lock point by a step in the runs of those notes, but `make margins`
-has not been run again on the kept circuit. A point divides when its drift is
-at most 5 deg and its swing at least 300 mVpp. The lowest power is the
-lowest input power that divides, to 0.5 dB; the bands are the lowest and
-highest dividing input frequency, to 1%.
+edge. The margins below come from `make margins` on the kept circuit, at
+commit 33c7d73 with uncommitted changes to the model AC deck and the model
+testbench only, which `make margins` does not run (its stamp reads
+33c7d73-dirty). It searches the lock testbench at each corner with the
+extracted core and no mismatch, and writes `doc/margins.rst`. A point
+divides when its drift is at most 5 deg and its swing at least 300 mVpp.
+The lowest power is the lowest input power that divides, to 0.5 dB; the
+bands are the lowest and highest dividing input frequency, to 1%.
 
 | Corner | Lowest power at 38 GHz | Lowest power at 40.5 GHz | Band at -10 dBm | Band at 0 dBm | Input margin at -10 dBm |
 |---|---|---|---|---|---|
-| tt | -19.5 dBm | -19.0 dBm | 22.0 to 79.5 GHz | 20.3 to 69.1 GHz | 9.0 dB |
-| slow_hot | -13.5 dBm | -13.0 dBm | 20.1 to 49.8 GHz | 16.2 to 67.8 GHz | 3.0 dB |
-| slow_cold | -18.5 dBm | -18.0 dBm | 19.0 to 71.2 GHz | 17.5 to 62.0 GHz | 8.0 dB |
-| fast_cold | -23.5 dBm | -23.5 dBm | 28.0 to 91.4 GHz | 25.8 to 82.7 GHz | 13.5 dB |
+| tt | -20.0 dBm | -19.5 dBm | 21.8 to 80.3 GHz | 20.3 to 69.8 GHz | 9.5 dB |
+| slow_hot | -14.0 dBm | -13.0 dBm | 20.1 to 50.3 GHz | 16.0 to 69.1 GHz | 3.0 dB |
+| slow_cold | -18.5 dBm | -18.0 dBm | 19.0 to 71.2 GHz | 17.5 to 63.2 GHz | 8.0 dB |
+| fast_cold | -23.5 dBm | -24.0 dBm | 28.0 to 92.3 GHz | 25.8 to 83.5 GHz | 13.5 dB |
 
 Against the specification every corner keeps at least 3 dB of input power
 at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
 46 GHz. Without mismatch the slow_hot corner divides at 40.5 GHz and
--13 dBm but not at -14 dBm, so its 3 dB is exact to the search's 0.5 dB
+-13 dBm but not at -13.5 dBm, so its 3 dB is exact to the search's 0.5 dB
 step, and in mismatch 11 of 30 samples fail there (design notes 7). The
-fast_cold band at 0 dBm now starts at 25.8 GHz, 4% below the 27 GHz margin
-row.
+fast_cold band at 0 dBm starts at 25.8 GHz, 4% below the 27 GHz margin row.
 
 `make crossings` at commit bab36a6 (the same circuit) runs every testbench
 at the four crossings of the specified ranges that the corners leave out,

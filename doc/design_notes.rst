@@ -310,6 +310,38 @@ the cost of the quad's bias at slow_hot, so the case is listed in
 signoff/pending (``crossing_lower_forward_bias``) rather than mended in this
 step.
 
+``make crossings`` on the kept circuit (commit c32fdb2, extracted core)
+holds every division, swing, Vce, kick and power-down figure at all four
+crossings, and the lower pair's forward bias at ss devices with bcs passives
+is 0.324 V. The loop testbench now fails its operating point at both ff
+crossings (125 C, 3.0 V, with bcs and with wcs passives), so the phase
+margin there is not judged; it is 79.5 deg and 86.0 deg at the two ss
+crossings. Each setting tried in that deck, run on the failing folders and
+on the slow_hot corner's, fails somewhere (``ngspice -b`` on the run decks,
+one run each):
+
+=====================================  ========  =============  ===========
+Setting                                slow_hot  ff, bcs pass.  ff, wcs pass.
+=====================================  ========  =============  ===========
+rshunt 1e12 (the deck as committed)    solves    fails          fails
+rshunt 1e11                            solves    solves         fails
+rshunt 1e10                            fails     solves         solves
+rshunt 1e12, gmin 1e-13 or 1e-14       not run   fails          fails
+rshunt 1e12, gmin 1e-15                not run   solves         fails
+rshunt 1e12, noopiter                  not run   fails          fails
+rshunt 1e12, itl1 500                  solves    fails          fails
+rshunt 1e12, itl1 1000, gminsteps 20   fails     fails          fails
+rshunt 1e12, gmin 1e-14, noopiter      not run   fails          fails
+=====================================  ========  =============  ===========
+
+The deck keeps rshunt 1e12, which solves the four sign-off corners (CI at
+commit a759a60), and where a solved run exists the figures moved by under
+1e-3 deg between settings. A deck run by signoff cannot retry a point
+without leaving ngspice's error lines in its log, so the cure is an
+operating point that does not start from scratch at each AC run, which is
+not built; the two crossings stand in signoff/pending
+(``crossing_loop_operating_point``).
+
 4. The drawn core
 =================
 

@@ -174,16 +174,18 @@ at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
 step, and in mismatch 11 of 30 samples fail there (design notes 7). The
 fast_cold band at 0 dBm starts at 25.8 GHz, 4% below the 27 GHz margin row.
 
-`make crossings` at commit bab36a6 (the same circuit) runs every testbench
+`make crossings` at commit c32fdb2 (the kept circuit) runs every testbench
 at the four crossings of the specified ranges that the corners leave out,
 with the extracted core, and writes `doc/crossings.rst`. Every division,
-swing, Vce, kick, phase-margin and power-down figure holds there. The lower
-pair's forward bias with the input off reaches 0.32 V at ss devices with bcs
-passives, -40 C and 3.0 V, over the project's 0.3 V bound, and is listed in
-`signoff/pending` (design notes 3).
+swing, Vce, kick and power-down figure holds there. The lower pair's forward
+bias with the input off reaches 0.324 V at ss devices with bcs passives,
+-40 C and 3.0 V, over the project's 0.3 V bound, and the loop testbench's
+operating point fails at both ff crossings (125 C, 3.0 V), so the phase
+margin is not judged there (design notes 3). Both stand in
+`signoff/pending`.
 
-`signoff/pending` lists that crossing, the two mismatch rows and the core's
-four current paths over the limit.
+`signoff/pending` lists those two crossings, the two mismatch rows and the
+core's four current paths over the limit.
 The full model, edge and peer figures at each corner are in the datasheet.
 
 ## 3 Tools

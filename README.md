@@ -110,6 +110,7 @@ input power and 10% in frequency, from the same run.
 | Model's lower edge at 0 dBm against the transistors' | within 8% | 2.63% | tt |
 | Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.9 dBm | slow_hot |
 | Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.48 dB | slow_hot |
+| Added phase-noise floor at fin/2, 40 GHz, -10 dBm (noise testbench at commit b6f7e62, not yet in a whole CI run) | at most -150 dBc/Hz | -143.9 dBc/Hz, pending | slow_hot |
 
 ### 2.1 The drawn core
 
@@ -227,7 +228,7 @@ the work as follows.
 |---|---|
 | `cells/` | one SPICE subcircuit a block |
 | `layout/` | the core's layout script and the reader of its extracted net capacitances (`make netcaps`) |
-| `benches/` | the ngspice testbenches, their post scripts, the edge, offset and peer testbenches, and the measurement library `rfdmeas.py` that they share |
+| `benches/` | the ngspice testbenches, their post scripts, the edge, offset, peer and noise testbenches, and the measurement library `rfdmeas.py` that they share |
 | `model/` | the real-number model, its self-checking testbench, the block AC deck, the fit and the model testbench that runs them |
 | `searches/` | `make margins` and `make crossings`, and the point runner they share |
 | `plots/` | `make plots` and `make layout-png` |

@@ -3,7 +3,6 @@
 # noise_bench.py  added jitter and phase-noise floor of the divider
 # ----------------------------------------------------------------------------
 
-import os
 import resource
 import sys
 from pathlib import Path
@@ -110,16 +109,6 @@ def pwl(values, start, step):
 # Runs
 # ----------------------------------------------------------------------------
 
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise meas.MeasureError(f"{name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise meas.MeasureError(f"{name} names {path}, which is missing")
-    return path
-
-
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -174,8 +163,8 @@ def read_crossings(folder, name):
 
 def main():
     meas.ArgumentParser(description="Added jitter of the divider at the corner of $SIGNOFF_CORNER.").parse_args()
-    header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
+    header = lockdeck.environment_file("SIGNOFF_HEADER")
+    netlist = lockdeck.environment_file("SIGNOFF_NETLIST")
     fin = meas.input_frequency()
     temp_c = meas.env_float("SIGNOFF_TEMP")
     f0 = fin / 2

@@ -51,14 +51,16 @@ iimb   xdut.ldn xdut.ldp pwl(0 20u 1p 0)
 
 .control
 option method=gear reltol=1e-4
-save v(outp) v(outn) i(vdut)
+save v(outp) v(outn) i(vdut) v(inp) v(inn)
 save v(xdut.qbp) v(xdut.qbn) v(xdut.xp) v(xdut.xn)
 save v(xdut.lbp) v(xdut.lbn) v(xdut.xcore.xmix_ep) v(xdut.xcore.xmix_en)
 set wr_singlescale
 set wr_vecnames
 tran 0.5p $&tstop 0 0.5p
 
-* outputs and supply
+* pins, outputs and supply
+let inp     = v(inp)
+let inn     = v(inn)
 let outp    = v(outp)
 let outn    = v(outn)
 let isupply = -i(vdut)
@@ -73,6 +75,6 @@ let lbn = v(xdut.lbn)
 let ep  = v(xdut.xcore.xmix_ep)
 let en  = v(xdut.xcore.xmix_en)
 
-wrdata lock.txt outp outn isupply qbp qbn xp xn lbp lbn ep en
+wrdata lock.txt inp inn outp outn isupply qbp qbn xp xn lbp lbn ep en
 .endc
 .end

@@ -21,9 +21,14 @@ def main():
 
     idle = meas.idle_supply(time, table.real("isupply"), args.release)
 
+    outp, outn = table.real("outp"), table.real("outn")
     after = time >= args.release
-    figures, notes, _ = meas.lock_figures(
-        time[after], table.real("outp")[after], table.real("outn")[after], fin)
+    figures, notes, _ = meas.lock_figures(time[after], outp[after], outn[after], fin)
+
+    try:
+        figures["release_cycles"] = meas.startup_cycles(time, outp, outn, fin, args.release)
+    except meas.MeasureError as error:
+        notes.append(f"release_cycles not measured: {error}")
 
     meas.report({"pd_supply_ua": 1e6 * idle, **figures}, notes)
 

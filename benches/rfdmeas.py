@@ -18,6 +18,7 @@ DIVIDING_SWING_MVPP = 300.0
 
 LOCK_CROSSINGS      = 41
 LOCK_MIN_SWING_V    = 0.1
+START_TOLERANCE     = 0.05
 LOCK_DECAY_RATIO    = 0.9
 LOCK_DECAY_CYCLES   = 10
 MIN_POINTS_PER_T    = 8
@@ -316,6 +317,76 @@ def lock_figures(time, outp, outn, fin, isupply=None):
 def is_dividing(figures):
     return (figures["phase_drift_deg"] <= DIVIDING_DRIFT_DEG
             and figures["swing_mvpp"] >= DIVIDING_SWING_MVPP)
+
+
+# ----------------------------------------------------------------------------
+# Start-up and delay
+# ----------------------------------------------------------------------------
+
+def startup_cycles(time, outp, outn, fin, start):
+    """Input cycles from start until the output divides.
+
+    The output divides from the first rising crossing of outp - outn after
+    start from which on every output period, rising crossing to rising
+    crossing, is within 5% of 2/fin and swings at least 100 mVpp. That run of
+    periods must last to the end of the record and hold the 40 periods of
+    the lock window.
+    """
+    check_time(time)
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"start {start:.4g} s is outside the record")
+    diff = outp - outn
+    edges = rising_crossings(time, diff)
+    edges = edges[edges >= start]
+    if edges.size < 2:
+        raise MeasureError("no output periods after the start")
+
+    period = 2.0 / fin
+    good = np.abs(np.diff(edges) / period - 1.0) <= START_TOLERANCE
+    low, high = np.searchsorted(time, edges[:-1]), np.searchsorted(time, edges[1:])
+    for index in np.nonzero(good)[0]:
+        values = diff[low[index]:high[index] + 1]
+        good[index] = values.max() - values.min() >= LOCK_MIN_SWING_V
+
+    failing = np.nonzero(~good)[0]
+    first = int(failing[-1]) + 1 if failing.size else 0
+    if good.size - first < LOCK_CROSSINGS - 1:
+        raise MeasureError(f"the output divides for only {good.size - first} periods at the "
+                           f"end of the record, {LOCK_CROSSINGS - 1} needed")
+    return float((edges[first] - start) * fin)
+
+
+def _mean_phase(times, fin):
+    """Circular mean of the times as a phase of the input, in cycles from 0 to 1."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * fin * times)))
+    return float(angle / (2 * np.pi) % 1.0)
+
+
+def output_delay(time, inp, inn, outp, outn, fin, window):
+    """Rising input crossing to output crossing, modulo the input period.
+
+    The input is inp - inn at the pins, the output outp - outn, and both of
+    its crossings count. The divider locks in either of two phases one input
+    period apart, so only the delay modulo the input period is defined. The
+    crossings are averaged as phases over the window.
+    """
+    check_time(time)
+    start, stop = window
+    if stop <= start or start < time[0] or stop > time[-1]:
+        raise MeasureError("the delay window is outside the record")
+    inside = (time >= start) & (time <= stop)
+    vin, vout = (inp - inn)[inside], (outp - outn)[inside]
+    span = time[inside]
+    rising_in = rising_crossings(span, vin)
+    out = np.concatenate((rising_crossings(span, vout), rising_crossings(span, -vout)))
+    cycles = (stop - start) * fin
+    if rising_in.size < 0.9 * cycles:
+        raise MeasureError(f"only {rising_in.size} rising input crossings in "
+                           f"{cycles:.0f} input periods")
+    if out.size < 0.9 * cycles:
+        raise MeasureError(f"only {out.size} output crossings in {cycles:.0f} input periods")
+    lag = (_mean_phase(out, fin) - _mean_phase(rising_in, fin)) % 1.0
+    return float(lag / fin)
 
 
 # ----------------------------------------------------------------------------

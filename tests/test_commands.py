@@ -103,9 +103,18 @@ def test_garbled_data_file_fails(tmp_path, script, data, args):
 # lock_post.py
 # ----------------------------------------------------------------------------
 
+# The output's first rising crossing is at (1 - 0.3 / 2 pi) T, 1.905 input
+# periods, and every crossing lags a rising crossing of the input by 22.61 ps
+# modulo the input period.
+START_CYCLES = 2 * (1 - 0.3 / (2 * np.pi))
+DELAY_PS = 1e12 * (T / 2 - 0.3 * T / (2 * np.pi))
+
+
 def lock_record(folder, settling=None, drop=None, **options):
     time, outp, outn = division(**options)
-    columns = {"time": time, "outp": outp, "outn": outn, "isupply": 0.0243 + 0 * time}
+    vin = 0.2 * np.sin(2 * np.pi * FIN * time)
+    columns = {"time": time, "inp": 1.5 + vin / 2, "inn": 1.5 - vin / 2, "outp": outp,
+               "outn": outn, "isupply": 0.0243 + 0 * time}
     columns |= junction_nodes(time)
     if settling is not None:
         columns["xp"] = columns["xp"] - settling * (time < 10 * T)
@@ -119,8 +128,10 @@ def test_lock_command(tmp_path):
     result, figures = run("lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"phase_drift_deg", "period_error_pct", "swing_mvpp", "supply_ma",
-                            "vbc_quad_dyn_v", "vbc_lower_dyn_v"}
+                            "vbc_quad_dyn_v", "vbc_lower_dyn_v", "start_cycles", "delay_ps"}
     assert figures["phase_drift_deg"] < 0.01
+    assert figures["start_cycles"] == pytest.approx(START_CYCLES, abs=0.01)
+    assert figures["delay_ps"] == pytest.approx(DELAY_PS, abs=0.05)
     assert figures["swing_mvpp"] == pytest.approx(400, rel=0.01)
     assert figures["supply_ma"] == pytest.approx(24.3)
     assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
@@ -135,6 +146,8 @@ def test_lock_command_reports_no_division(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["phase_drift_deg"] == 360
     assert figures["period_error_pct"] == 100
+    assert "start_cycles" not in figures and "delay_ps" not in figures
+    assert "start_cycles and delay_ps not measured" in result.stdout
     assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
     assert figures["vbc_lower_dyn_v"] == pytest.approx(0.22, abs=1e-3)
 
@@ -146,7 +159,7 @@ def test_lock_command_ignores_bias_while_settling(tmp_path):
     assert figures["vbc_quad_dyn_v"] == pytest.approx(0.33, abs=1e-3)
 
 
-@pytest.mark.parametrize("column", ["qbp", "xn", "lbn", "ep"])
+@pytest.mark.parametrize("column", ["qbp", "xn", "lbn", "ep", "inp", "inn"])
 def test_lock_command_without_junction_column(tmp_path, column):
     lock_record(tmp_path, drop=column)
     result, _ = run("lock_post.py", tmp_path)
@@ -204,6 +217,8 @@ def test_pd_command(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["pd_supply_ua"] == pytest.approx(4.0)
     assert figures["phase_drift_deg"] < 0.01
+    # release at 40 output periods, first rising crossing 0.952 T later
+    assert figures["release_cycles"] == pytest.approx(START_CYCLES, abs=0.01)
     assert figures["swing_mvpp"] == pytest.approx(400, rel=0.01)
 
 

@@ -68,7 +68,7 @@ lock-copy:
 # ----------------------------------------------------------------------------
 # Margins and crossings, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: margins crossings offsets model-tb plots
+.PHONY: margins crossings offsets model-tb model-speed model-startup plots
 
 margins: $(GDS)
 	$(PYTHON) searches/margins.py $(if $(CORNER),--corner $(CORNER))
@@ -102,6 +102,16 @@ model-tb:
 	$(IVERILOG) -g2012 -Wall -I $(MODEL_DIR) -o $(MODEL_TB_DIR)/tb_rfd_div2.vvp \
 	  model/rfd_div2.sv model/tb_rfd_div2.sv
 	$(VVP) -n $(MODEL_TB_DIR)/tb_rfd_div2.vvp +grid=$(GRID)
+
+# CPU time per input edge of the model and of a toggle flip-flop, outside CI
+model-speed: SPEED_PARAMS ?= tests/cases
+model-speed:
+	$(PYTHON) model/model_speed.py --params $(SPEED_PARAMS)
+
+# START_CYCLES, RELEASE_CYCLES and DELAY_S from the transistors at every
+# corner (model/rfd_startup.txt), outside CI
+model-startup: $(GDS)
+	$(PYTHON) model/startup_table.py
 
 clean:
 	rm -rf build

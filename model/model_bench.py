@@ -117,13 +117,18 @@ def block_runs(folder):
 # Icarus sweep
 # ----------------------------------------------------------------------------
 
+# lines of tb_rfd_div2.sv that report a failure
+FAILURE_PREFIXES = ("search_failed:", "grid_failed:", "start_failed:", "unknown:",
+                    "startup:", "runt:", "pd:", "cache:")
+
+
 def parse_bench(text):
     """Figures and misses that tb_rfd_div2.sv prints."""
     figures, misses, failures = {}, [], []
     for line in text.splitlines():
         if line.startswith("miss:"):
             misses.append(line)
-        elif line.startswith("search_failed:"):
+        elif line.startswith(FAILURE_PREFIXES):
             failures.append(line)
         match = FIGURE.match(line)
         if match:
@@ -136,7 +141,11 @@ def parse_bench(text):
 
 BENCH_FIGURES = ("grid_points", "grid_misses", "pd_check", "unknown_outputs",
                  "upper_edge_hz", "lower_edge_hz", "sensitivity_40g_dbm",
-                 "sensitivity_40g5_dbm")
+                 "sensitivity_40g5_dbm", "unknown_check", "startup_check", "runt_check",
+                 "cache_check", "runts")
+
+# checks of the testbench that print 1 when they pass
+BENCH_CHECKS = ("pd_check", "unknown_check", "startup_check", "runt_check", "cache_check")
 
 
 def run_icarus(folder):
@@ -161,18 +170,25 @@ def run_icarus(folder):
     missing = [name for name in BENCH_FIGURES if name not in figures]
     if missing:
         raise ModelError(f"the Icarus sweep printed no {', '.join(missing)}")
-    if result.returncode != 0 or failures:
+    judge_bench(figures, misses, failures, result.returncode)
+    return figures
+
+
+def judge_bench(figures, misses, failures, returncode):
+    if returncode != 0 or failures:
         raise ModelError("the Icarus sweep failed: "
-                         + " | ".join(failures or [f"vvp exit {result.returncode}"]))
+                         + " | ".join(failures[:5] or [f"vvp exit {returncode}"]))
     if figures["grid_misses"] or misses:
         raise ModelError(f"the Verilog model missed {int(figures['grid_misses'])} of "
                          f"{int(figures['grid_points'])} grid points: {misses[:3]}")
     if figures["unknown_outputs"]:
         raise ModelError(f"the Verilog model drove {int(figures['unknown_outputs'])} "
                          "unknown outputs")
-    if figures["pd_check"] != 1:
-        raise ModelError("the Verilog model failed its power-down check")
-    return figures
+    if figures["runts"]:
+        raise ModelError(f"the Verilog model drove {int(figures['runts'])} runt pulses")
+    failed = [name for name in BENCH_CHECKS if figures[name] != 1]
+    if failed:
+        raise ModelError(f"the Verilog model failed {', '.join(failed)}")
 
 
 # ----------------------------------------------------------------------------
@@ -194,6 +210,11 @@ def model_at_corner(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
     data = block_runs(folder)
     model = rfdmodel.fit(data, corner)
+    estimate = model.delay_s
+    model.start_cycles, model.release_cycles, model.delay_s = rfdmodel.startup_parameters(corner)
+    model.notes.append(f"START_CYCLES, RELEASE_CYCLES and DELAY_S from "
+                       f"{rfdmodel.STARTUP_TABLE.name}, the first-harmonic delay estimate "
+                       f"is {1e12 * estimate:.3f} ps")
     rfdmodel.write_include(model, folder / "rfd_div2_params.svh", GENERATOR)
     points = rfdmodel.grid_points(model)
     rfdmodel.write_grid(points, folder / "grid.txt")
@@ -227,6 +248,9 @@ def main():
     print(f"range_ratio = {upper / lower:.4f}")
     print(f"sensitivity_40g_dbm = {figures['sensitivity_40g_dbm']:.3f}")
     print(f"sensitivity_40g5_dbm = {figures['sensitivity_40g5_dbm']:.3f}")
+    print(f"delay_ps = {1e12 * model.delay_s:.3f}")
+    print(f"start_cycles = {model.start_cycles}")
+    print(f"release_cycles = {model.release_cycles}")
 
 
 if __name__ == "__main__":

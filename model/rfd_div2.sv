@@ -26,6 +26,14 @@ module rfd_div2 (
   // crossing of the fin/2 wave (the slope of cos x + c cos 3x at pi/2 is 3c - 1).
   localparam real LOWER_EDGE_RATIO = 1.0 / 3.0;
 
+  localparam real DELAY          = DELAY_S * SECOND;
+
+  // A clock placed on absolute times is rounded to the 1 fs step, so its
+  // period alternates by one step, and such a period counts as unchanged.
+  // Beyond that, changes of 1e-9 are ignored.
+  localparam real TIME_STEP = 1.0;
+  localparam real TOLERANCE = 1e-9;
+
   // --------------------------------------------------------------------------
   // Transfer functions
   // --------------------------------------------------------------------------
@@ -122,8 +130,41 @@ module rfd_div2 (
 
   function automatic bit in_curve(input real fin, input real input_amplitude);
     real k;
+    if (!lower_edge_rule(fin))
+      return 1'b0;
     k = conversion_gain(gin_magnitude(fin) * input_amplitude);
-    return divides_rule(k, fin) && no_latch_rule(k, fin) && lower_edge_rule(fin);
+    return divides_rule(k, fin) && no_latch_rule(k, fin);
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Decision cache
+  // --------------------------------------------------------------------------
+
+  real cached_low       = 1.0;
+  real cached_high      = -1.0;
+  real cached_amplitude = 0.0;
+  bit  amplitude_moved  = 1'b1;
+  bit  cached_in_curve  = 1'b0;
+  int  decisions        = 0;
+
+  always @(amplitude)
+    amplitude_moved = 1'b1;
+
+  function void decide(input real period);
+    bit stale;
+    stale = period > cached_high || period < cached_low;
+    if (amplitude_moved) begin
+      amplitude_moved = 1'b0;
+      if ((amplitude - cached_amplitude) ** 2 > (TOLERANCE * cached_amplitude) ** 2)
+        stale = 1'b1;
+    end
+    if (stale) begin
+      cached_low       = period - TIME_STEP - TOLERANCE * period;
+      cached_high      = period + TIME_STEP + TOLERANCE * period;
+      cached_amplitude = amplitude;
+      cached_in_curve  = in_curve(SECOND / period, amplitude);
+      decisions++;
+    end
   endfunction
 
   // --------------------------------------------------------------------------
@@ -132,35 +173,145 @@ module rfd_div2 (
 
   real  last_rise      = 0.0;
   bit   have_last_rise = 1'b0;
-  real  fin            = 0.0;
+  real  input_period   = 0.0;
+  bit   clock_was_low  = 1'b0;
   logic phase          = 1'b0;
-  logic output_phase   = 1'b0;
 
-  // The output phase is a transport delay of the state, so the toggles of
-  // several input edges can be in flight at once when DELAY_S spans more than
-  // one input period.
-  // 0 to X is a posedge as well, so only a clean high counts as an edge.
-  always @(posedge clock_in) if (clock_in === 1'b1) begin
-    if (have_last_rise) begin
-      fin = SECOND / ($realtime - last_rise);
-      if (pd !== 1'b1 && in_curve(fin, amplitude)) begin
-        phase = ~phase;
-        output_phase <= #(DELAY_S * SECOND) phase;
+  // Division runs once START_CYCLES edges in a row lay inside the curve and
+  // RELEASE_CYCLES edges have passed since pd fell.
+  int curve_left   = START_CYCLES;
+  int release_left = 0;
+  bit running      = 1'b0;
+
+  // Output words carry {generation, outp, outn} through the transport delay.
+  // Raising the generation cancels every word still in flight.
+  int          generation  = 0;
+  logic [33:0] scheduled   = '0;
+  real         last_change = 0.0;
+
+  always @(scheduled)
+    if (scheduled[33:2] == generation[31:0]) begin
+      {outp, outn} = scheduled[1:0];
+      last_change  = $realtime;
+    end
+
+  task toggle();
+    phase = ~phase;
+    scheduled <= #(DELAY) {generation[31:0], phase, ~phase};
+  endtask
+
+  function void unknown_outputs();
+    generation++;
+    running      = 1'b0;
+    {outp, outn} = 2'bxx;
+    last_change  = $realtime;
+  endfunction
+
+  // With pd high the outputs stay high whatever the input does.
+  function void lose_clock();
+    have_last_rise = 1'b0;
+    curve_left     = START_CYCLES;
+    running        = 1'b0;
+    if (pd !== 1'b1)
+      unknown_outputs();
+  endfunction
+
+  function void lose_power();
+    release_left = RELEASE_CYCLES;
+    unknown_outputs();
+  endfunction
+
+  // An output that moved less than half an input period ago goes high when
+  // that half period is over, so that power-down leaves no runt.
+  task power_down();
+    real wait_for;
+    generation++;
+    running      = 1'b0;
+    release_left = RELEASE_CYCLES;
+    phase        = 1'b0;
+    wait_for     = last_change + 0.5 * input_period - $realtime;
+    if (wait_for > 0.0)
+      scheduled <= #(wait_for) {generation[31:0], 2'b11};
+    else begin
+      {outp, outn} = 2'b11;
+      last_change  = $realtime;
+    end
+  endtask
+
+  function void release_pd();
+    generation++;
+    running      = 1'b0;
+    release_left = RELEASE_CYCLES;
+  endfunction
+
+  // every edge while division is not running
+  task count_edge();
+    if (pd !== 1'b0 && pd !== 1'b1) begin
+      lose_power();
+      return;
+    end
+    if (!cached_in_curve) begin
+      curve_left = START_CYCLES;
+      running    = 1'b0;
+    end else if (curve_left > 0)
+      curve_left--;
+    if (pd === 1'b1)
+      return;
+    if (release_left > 0)
+      release_left--;
+    running = cached_in_curve && curve_left == 0 && release_left == 0;
+    if (running)
+      toggle();
+  endtask
+
+  // --------------------------------------------------------------------------
+  // Ports
+  // --------------------------------------------------------------------------
+
+  real now;
+
+  always @(clock_in)
+    if (clock_in === 1'b1) begin
+      if (clock_was_low) begin
+        clock_was_low = 1'b0;
+        now           = $realtime;
+        if (have_last_rise) begin
+          input_period = now - last_rise;
+          if (amplitude_moved || input_period > cached_high || input_period < cached_low)
+            decide(input_period);
+          if (running && cached_in_curve && pd === 1'b0)
+            toggle();
+          else
+            count_edge();
+        end else
+          have_last_rise = 1'b1;
+        last_rise = now;
       end
+    end else if (clock_in === 1'b0)
+      clock_was_low = 1'b1;
+    else begin
+      clock_was_low = 1'b0;
+      lose_clock();
     end
-    last_rise      = $realtime;
-    have_last_rise = 1'b1;
-  end
 
-  // Anything but a clean high on pd counts as low, to keep X off the outputs.
-  always_comb begin
-    if (pd === 1'b1) begin
-      outp = 1'b1;
-      outn = 1'b1;
-    end else begin
-      outp = output_phase;
-      outn = ~output_phase;
-    end
+  always @(pd)
+    if (pd === 1'b1)
+      power_down();
+    else if (pd === 1'b0)
+      release_pd();
+    else
+      lose_power();
+
+  // Ports left at X or Z from time zero change no value, so they are read
+  // once after the first time step.
+  initial begin
+    #1;
+    if (clock_in !== 1'b0 && clock_in !== 1'b1)
+      lose_clock();
+    if (pd === 1'b1)
+      power_down();
+    else if (pd !== 1'b0)
+      lose_power();
   end
 
 endmodule

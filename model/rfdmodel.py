@@ -22,6 +22,8 @@ CONVERSION_STEPS = 128
 # Fits
 FIT_BAND_HZ      = (4e9, 200e9)
 FIT_MAX_ERROR    = 0.02
+LATCH_BAND_SHARE = 0.5
+LATCH_FIT_SHARE  = 0.1
 FIT_ORDERS       = range(2, 13)
 FIT_ITERATIONS   = 30
 GIN_BAND_HZ      = (20e9, 150e9)
@@ -128,17 +130,22 @@ def _starting_poles(freq, order):
     return np.array(poles)
 
 
-def vector_fit(freq, response, order, iterations=FIT_ITERATIONS):
+def vector_fit(freq, response, order, iterations=FIT_ITERATIONS, weights=None):
     """Rational fit by pole relocation (vector fitting), strictly proper.
 
     Frequencies in Hz. Each pass solves for the residues of the response and
     of a weight function on the same poles, and moves the poles to the zeros
     of the weight; unstable poles are mirrored into the left half-plane.
+    weights scales each point's error in every least-squares solution.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
     if freq.size < 2 * order + 2:
         raise ModelError(f"{freq.size} points are too few for order {order}")
+    weights = np.ones(freq.size) if weights is None else np.asarray(weights, dtype=float)
+    if weights.shape != freq.shape or np.any(weights <= 0):
+        raise ModelError("fit weights must be positive, one a point")
+    column_weights = weights[:, None]
 
     # work in units of the highest frequency, for conditioning
     scale = float(freq[-1])
@@ -148,8 +155,9 @@ def vector_fit(freq, response, order, iterations=FIT_ITERATIONS):
     for _ in range(iterations):
         basis = _pair_basis(s, poles)
         system = np.hstack([basis, np.ones((freq.size, 1)), -basis * response[:, None]])
+        system = system * column_weights
         rows = np.vstack([system.real, system.imag])
-        target = np.concatenate([response.real, response.imag])
+        target = np.concatenate([(weights * response).real, (weights * response).imag])
         solution = np.linalg.lstsq(rows, target, rcond=None)[0]
         sigma = solution[order + 1:]
 
@@ -174,31 +182,56 @@ def vector_fit(freq, response, order, iterations=FIT_ITERATIONS):
         if poles.size != order:
             raise ModelError("pole relocation lost a pole")
 
-    basis = _pair_basis(s, poles)
+    basis = _pair_basis(s, poles) * column_weights
     rows = np.vstack([basis.real, basis.imag])
-    target = np.concatenate([response.real, response.imag])
-    weights = np.linalg.lstsq(rows, target, rcond=None)[0]
-    residues = np.array(_residues(poles, weights))
+    target = np.concatenate([(weights * response).real, (weights * response).imag])
+    solution = np.linalg.lstsq(rows, target, rcond=None)[0]
+    residues = np.array(_residues(poles, solution))
     return Rational(tuple(poles * scale), tuple(residues * scale))
 
 
-def fit_response(freq, response, max_error=FIT_MAX_ERROR, orders=FIT_ORDERS):
-    """Lowest-order stable fit whose largest error is within max_error."""
+def fit_response(freq, response, max_error=FIT_MAX_ERROR, orders=FIT_ORDERS,
+                 band=None, band_error=None):
+    """Lowest-order stable fit whose largest error is within max_error.
+
+    With band (a mask of the points) and band_error, the fit weights the
+    band by max_error / band_error and also needs the largest error of the
+    real part there to be within band_error. Returns (fit, error, band
+    error), the last None without a band.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    weights = None
+    if band is not None:
+        band = np.asarray(band, dtype=bool)
+        if band.shape != freq.shape or not band.any():
+            raise ModelError("the weighted band holds no fitted point")
+        if not band_error or band_error <= 0:
+            raise ModelError("the weighted band needs a positive error bound")
+        weights = np.where(band, max(max_error / band_error, 1.0), 1.0)
+
     best = None
     for order in orders:
         try:
-            fit = vector_fit(freq, response, order)
+            fit = vector_fit(freq, response, order, weights=weights)
         except (ModelError, np.linalg.LinAlgError):
             continue
-        error = float(np.max(np.abs(fit(freq) - response)))
-        if best is None or error < best[1]:
-            best = (fit, error)
-        if error <= max_error:
-            return fit, error
+        misfit = fit(freq) - response
+        error = float(np.max(np.abs(misfit)))
+        in_band = None if band is None else float(np.max(np.abs(misfit.real[band])))
+        score = error / max_error if band is None else max(error / max_error,
+                                                           in_band / band_error)
+        if best is None or score < best[0]:
+            best = (score, fit, error, in_band)
+        if score <= 1.0:
+            return fit, error, in_band
     if best is None:
         raise ModelError("no rational fit converged")
-    raise ModelError(f"no fit of order {orders[-1]} or less reaches an error of "
-                     f"{max_error} (best {best[1]:.4f} at order {best[0].order})")
+    _, fit, error, in_band = best
+    reached = f"best {error:.4f}" + ("" if band is None else f", {in_band:.4f} in the band")
+    target = f"{max_error}" + ("" if band is None else f" and {band_error:.4f} in the band")
+    raise ModelError(f"no fit of order {orders[-1]} or less reaches an error of {target} "
+                     f"({reached} at order {fit.order})")
 
 
 # ----------------------------------------------------------------------------
@@ -276,8 +309,10 @@ class Model:
     gains:       np.ndarray
     loop:        Rational
     output:      Rational
-    delay_s:     float = 0.0
-    notes:       list = field(default_factory=list)
+    delay_s:        float = 0.0
+    start_cycles:   int = 1
+    release_cycles: int = 1
+    notes:          list = field(default_factory=list)
 
     # input
     def input_gain(self, fin):
@@ -409,6 +444,28 @@ def output_delay(loop, output, input_phase, fin):
     return float((rising_out - rising_in) % (1.0 / fin))
 
 
+def latch_threshold(gains):
+    """Smallest Re{Hn} at which the latch rule can fail: 1 / (2 K^2) at the
+    largest K, that of a quad switched hard by the largest gain, 2 g / pi."""
+    largest = 2.0 * float(np.max(np.abs(gains))) / math.pi
+    return 1.0 / (LATCH_FACTOR * largest ** 2)
+
+
+def latch_band(freq, loop, threshold):
+    """Points where the latch rule decides the upper edge.
+
+    Re{Hn} first falls below zero, then comes back as a small positive lobe
+    near the upper edge, where 2 K^2 Re{Hn} crosses 1. The band is the
+    points from the first negative one on whose Re{Hn} is at least half the
+    threshold.
+    """
+    negative = np.nonzero(np.asarray(loop).real < 0)[0]
+    if not negative.size:
+        return np.zeros(len(freq), dtype=bool)
+    later = np.arange(len(freq)) >= negative[0]
+    return later & (np.asarray(loop).real >= LATCH_BAND_SHARE * threshold)
+
+
 def fit(data, corner):
     freq = data.freq
     band = (freq >= FIT_BAND_HZ[0]) & (freq <= FIT_BAND_HZ[1])
@@ -431,8 +488,23 @@ def fit(data, corner):
     if abs(switched - gains[-1]) > 0.05 * gains[-1]:
         notes.append(f"switched-quad gain {switched:.3f} differs from g at the "
                      f"largest offset {gains[-1]:.3f}")
-    loop, loop_error = fit_response(freq[band], data.loop[band] / loop_reference)
-    output, output_error = fit_response(freq[band], data.output[band] / output_reference)
+    # Hn weighted where the latch rule decides, so that the upper edge does not
+    # rest on an error of the size of the fit tolerance
+    loop_data = data.loop[band] / loop_reference
+    threshold = latch_threshold(gains)
+    latch = latch_band(freq[band], loop_data, threshold)
+    if latch.any():
+        loop, loop_error, latch_error = fit_response(freq[band], loop_data, band=latch,
+                                                     band_error=LATCH_FIT_SHARE * threshold)
+        latch_freq = freq[band][latch]
+        notes.append(f"Hn weighted on {latch.sum()} points from {latch_freq[0] / 1e9:.1f} to "
+                     f"{latch_freq[-1] / 1e9:.1f} GHz, largest error of its real part "
+                     f"{latch_error:.4f} against the latch threshold {threshold:.4f}")
+    else:
+        loop, loop_error, _ = fit_response(freq[band], loop_data)
+        notes.append("Re{Hn} has no positive lobe above a negative region in the fitted band, "
+                     "so no point is weighted")
+    output, output_error, _ = fit_response(freq[band], data.output[band] / output_reference)
     notes.append(f"Hn fitted with {loop.order} poles, largest error {loop_error:.4f}")
     notes.append(f"output path fitted with {output.order} poles, largest error "
                  f"{output_error:.4f}")
@@ -445,6 +517,65 @@ def fit(data, corner):
     return Model(corner=corner, gin_dc=gin_dc, gin_pole_hz=gin_pole,
                  source_gain=source_gain, offsets=np.array(data.offsets),
                  gains=gains, loop=loop, output=output, delay_s=delay, notes=notes)
+
+
+# ----------------------------------------------------------------------------
+# Start-up table
+# ----------------------------------------------------------------------------
+
+STARTUP_TABLE   = Path(__file__).resolve().parent / "rfd_startup.txt"
+STARTUP_COLUMNS = ("corner", "start_cycles", "release_cycles",
+                   "delay_38g_ps", "delay_40g_ps", "delay_40g5_ps")
+
+
+def read_startup(path=STARTUP_TABLE):
+    """Rows of the start-up table as {corner: {column: value}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"missing {path}")
+    header, rows = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if header is None:
+            if tuple(fields) != STARTUP_COLUMNS:
+                raise ModelError(f"{path.name} line {number} is not the column line "
+                                 f"{' '.join(STARTUP_COLUMNS)}")
+            header = fields
+            continue
+        if len(fields) != len(header):
+            raise ModelError(f"{path.name} line {number} has {len(fields)} fields, "
+                             f"{len(header)} expected")
+        try:
+            values = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise ModelError(f"{path.name} line {number} is not numeric") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise ModelError(f"{path.name} line {number} holds a negative or infinite value")
+        if fields[0] in rows:
+            raise ModelError(f"{path.name} lists corner {fields[0]} twice")
+        rows[fields[0]] = dict(zip(header[1:], values))
+    if not rows:
+        raise ModelError(f"{path.name} holds no corner")
+    return rows
+
+
+def startup_parameters(corner, path=STARTUP_TABLE):
+    """START_CYCLES, RELEASE_CYCLES and DELAY_S at corner.
+
+    The cycles are the transistors' rounded up, so that the model never
+    divides before the transistors do. DELAY_S is the transistors' delay at
+    40 GHz.
+    """
+    rows = read_startup(path)
+    if corner not in rows:
+        raise ModelError(f"{Path(path).name} has no row for corner {corner}")
+    row = rows[corner]
+    start, release = math.ceil(row["start_cycles"]), math.ceil(row["release_cycles"])
+    if start < 1 or release < 1:
+        raise ModelError(f"{Path(path).name}: corner {corner} starts in less than one cycle")
+    return start, release, 1e-12 * row["delay_40g_ps"]
 
 
 # ----------------------------------------------------------------------------
@@ -471,6 +602,8 @@ def write_include(model, path, generator):
         f"localparam real   GIN_POLE_HZ   = {model.gin_pole_hz:.9e};",
         f"localparam real   SOURCE_GAIN   = {model.source_gain:.9e};",
         f"localparam real   DELAY_S       = {model.delay_s:.9e};",
+        f"localparam int    START_CYCLES  = {model.start_cycles};",
+        f"localparam int    RELEASE_CYCLES = {model.release_cycles};",
         f"localparam int    G_POINTS      = {len(model.offsets)};",
         f"real              G_OFFSET_V [G_POINTS] = {_array(model.offsets)};",
         f"real              G_GAIN     [G_POINTS] = {_array(model.gains)};",

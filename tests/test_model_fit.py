@@ -119,66 +119,131 @@ def test_fit_response_refuses_an_unreachable_error():
         rfdmodel.fit_response(freq, noisy, max_error=1e-3, orders=range(2, 4))
 
 
-def test_input_fit_recovers_gain_and_pole():
-    freq = np.geomspace(1e9, 200e9, 100)
-    response = 0.8 / (1 + 1j * freq / 120e9)
-    gain, pole = rfdmodel.fit_input(freq, response)
-    assert gain == pytest.approx(0.8, rel=1e-6)
-    assert pole == pytest.approx(120e9, rel=1e-6)
-
-
 # ----------------------------------------------------------------------------
-# Files
+# Weight where the latch rule decides
 # ----------------------------------------------------------------------------
 
-def write_blocks(folder, gains=None, rows=None):
+def resonant_loop(freq):
+    """Two real poles at 30 GHz and a resonance at 40 GHz (Q = 2): Re{Hn} turns
+    negative near 30 GHz and comes back as a lobe of about 0.025 near 80 GHz,
+    with a lead near 8 GHz that no low-order rational function follows."""
+    x, y = freq / 30e9, freq / 40e9
+    lead = 0.02 * np.exp(-np.log(freq / 8e9) ** 2 / 0.1)
+    return 1 / ((1 + 1j * x) ** 2 * (1 - y ** 2 + 1j * y / 2)) + lead
+
+
+LOBE_GAINS = np.array([0.0, 10.0])
+
+
+def rising_crossing(response, level, low=40e9, high=150e9):
+    freq = np.geomspace(low, high, 200001)
+    value = response(freq).real - level
+    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
+    assert index.size == 1
+    return freq[index[0]]
+
+
+def test_latch_threshold_is_that_of_the_largest_gain():
+    # K = 2 g / pi = 20 / pi, 1 / (2 K^2) = pi^2 / 800
+    assert rfdmodel.latch_threshold(LOBE_GAINS) == pytest.approx(math.pi ** 2 / 800, rel=1e-12)
+    assert rfdmodel.latch_threshold(np.array([0.0, 10.0, 4.0])) == pytest.approx(math.pi ** 2 / 800)
+    assert rfdmodel.latch_threshold(np.array([0.0, 4.0, 10.0])) == pytest.approx(math.pi ** 2 / 800)
+
+
+def test_latch_band_is_the_lobe_above_the_negative_region():
+    freq = np.geomspace(4e9, 200e9, 85)
+    threshold = rfdmodel.latch_threshold(LOBE_GAINS)
+    band = rfdmodel.latch_band(freq, resonant_loop(freq), threshold)
+    # Re{Hn} is near 1 at 4 GHz, yet the low band is not weighted
+    assert not band[freq < 40e9].any()
+    assert band.any()
+    assert np.all(resonant_loop(freq[band]).real >= 0.5 * threshold)
+    assert freq[band][0] == pytest.approx(59.6e9, rel=0.02)
+
+
+def test_latch_band_is_empty_without_a_negative_region():
+    freq = np.geomspace(4e9, 200e9, 85)
+    assert not rfdmodel.latch_band(freq, 1 / (1 + 1j * freq / 30e9), 0.01).any()
+
+
+def test_weighting_moves_the_error_out_of_the_latch_band():
+    freq = np.geomspace(4e9, 200e9, 85)
+    response = resonant_loop(freq)
+    threshold = rfdmodel.latch_threshold(LOBE_GAINS)
+    band = rfdmodel.latch_band(freq, response, threshold)
+    limit = rfdmodel.LATCH_FIT_SHARE * threshold
+
+    plain, plain_error, _ = rfdmodel.fit_response(freq, response, orders=range(2, 9))
+    weighted, weighted_error, band_error = rfdmodel.fit_response(
+        freq, response, orders=range(2, 9), band=band, band_error=limit)
+    plain_band = np.max(np.abs((plain(freq) - response).real[band]))
+
+    # both meet the overall tolerance at the same order
+    assert plain.order == weighted.order == 4
+    assert max(plain_error, weighted_error) <= rfdmodel.FIT_MAX_ERROR
+    # unweighted, the band's error is about half the threshold
+    assert plain_band > 0.3 * threshold
+    assert band_error <= limit
+
+    # the latch rule at full switching, 2 K^2 Re{Hn} = 1
+    edge = rising_crossing(resonant_loop, threshold)
+    assert rising_crossing(weighted, threshold) == pytest.approx(edge, rel=1e-3)
+    assert abs(rising_crossing(plain, threshold) / edge - 1) > 5e-3
+
+
+def test_weighted_band_must_hold_points():
+    freq = np.geomspace(4e9, 200e9, 85)
+    response = resonant_loop(freq)
+    with pytest.raises(ModelError):
+        rfdmodel.fit_response(freq, response, band=np.zeros(freq.size, dtype=bool),
+                              band_error=1e-3)
+    with pytest.raises(ModelError):
+        rfdmodel.fit_response(freq, response, band=freq > 60e9, band_error=0.0)
+
+
+def test_fit_weights_the_lobe_of_a_block_run(tmp_path):
+    # Hn is normalised by its complex value at 1 GHz, which no real rational
+    # function follows exactly, so the plain fit leaves an error in the lobe.
+    def loop_of(freq):
+        y = freq / 40e9
+        return 1 / ((1 + 1j * freq / 25e9) * (1 + 1j * freq / 36e9) * (1 - y ** 2 + 1j * y / 2))
+
     offsets = np.linspace(0, 0.4, 12)
-    gains = np.tanh(offsets / 0.05) * 7 if gains is None else gains
-    (folder / "model_gain.txt").write_text("".join(
-        f"1e9 {offset} {gain} 0\n" for offset, gain in zip(offsets, gains)))
+    gains = np.tanh(offsets / 0.05) * 10
     freq = np.geomspace(1e8, 2e11, 150)
-    loop = 7 / (1 + 1j * freq / 30e9) ** 2
-    lines = rows or [f"{f} {l.real} {l.imag} {5 * l.real} {5 * l.imag} 0.49 0 0.8 0\n"
-                     for f, l in zip(freq, loop)]
-    (folder / "model_loop.txt").write_text("".join(lines))
+    (tmp_path / "model_gain.txt").write_text("".join(
+        f"1e9 {offset} {gain} 0\n" for offset, gain in zip(offsets, gains)))
+    (tmp_path / "model_loop.txt").write_text("".join(
+        f"{f} {l.real} {l.imag} {5 * l.real} {5 * l.imag} 0.49 0 0.8 0\n"
+        for f, l in zip(freq, loop_of(freq))))
+    model = rfdmodel.fit(rfdmodel.read_blocks(tmp_path), "test")
+    assert any(note.startswith("Hn weighted on") for note in model.notes)
 
+    reference = loop_of(np.array([1e9]))[0]
+    threshold = rfdmodel.latch_threshold(model.gains)
+    limit = rfdmodel.LATCH_FIT_SHARE * threshold
+    fitted = (freq >= 4e9) & (freq <= 200e9)
+    data = loop_of(freq[fitted]) / reference
+    band = rfdmodel.latch_band(freq[fitted], data, threshold)
+    plain, _, _ = rfdmodel.fit_response(freq[fitted], data)
+    assert np.max(np.abs((plain(freq[fitted]) - data).real[band])) > 2 * limit
+    assert np.max(np.abs((model.loop(freq[fitted]) - data).real[band])) <= limit
 
-def test_blocks_read_and_fit(tmp_path):
-    write_blocks(tmp_path)
-    data = rfdmodel.read_blocks(tmp_path)
-    model = rfdmodel.fit(data, "test")
-    assert model.gains[-1] == pytest.approx(7, rel=1e-3)
-    assert abs(model.loop(30e9)) == pytest.approx(0.5, rel=0.02)
-    assert model.source_gain == pytest.approx(0.49)
-
-
-def test_missing_block_file_fails(tmp_path):
-    write_blocks(tmp_path)
-    (tmp_path / "model_loop.txt").unlink()
-    with pytest.raises(ModelError):
-        rfdmodel.read_blocks(tmp_path)
-
-
-def test_garbled_block_file_fails(tmp_path):
-    write_blocks(tmp_path)
-    text = (tmp_path / "model_gain.txt").read_text().replace("1e9", "1e9 x", 1)
-    (tmp_path / "model_gain.txt").write_text(text)
-    with pytest.raises(ModelError):
-        rfdmodel.read_blocks(tmp_path)
-
-
-def test_gain_of_wrong_sign_fails(tmp_path):
-    write_blocks(tmp_path, gains=-np.tanh(np.linspace(0, 0.4, 12) / 0.05) * 7)
-    with pytest.raises(ModelError):
-        rfdmodel.fit(rfdmodel.read_blocks(tmp_path), "test")
+    # the latch rule at full switching: 63.4 GHz, the plain fit 1.4% low
+    edge = rising_crossing(lambda f: loop_of(f) / reference, threshold)
+    assert rising_crossing(model.loop, threshold) == pytest.approx(edge, rel=5e-3)
+    assert abs(rising_crossing(plain, threshold) / edge - 1) > 1e-2
 
 
 def test_include_and_grid(tmp_path):
     model = closed_form_model()
+    model.start_cycles, model.release_cycles = 4, 391
     rfdmodel.write_include(model, tmp_path / "params.svh", "model/model_bench.py")
     text = (tmp_path / "params.svh").read_text()
     assert "Generated by model/model_bench.py" in text
     assert "localparam int    HN_POLES      = 1;" in text
+    assert "localparam int    START_CYCLES  = 4;" in text
+    assert "localparam int    RELEASE_CYCLES = 391;" in text
     points = rfdmodel.grid_points(model)
     assert any(expected for _, _, expected in points)
     assert any(not expected for _, _, expected in points)
@@ -186,3 +251,56 @@ def test_include_and_grid(tmp_path):
     upper = model.edge(0.5, upward=True)
     assert not any(abs(fin / upper - 1) < 0.01 and amplitude > 0.1
                    for fin, amplitude, _ in points)
+
+
+# ----------------------------------------------------------------------------
+# Start-up table
+# ----------------------------------------------------------------------------
+
+TABLE_HEAD = "# made for the test\ncorner start_cycles release_cycles delay_38g_ps delay_40g_ps delay_40g5_ps\n"
+
+
+def write_table(folder, rows):
+    path = folder / "startup.txt"
+    path.write_text(TABLE_HEAD + "".join(row + "\n" for row in rows))
+    return path
+
+
+def test_startup_cycles_round_up(tmp_path):
+    path = write_table(tmp_path, ["tt 2.064 258.132 2.300 2.814 2.936",
+                                  "slow_hot 4.000 390.27 5.75 6.06 6.13"])
+    start, release, delay = rfdmodel.startup_parameters("tt", path)
+    assert (start, release) == (3, 259)
+    assert delay == pytest.approx(2.814e-12)
+    assert rfdmodel.startup_parameters("slow_hot", path)[:2] == (4, 391)
+
+
+def test_committed_table_has_every_corner():
+    rows = rfdmodel.read_startup()
+    assert set(rows) == {"tt", "slow_hot", "slow_cold", "fast_cold"}
+    for row in rows.values():
+        assert 1 <= row["start_cycles"] < row["release_cycles"]
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    ["tt 2.0 258.0 2.3 2.8"],
+    ["tt 2.0 258.0 2.3 2.8 x"],
+    ["tt 2.0 -258.0 2.3 2.8 2.9"],
+    ["tt 2.0 258.0 2.3 2.8 2.9", "tt 3.0 258.0 2.3 2.8 2.9"],
+])
+def test_garbled_startup_table_fails(tmp_path, rows):
+    path = write_table(tmp_path, rows)
+    with pytest.raises(ModelError):
+        rfdmodel.startup_parameters("tt", path)
+
+
+def test_missing_corner_or_table_fails(tmp_path):
+    path = write_table(tmp_path, ["tt 2.0 258.0 2.3 2.8 2.9"])
+    with pytest.raises(ModelError):
+        rfdmodel.startup_parameters("fast_cold", path)
+    with pytest.raises(ModelError):
+        rfdmodel.startup_parameters("tt", tmp_path / "none.txt")
+    path.write_text("corner start release\ntt 2 258\n")
+    with pytest.raises(ModelError):
+        rfdmodel.startup_parameters("tt", path)

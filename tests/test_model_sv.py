@@ -5,12 +5,17 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import model_bench
+from model.rfdmodel import ModelError
+
 CASES = ROOT / "tests" / "cases"
 PARAMS = CASES / "rfd_div2_params.svh"
 GRID = CASES / "rfd_div2_grid.txt"
@@ -146,6 +151,10 @@ def test_sample_grid_passes(sample_run):
     assert figures["grid_misses"] == 0
     assert figures["pd_check"] == 1
     assert figures["unknown_outputs"] == 0
+    for check in ("unknown_check", "startup_check", "runt_check", "cache_check"):
+        assert figures[check] == 1, check
+    assert figures["runts"] == 0
+    assert figures["decisions_per_burst"] <= 2
 
 
 def test_no_compiler_warnings(sample_run):
@@ -180,3 +189,79 @@ def test_planted_expectation_is_caught(tmp_path):
     misses = [line for line in result.stdout.splitlines() if line.startswith("miss:")]
     assert len(misses) == 1
     assert "expected 0" in misses[0]
+
+
+# ----------------------------------------------------------------------------
+# Planted model faults
+# ----------------------------------------------------------------------------
+
+MODEL = ROOT / "model" / "rfd_div2.sv"
+BENCH = ROOT / "model" / "tb_rfd_div2.sv"
+
+
+def cut(text, start, old, new):
+    """text with the first old after start replaced by new."""
+    where = text.index(old, text.index(start))
+    return text[:where] + new + text[where + len(old):]
+
+
+FAULTS = {
+    # pd at X or Z counted as low
+    "pd_unknown_as_low": (
+        lambda text: cut(text, "always @(pd)", "      lose_power();", "      release_pd();"),
+        "unknown_check"),
+    # an edge from X divides
+    "edge_from_unknown": (
+        lambda text: cut(text, "always @(clock_in)", "      clock_was_low = 1'b0;\n      lose_clock();",
+                         "      clock_was_low = 1'b1;"),
+        "unknown_check"),
+    # pd leaves the toggles in flight
+    "pd_keeps_pending_edges": (
+        lambda text: cut(text, "task power_down", "    generation++;\n", ""),
+        "runt_check"),
+    # pd drives the outputs high at once
+    "pd_without_guard": (
+        lambda text: cut(text, "task power_down", "if (wait_for > 0.0)", "if (0)"),
+        "runt_check"),
+    # release waits for no input cycles
+    "release_at_once": (
+        lambda text: cut(text, "task count_edge", "release_left == 0", "1'b1"),
+        "startup_check"),
+    # division from the first edge in the curve
+    "start_at_once": (
+        lambda text: cut(text, "task count_edge", "curve_left == 0", "1'b1"),
+        "startup_check"),
+    # a decision on every edge
+    "no_cache": (
+        lambda text: cut(cut(text, "always @(clock_in)", "if (amplitude_moved || input_period",
+                             "if (1 || input_period"),
+                         "function void decide", "stale = period > cached_high", "stale = 1 || period > cached_high"),
+        "cache_check"),
+}
+
+
+def run_model(model_text, folder):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not installed"
+    model = folder / "rfd_div2.sv"
+    model.write_text(model_text)
+    binary = folder / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(CASES), "-o", str(binary), str(model),
+                    str(BENCH)], check=True, capture_output=True, text=True, timeout=120)
+    return subprocess.run(["vvp", "-n", str(binary), f"+grid={GRID}"], capture_output=True,
+                          text=True, timeout=300)
+
+
+@pytest.mark.parametrize("name", sorted(FAULTS))
+def test_planted_model_fault_is_caught(tmp_path, name):
+    plant, check = FAULTS[name]
+    original = MODEL.read_text()
+    planted = plant(original)
+    assert planted != original
+    result = run_model(planted, tmp_path)
+    assert result.returncode != 0
+    figures, _, failures = model_bench.parse_bench(result.stdout)
+    assert figures[check] == 0, result.stdout[-2000:]
+    assert failures
+    with pytest.raises(ModelError):
+        model_bench.judge_bench(figures, [], failures, result.returncode)

@@ -15,7 +15,9 @@ uses the kit, whose HBT corner library it reads through `PDK_ROOT`.
 | tian_toy_loop.txt | tian_toy.sp (its loop.txt) | header and eight rows from 15.8 to 79.4 GHz |
 
 The model files are not simulator output. `rfd_div2_params.svh` is a sample
-of the model fit's include at tt, in the format that the fit writes. The two
+of the model fit's include at tt, in the format that the fit writes, with
+START_CYCLES and RELEASE_CYCLES of the typical corner's start-up table
+rounded up. It also serves `make model-speed`. The two
 grids were written for the Icarus testbench, each point of
 `rfd_div2_grid.txt` chosen at least 5% clear of the threshold that decides
 it, and `test_model_sv.py` checks that margin and every expectation against

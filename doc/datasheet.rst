@@ -202,15 +202,12 @@ it. The picture is made by ``make layout-png``.
 10. Real-number model
 =====================
 
-``model/rfd_div2.sv`` is the divider's model for chip simulation. Its input
-is the sign of the input as logic edges and the input amplitude A, the
-differential peak voltage at inp/inn, as a real. It toggles its outputs
-DELAY_S after every rising input edge while (fin, A) lies inside the curve,
-holds them outside it, and holds both high with pd high. At each corner the
-model testbench fits its parameters from AC runs of the blocks and writes
-them into ``build/``. With a = |G_in(fin)| A at the quad and
+``model/rfd_div2.sv`` is the divider's model for chip simulation, written
+for Icarus Verilog (``iverilog -g2012``). Its input is the sign of
+v(inp) - v(inn) as logic edges and the input amplitude A, the differential
+peak voltage at inp/inn, as a real. With a = |G_in(fin)| A at the quad and
 K(a) = (1/pi) times the integral of g(a cos t) cos t over 0 to pi, the point
-divides when all of these hold:
+(fin, A) lies inside the curve when all of these hold:
 
 - K(a) |Hn(fin/2)| >= 1 (the fin/2 mode grows);
 - 2 K(a)^2 Re{Hn(fin)} < 1 (an offset on the lower pair does not latch);
@@ -218,7 +215,88 @@ divides when all of these hold:
   half period).
 
 The second and third rules are the project's own (design notes 5.2 and 5.3).
+fin is taken from the time between rising input edges. The rules are
+evaluated again only when that period moves by more than 1 fs plus 1e-9 of
+itself, or A by more than 1e-9 of itself, so a steady input costs one
+evaluation.
 
-Its upper edge at 0 dBm, typical, lies 0.2% from the transistors' and its
-lower edge 1.3% (edge testbench). The delay is a first-harmonic estimate at
-40 GHz and has not been compared with the transistors.
+While the point lies inside the curve the model toggles outp and outn
+DELAY_S after every rising input edge. Division starts on the
+START_CYCLES-th rising edge inside the curve after the input comes on, and
+not before the RELEASE_CYCLES-th rising edge after pd falls. The first edge
+after a pause in the input takes the pause as its period. An edge outside the
+curve stops the division, the outputs hold their levels, and the count of
+START_CYCLES begins again.
+
+The ports are listed below.
+
+=========  =========  =====  ====  ==========================================
+Port       Direction  Type   Unit  Function
+=========  =========  =====  ====  ==========================================
+clock_in   input      logic        sign of v(inp) - v(inn)
+amplitude  input      real   V     differential peak of v(inp) - v(inn)
+pd         input      logic        power-down, high turns the divider off
+outp       output     logic        fin/2, positive
+outn       output     logic        fin/2, negative
+=========  =========  =====  ====  ==========================================
+
+The parameters come from the include ``rfd_div2_params.svh``, which the
+model testbench writes for one corner into its run folder. The corner is
+chosen at compile time by the folder given to ``iverilog -I``. The
+parameters are listed below.
+
+==============================  =====  ==========================================
+Parameter                       Unit   Meaning and source
+==============================  =====  ==========================================
+CORNER                                 corner of the fit
+GIN_DC, GIN_POLE_HZ             1, Hz  G_in, pins to quad bases, one pole fitted
+                                       from 20 to 150 GHz (block AC deck)
+G_OFFSET_V, G_GAIN              V, 1   g(v), gain of the opened outer loop at
+                                       1 GHz against a static quad offset v
+                                       (block AC deck)
+HN_POLE_*, HN_RES_*, HN_DIRECT  Hz, 1  Hn, the loop with the quad switched,
+                                       normalised at 1 GHz, fitted from 4 to
+                                       200 GHz (block AC deck)
+OUT_POLE_*, OUT_RES_*,          Hz, 1  Hout, the same drive to the outputs
+OUT_DIRECT                             (block AC deck)
+SOURCE_GAIN                     1      \|v(inp) - v(inn)\| per volt of
+                                       open-circuit peak of a 100 ohm source
+                                       at 40 GHz (block AC deck)
+DELAY_S                         s      rising input crossing to output
+                                       crossing at 40 GHz, -10 dBm, modulo the
+                                       input period (transistors)
+START_CYCLES                    cycle  input cycles from input on to division
+                                       (transistors)
+RELEASE_CYCLES                  cycle  input cycles from pd release to
+                                       division (transistors)
+==============================  =====  ==========================================
+
+The model does not use SOURCE_GAIN. Its testbench uses it to turn dBm into A.
+DELAY_S, START_CYCLES and RELEASE_CYCLES come from ``model/rfd_startup.txt``,
+which ``make model-startup`` writes from the lock and power-down testbenches
+at each corner (design notes 5.6 and 5.7). The cycles there are rounded up,
+so at 40 GHz the model never divides before the transistors. DELAY_S
+replaces a first-harmonic estimate of the fit, which was about 7 ps longer
+than the transistors' delay.
+
+Before the first division outp is low and outn high. With pd
+high both outputs are high, and they stay high after pd falls until division
+starts, when outn goes low first. When pd rises every output edge still in
+flight is dropped, and both outputs go high at once, or half an input period
+after the last output edge if that edge is more recent. No output pulse is
+shorter than half an input period.
+
+X or Z on pd drives X on both outputs. They stay X until pd is high, or
+until division starts RELEASE_CYCLES rising edges after pd falls to 0. X or
+Z on clock_in with pd low drives X on both outputs. An edge from X or Z does
+not count, and division starts again START_CYCLES clean rising edges later.
+With pd high both outputs are high whatever clock_in does. A port still at X
+or Z 1 fs after time zero counts as unknown.
+
+At 0 dBm, typical, the model divides from 20.8 to 75.6 GHz (``signoff sim
+signoff/divider.toml model`` at commit 812302c) against 20.3 to 75.8 GHz for
+the transistors (edge testbench of the CI run at commit a759a60, extracted
+core). At the other corners its upper edge at 0 dBm is 4.5% (slow_hot), 8.1%
+(slow_cold) and 11.8% (fast_cold) above the transistors' (edge testbench on
+the tree of commit 812302c). These edges and the delay at 38 and 40.5 GHz
+against the transistors are in design notes 5.

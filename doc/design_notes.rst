@@ -801,7 +801,15 @@ to 8% of the transistors' edge at typical.
   The model flips a phase variable at the edge and passes that through the
   delay.
 - The Icarus sweep took 73 s for 1117 grid points; the grid is now 31 fins
-  by 21 amplitudes.
+  by 21 amplitudes. With one decision per change of frequency or amplitude
+  (5.9) the whole testbench takes 1.7 s at tt.
+- Icarus 13 refuses a nonblocking assignment inside a function, so the
+  model's steps that schedule output words are tasks. ``inside`` and
+  ``before`` are keywords of the language and cannot name variables.
+- Times and periods are kept as reals. Whole femtoseconds in 64-bit
+  integers, with ``$time``, made the model slower (2.5 s against 1.15 s
+  for 200k edges), and so did a decision step called as a function on
+  every edge.
 
 5.5 Operating point of the block AC deck at fast_cold
 ----------------------------------------------------
@@ -849,6 +857,176 @@ fault's copy, needed no retry; the fault's copy gives -9.02 dBm of model
 sensitivity at slow_hot, 40.5 GHz, and is caught (same command on the
 patched copy, this commit's deck). The whole CI run at commit a759a60
 judged both planted faults, and caught both.
+
+5.6 Start-up and release
+------------------------
+
+The model starts dividing a number of input cycles after the input comes on
+and after pd falls, and both counts come from the transistors. The output is
+taken to divide from the first rising crossing of outp - outn from which on
+every output period is within 5% of 2/fin and swings at least 100 mVpp, the
+swing below which the lock figures call a record still. Counted from the
+start of the source at time zero in the lock testbench and from the end of
+the pd edge at 2.05 ns in the power-down testbench, the cycles are listed
+below (``make model-startup`` at commit 6a68e72, extracted core, -10 dBm;
+the lock testbench at the corner's supply, the power-down testbench at
+3.6 V).
+
+=========  ========  ========  ==========  ============  ==========  ==============
+Corner     Start,    Start,    Start,      START_CYCLES  Release,    RELEASE_CYCLES
+           38 GHz    40 GHz    40.5 GHz                  40 GHz
+=========  ========  ========  ==========  ============  ==========  ==============
+tt         2.04      2.06      2.07        3             258.1       259
+slow_hot   2.20      4.25      4.26        5             390.3       391
+slow_cold  2.09      2.12      2.13        3             275.2       276
+fast_cold  4.00      1.94      1.95        4             216.0       217
+=========  ========  ========  ==========  ============  ==========  ==============
+
+The lock testbench's 20 uA start-up imbalance leaves ld 2 mV apart, so the
+divider swings fully within its first or second output period. Where the
+first period swings less than 100 mVpp (slow_hot at 40 GHz, 84 mVpp) the
+count moves on by one output period, two input cycles. The model takes the
+worst of the three frequencies and rounds up, so its first output edge comes
+at most about one input period plus DELAY_S after the transistors'.
+
+After release the divider waits for the bias line. As 2.3 records, it starts
+from the simulator's rounding before the testbench's kick, here after 5.4 to
+9.8 ns, while the bias line settles within 1% after 12.6 to 16.0 ns. The
+swing then keeps growing with the bias, from 140 to 180 mVpp at the start
+to its full value. The release is a time rather than a count of cycles, so at
+38 GHz the model releases 5% later than the transistors and at 40.5 GHz 1%
+earlier. A real divider starts from its own noise, which is larger than the
+simulator's rounding, so these counts are long rather than short.
+
+5.7 Delay
+---------
+
+The delay is measured in the lock testbench from a rising crossing of
+v(inp) - v(inn) to a crossing of outp - outn in either direction, averaged
+over the lock window. The divider locks in either of two output phases one
+input period apart, so only the delay modulo the input period is defined,
+and that is what the model's DELAY_S stands for. The fit's first-harmonic
+estimate, which takes the lower pair and the level shift to add no phase,
+was about 7 ps longer than the transistors' at every corner, 0.28 of an
+input period. DELAY_S is therefore the transistors' delay at 40 GHz. The
+figures are listed below (transistors from ``make model-startup`` at commit
+6a68e72, extracted core, -10 dBm; the estimate from ``signoff sim
+signoff/divider.toml model --corner tt,slow_hot,slow_cold,fast_cold -j 1``
+at commit 812302c).
+
+=========  ========  ========  ==========  ===============  =================
+Corner     38 GHz    40 GHz    40.5 GHz    DELAY_S          First-harmonic
+                                                            estimate
+=========  ========  ========  ==========  ===============  =================
+tt         2.30 ps   2.81 ps   2.94 ps     2.81 ps          9.80 ps
+slow_hot   5.75 ps   6.06 ps   6.13 ps     6.06 ps          13.08 ps
+slow_cold  3.83 ps   4.05 ps   4.05 ps     4.05 ps          11.35 ps
+fast_cold  26.02 ps  0.28 ps   0.40 ps     0.28 ps          7.04 ps
+=========  ========  ========  ==========  ===============  =================
+
+At fast_cold and 38 GHz 26.02 ps is -0.30 ps modulo the 26.32 ps period. Over
+38 to 40.5 GHz the transistors' delay therefore stays within 0.6 ps of
+DELAY_S at every corner, which is 8 deg of the input period at 38 GHz.
+
+5.8 Upper edge: the fit where the latch rule decides
+----------------------------------------------------
+
+The latch rule compares Re{Hn(fin)} with 1/(2K^2), and K is never larger
+than 2g/pi for the largest g(v), so the rule can only fail where Re{Hn}
+comes back above about 0.013 to 0.037 after its negative region. The fit
+accepted an error of 0.02 on the whole of Hn, the size of that threshold.
+Unweighted, the error of Re{Hn} in that lobe was 7 to 34% of the threshold,
+and the upper edge rested on it.
+
+The fit now weights the points of the lobe whose Re{Hn} is at least half
+the threshold by 0.02 over a tenth of the threshold, and keeps the lowest
+order that holds both 0.02 on the whole and a tenth of the threshold on
+Re{Hn} in the lobe. The figures are listed below (the block AC runs of
+``signoff sim signoff/divider.toml model`` at commit 812302c, extracted core,
+0 dBm, upper edges of the fit).
+
+=========  ===========  =================  ================  =============  ==============
+Corner     Threshold    Unweighted error   Weighted error    Upper edge,    Upper edge,
+                        in the lobe        in the lobe       unweighted     weighted
+=========  ===========  =================  ================  =============  ==============
+tt         0.0218       0.0035 (16%)       0.0009 (4%)       74.55 GHz      75.66 GHz
+slow_hot   0.0372       0.0028 (7%)        0.0017 (4%)       74.16 GHz      74.42 GHz
+slow_cold  0.0211       0.0032 (15%)       0.0013 (6%)       69.06 GHz      71.27 GHz
+fast_cold  0.0132       0.0044 (34%)       0.0007 (5%)       92.20 GHz      93.44 GHz
+=========  ===========  =================  ================  =============  ==============
+
+At slow_hot the division rule sets the edge, and weighting moves it 0.4%.
+At typical the transistors' upper edge is 75.8 GHz (edge testbench), so the
+model's error fell from 1.6% to 0.2%. The lower edges did not move, and the
+sensitivities at 40 and 40.5 GHz moved by at most 0.06 dB. The Verilog
+model gives the same upper edges as the fit within 0.1%.
+
+Away from typical the weighting does not bring the model closer to the
+transistors. The edge testbench was run at the other three corners (``signoff
+sim signoff/divider.toml edge --corner C -j 1 --at pin=0`` on the tree of
+commit 812302c, extracted core; typical from the CI run at commit a759a60),
+and its edges at 0 dBm are listed below against the Verilog model's.
+
+=========  ===========  =============  ===========  ===========  ==============
+Corner     Transistors  Model, upper   Upper edge   Transistors  Model, lower
+           upper edge   (unweighted)   error        lower edge   edge, error
+=========  ===========  =============  ===========  ===========  ==============
+tt         75.8 GHz     75.6 GHz       -0.2%        20.3 GHz     20.8 GHz, 2.6%
+                        (74.6 GHz)
+slow_hot   71.3 GHz     74.5 GHz       4.5%         16.0 GHz     17.2 GHz, 7.8%
+                        (74.2 GHz)
+slow_cold  65.9 GHz     71.2 GHz       8.1%         17.4 GHz     17.6 GHz, 0.9%
+                        (69.1 GHz)
+fast_cold  83.6 GHz     93.5 GHz       11.8%        25.6 GHz     25.7 GHz, 0.4%
+                        (92.2 GHz)
+=========  ===========  =============  ===========  ===========  ==============
+
+The weighted fit follows Hn within a tenth of the latch threshold, so the
+remaining error at slow_cold and fast_cold belongs to the latch rule itself,
+not to the fit, and there the unweighted fit's error had happened to offset
+part of it (4.8% and 10.3%). The project's agreement rows judge the edges at
+typical only, where both are within 8%. At slow_cold the upper edge is 0.1%
+outside 8% and at fast_cold 3.8%, and the lower edge at slow_hot is 7.8%.
+
+5.9 Unknown inputs, power-down and cost
+---------------------------------------
+
+The design review (finding H7) found that the first model divided with pd
+at X or Z and on edges from X, and that a 10 ps pd pulse left a 3 ps low
+pulse on outp, because toggles already in flight landed after pd fell, while
+outn fell at the release instant. It evaluated the three rules on every
+edge, which cost 1.2 ms of CPU an input edge (``make model-speed``'s
+testbench on the first model, 20 000 edges). The model now works as
+follows.
+
+- The decision is cached with the input period and the amplitude, and is
+  made again only when the period moves by more than 1 fs plus 1e-9 of
+  itself or the amplitude by more than 1e-9 of itself. A clock placed on
+  absolute times and rounded to 1 fs alternates between two periods 1 fs
+  apart, which the 1 fs keeps from counting as a change. A burst costs two
+  decisions, one for the pause before it and one for its own frequency.
+- Every output word carries a generation number through the transport
+  delay. pd, an unknown pd and an unknown clock raise the generation, so
+  words in flight are dropped.
+- pd drives the outputs high at once, or half an input period after the last
+  output edge when that edge is closer. A pd pulse shorter than that wait is
+  not seen at the outputs at all.
+- Division needs RELEASE_CYCLES rising edges after pd falls, so the release
+  waits for an input edge.
+
+The model testbench checks each of these. It sets pd to X and to Z while
+dividing and requires both outputs unknown at once and at every input edge
+until division starts again, drives the clock to X and to Z and back through
+an edge from X, and requires unknown outputs until START_CYCLES clean edges
+have passed. It applies pd pulses of 10 ps and of three input periods at
+eight phases of the input period, requires both outputs high half an input
+period after pd rises and unchanged while pd stays high, and fails on any
+output pulse shorter than half an input period in the whole run. It checks
+that division starts exactly on edge START_CYCLES of a burst and on the
+RELEASE_CYCLES-th edge after a release in mid-period, and that a run of 2000
+edges at 38 GHz costs at most two decisions. Seven planted faults in a copy
+of the model (tests/test_model_sv.py) are each caught by the check meant
+for them.
 
 6. The resistive-load peer
 ==========================

@@ -432,8 +432,8 @@ keep the schematic results they were closed with.
 The landed design was read and run once more, with mismatch draws of seeds
 that the project had not used, and the plan for the whole drawn macro was
 read. The table gives each finding, the run or test that covers it and its
-result. Findings H5 to H8, H10 and H11 belong to the drawn macro and to the
-model for chip simulation, which are not built yet, and say so.
+result. Findings H5, H6 and H11 belong to the drawn macro, which is not built
+yet, and say so.
 
 .. list-table::
    :header-rows: 1
@@ -527,16 +527,29 @@ model for chip simulation, which are not built yet, and say so.
      - The model hides X and Z, costs 1 ms an input edge and releases pd
        with a runt.
      - high
-     - Belongs to the model for chip simulation, not built yet.
-     - model testbench cases, not built.
-     - Not built.
+     - X or Z on pd or the input drives X on both outputs; the rules are
+       worked out once per change of period or amplitude; pd drops edges in
+       flight, release waits for an input edge, and no output pulse is
+       shorter than half an input period (datasheet section 10).
+     - Model testbench cases for X, Z, runts, start-up and the decision
+       count, with seven planted model faults (``tests/test_model_sv.py``);
+       ``make model-speed``.
+     - Done at every corner (``signoff sim signoff/divider.toml model`` at
+       commit 812302c). 3.72 us of CPU an input edge against 0.77 us for a
+       toggle flip-flop in the same run (``make model-speed``, 812302c).
    * - H8
      - The model's upper edge rests on a figure of the size of its fit
        tolerance.
      - medium
-     - Belongs to the model work, not built yet.
-     - edge rows at every corner, not built.
-     - Not built.
+     - The fit of Hn weighted where the latch rule decides the upper edge
+       (design notes 5), and project edge rows at slow_hot, slow_cold and
+       fast_cold beside the typical rows.
+     - model_agreement, model_lower_edge, model_upper_edge_corners and
+       model_lower_edge_corners rows (edge testbench).
+     - Partly met. tt 0.2% (upper); away from typical the upper edge is
+       4.5% (slow_hot), 8.1% (slow_cold) and 11.8% (fast_cold) high, and
+       the lower edge 7.8% at slow_hot (edge testbench on commit 812302c).
+       The two misses stand in signoff/pending.
    * - H9
      - Records that overstate.
      - medium
@@ -553,9 +566,15 @@ model for chip simulation, which are not built yet, and say so.
    * - H10
      - The noise-floor method must see switching and the solver.
      - medium
-     - Belongs to the noise testbench, not built yet.
-     - the noise row, not built.
-     - Not built.
+     - Seeded sources at every npn13G2 base and kit resistor, sized from
+       the operating point and .noise; a zero-amplitude reference on the
+       same grid; a second zero-amplitude grid for the solver's floor; 208
+       crossings (datasheet section 11).
+     - noise_floor row (noise testbench), ``tests/test_noise.py``.
+     - Not met at the slow corners: -143.9 dBc/Hz at slow_hot and -148.2 at
+       slow_cold against -150; tt -151.0, fast_cold -152.8; solver floor
+       -182.7 dBc/Hz or lower (``signoff sim`` at commit b6f7e62). In
+       signoff/pending.
    * - H11
      - Drawn leaves make every transient slower.
      - medium

@@ -1368,3 +1368,22 @@ and -13 dBm fell from 354 to 320 and 227 mVpp, and with 1 fF more on lb the
 larger one stopped dividing there. A fixed capacitor does not shrink at
 125 C as the base's diffusion capacitance does, so it takes the pole down
 where gain is shortest. Neither was kept.
+
+8. Added phase noise at the slow corners
+========================================
+
+The noise testbench (datasheet section 11, ``signoff sim
+signoff/divider.toml noise`` at commit b6f7e62, extracted core) puts the
+added floor at -151.0 dBc/Hz at tt and -152.8 dBc/Hz at fast_cold, but at
+-143.9 dBc/Hz at slow_hot (71.5 fs) and -148.2 dBc/Hz at slow_cold
+(43.8 fs), against the project's -150 dBc/Hz. The solver's own floor lies
+at -182.7 dBc/Hz or lower at every corner, so the figures are the circuit's.
+
+At slow_hot 3 dB more input (-7 dBm) improved the floor only to
+-145.2 dBc/Hz, so the jitter there does not come from a slow input edge
+near the sensitivity limit but from the core's own noise against its
+output slope when hot, where the division gain and the swing are at their
+least (notes 7.5). A cure would raise the slope at the output crossings at
+slow_hot: more core or output-buffer current, within the 5.8 mA left under
+the supply-current limit, or less resistance in the noisy paths. None has
+been tried yet, and the row stands in signoff/pending.

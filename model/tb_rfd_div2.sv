@@ -18,6 +18,7 @@ module tb_rfd_div2;
   localparam real FIN_LOW_HZ       = 5e9;
   localparam real FIN_HIGH_HZ      = 300e9;
   localparam real FIN_RESOLUTION   = 1e-3;
+  localparam int  SCAN_POINTS      = 200;
   localparam real PIN_LOW_DBM      = -60.0;
   localparam real PIN_HIGH_DBM     = 10.0;
   localparam real PIN_RESOLUTION   = 0.05;
@@ -562,6 +563,24 @@ module tb_rfd_div2;
     if (divided) begin
       $display("search_failed: %s, still divides at %e Hz, 0 dBm", name, still_hz);
       return;
+    end
+    // A scan first, as the fit's own search does, so that a band with a gap
+    // ends at the gap and not at a dividing island beyond it.
+    begin
+      real limit_hz_scan, fin;
+      bit  scanning;
+      limit_hz_scan = still_hz;
+      scanning      = 1'b1;
+      for (int step = 1; step < SCAN_POINTS && scanning; step++) begin
+        fin = SEARCH_FIN_HZ * (limit_hz_scan / SEARCH_FIN_HZ) ** (real'(step) / (SCAN_POINTS - 1));
+        point_divides(fin, point_amplitude, divided);
+        if (divided)
+          dividing_hz = fin;
+        else begin
+          still_hz = fin;
+          scanning = 1'b0;
+        end
+      end
     end
     while (ratio_apart(dividing_hz, still_hz) > 1.0 + FIN_RESOLUTION) begin
       middle = $sqrt(dividing_hz * still_hz);

@@ -1019,6 +1019,19 @@ not to the fit, and there the unweighted fit's error had happened to offset
 part of it (4.8% and 10.3%). The project's agreement rows judge the edges at
 typical only, where both are within 8%. At slow_cold the upper edge is 0.1%
 outside 8% and at fast_cold 3.8%, and the lower edge at slow_hot is 7.8%.
+The project's rows model_upper_edge_corners and model_lower_edge_corners
+now judge the three other corners, and the two upper-edge misses stand in
+signoff/pending.
+
+The whole CI run at commit 4f6a2b1 (35 minutes) stopped the feedback-resistor
+fault's copy at fast_cold on the model testbench's own agreement check: the
+Verilog testbench put the upper edge at 142.4 GHz and the fit at 113.8 GHz.
+With the weighted fit the faulted loop latches from 114 to 131 GHz and
+divides again from 131 to 142 GHz. The fit's search scans outward from
+40 GHz and ends at the gap, while the testbench bisected between 40 and
+300 GHz and landed on the island. The testbench now scans the same 200
+points first, and on that run's fitted folder it gives 113.82 GHz
+(``make model-tb CORNER=fast_cold MODEL_DIR=...``).
 
 5.9 Unknown inputs, power-down and cost
 ---------------------------------------

@@ -45,7 +45,7 @@ unit of `rfd_bias`.
 
 The tables below give the worst figure of each row over the corners, samples
 and conditions it names, and follow section 4 of the datasheet
-(`doc/datasheet.rst`). They come from the whole `.ci/run` at commit a759a60
+(`doc/datasheet.rst`). They come from the whole `.ci/run` at commit e62dfab
 on a clean clone with an empty HOME, which runs `signoff run` on both
 configurations and leaves the full tables in `build/signoff/*/spec/table.md`.
 Every transistor figure is on the extracted core: the drawn rfd_core is
@@ -56,13 +56,15 @@ schematic. The peer is schematic, and the model rows are the model's. The
 corners are tt (3.3 V, 27 C), slow_hot (ss, 3.0 V, 125 C), slow_cold (ss,
 3.0 V, -40 C) and fast_cold (ff, 3.6 V, -40 C).
 
-That run took 28 minutes on 8 cores. `signoff/core.toml` ends in SIGNOFF
+That run took 35 minutes on 8 cores. `signoff/core.toml` ends in SIGNOFF
 PASS: zero DRC errors, an LVS match, the extraction, division on the
 extracted core at 38, 39.25 and 40.5 GHz and -10 dBm at every corner, and
 the planted layout fault caught. `signoff/divider.toml` ends in SIGNOFF
 OPEN, so the divider is not signed off. Every specification row and every
-project row is met except the two mismatch rows of design notes 7, and both
-planted faults are caught. The two rows stand in `signoff/pending` with the
+project row is met except the two mismatch rows of design notes 7, the
+noise floor at the slow corners (design notes 8) and the model's upper edge
+at slow_cold and fast_cold (design notes 5.8), and both planted faults are
+caught. Those rows stand in `signoff/pending` with the
 core's four current paths still over the limit and the lower pair's forward
 bias at one crossing (section 2.2).
 
@@ -79,9 +81,9 @@ bias at one crossing (section 2.2).
 | Phase margin of the active-load loop | at least 45 deg | 74.8 deg | fast_cold |
 | Largest npn13G2 Vce, dividing at 3.6 V, 125 C | at most 1.5 V | 1.20 V | slow_hot, -10 dBm |
 | Supply current, 3.3 V, typical | at most 28 mA | 22.2 mA | tt |
-| Model's upper edge at 0 dBm against the transistors' | within 8% | 1.63% | tt |
+| Model's upper edge at 0 dBm against the transistors' | within 8% | 0.11% | tt |
 | Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | 5.25 dB | slow_hot |
-| Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.58 | tt |
+| Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.64 | tt |
 
 The project adds rows of its own for levels, power-down, the kick, the stress
 runs, forward base-collector bias while dividing, and margins of 3 dB in
@@ -110,7 +112,9 @@ input power and 10% in frequency, from the same run.
 | Model's lower edge at 0 dBm against the transistors' | within 8% | 2.63% | tt |
 | Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -13.9 dBm | slow_hot |
 | Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.48 dB | slow_hot |
-| Added phase-noise floor at fin/2, 40 GHz, -10 dBm (noise testbench at commit b6f7e62, not yet in a whole CI run) | at most -150 dBc/Hz | -143.9 dBc/Hz, pending | slow_hot |
+| Added phase-noise floor at fin/2, 40 GHz, -10 dBm | at most -150 dBc/Hz | -143.9 dBc/Hz, pending | slow_hot |
+| Model's upper edge at 0 dBm against the transistors', other corners | within 8% | 11.7%, pending (slow_cold 8.2%) | fast_cold |
+| Model's lower edge at 0 dBm against the transistors', other corners | within 8% | 7.76% | slow_hot |
 
 ### 2.1 The drawn core
 

@@ -548,8 +548,8 @@ module tb_rfd_div2;
   // The dividing end sits at SEARCH_FIN_HZ and the still end at the range limit.
   task automatic search_fin(input string name, input real limit_hz, output real edge_hz,
                             output bit found);
-    real dividing_hz, still_hz, middle, point_amplitude;
-    bit  divided;
+    real dividing_hz, still_hz, middle, point_amplitude, fin;
+    bit  divided, scanning;
     dividing_hz     = SEARCH_FIN_HZ;
     still_hz        = limit_hz;
     point_amplitude = source_amplitude(0.0);
@@ -566,20 +566,15 @@ module tb_rfd_div2;
     end
     // A scan first, as the fit's own search does, so that a band with a gap
     // ends at the gap and not at a dividing island beyond it.
-    begin
-      real limit_hz_scan, fin;
-      bit  scanning;
-      limit_hz_scan = still_hz;
-      scanning      = 1'b1;
-      for (int step = 1; step < SCAN_POINTS && scanning; step++) begin
-        fin = SEARCH_FIN_HZ * (limit_hz_scan / SEARCH_FIN_HZ) ** (real'(step) / (SCAN_POINTS - 1));
-        point_divides(fin, point_amplitude, divided);
-        if (divided)
-          dividing_hz = fin;
-        else begin
-          still_hz = fin;
-          scanning = 1'b0;
-        end
+    scanning = 1'b1;
+    for (int step = 1; step < SCAN_POINTS && scanning; step++) begin
+      fin = SEARCH_FIN_HZ * (limit_hz / SEARCH_FIN_HZ) ** (real'(step) / (SCAN_POINTS - 1));
+      point_divides(fin, point_amplitude, divided);
+      if (divided)
+        dividing_hz = fin;
+      else begin
+        still_hz = fin;
+        scanning = 1'b0;
       end
     end
     while (ratio_apart(dividing_hz, still_hz) > 1.0 + FIN_RESOLUTION) begin

@@ -30,10 +30,11 @@ rsrcn  srcn  inn 50
 * drops the copies of the cells that a configuration lists
 .include cells/rfd_bias.spice
 .include cells/rfd_inbuf.spice
+.include cells/rfd_servo.spice
 .include cells/rfd_shift.spice
 .include cells/rfd_outbuf.spice
 xdut   vcc  0 inp inn outp outn iref pd          rfd_div2
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 
 * start-up imbalance

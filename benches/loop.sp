@@ -27,7 +27,7 @@ itn    0   xn  dc 0 ac 0
 * real loads on ld
 xshift vcc  0 ldp ldn lbxp lbxn vbnh             rfd_shift
 xout   vcc  0 ldp ldn outp outn vbnh             rfd_outbuf
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 
 * ----------------------------------------------------------------------------
 * Outer loop opened
@@ -38,10 +38,12 @@ vlevp  levp 0 dc 2.5
 vlevn  levn 0 dc 2.5
 xlev   vcc  0 levp levn lbp lbn vbnh             rfd_shift
 
-* quad bases from the input buffer, input terminated, with a static offset
+* quad bases from the input buffer and its servo, input terminated, with a
+* static offset
 rsrcp  0 inp 50
 rsrcn  0 inn 50
-xin    vcc  0 inp inn qbop qbon vbnh             rfd_inbuf
+xin    vcc  0 inp inn qbop qbon ibp ibn vbnh     rfd_inbuf
+xservo vcc  0 qbop qbon ibp ibn vbnh             rfd_servo
 voffp  qbp  qbop dc 0
 voffn  qbn  qbon dc 0
 

@@ -59,7 +59,7 @@ rsrcp  srcp  inp 50
 rsrcn  srcn  inn 50
 
 xdut   vcc  0 inp inn outp outn iref pd          {top}{suffix}
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 iimb   xdut.ldn xdut.ldp {imbalance}
 """

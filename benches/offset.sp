@@ -23,6 +23,6 @@ rsrcn  0 inn 50
 * Divider and next stage
 * ----------------------------------------------------------------------------
 xdut   vcc  0 inp inn outp outn iref pd          rfd_div2
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 .end

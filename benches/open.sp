@@ -20,7 +20,7 @@ xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 xcore  vcc 0 qbp qbn lbp lbn xp xn xp xn ldp ldn vbnh  rfd_core
 xshift vcc  0 ldp ldn lbxp lbxn vbnh             rfd_shift
 xout   vcc  0 ldp ldn outp outn vbnh             rfd_outbuf
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 
 * ----------------------------------------------------------------------------
 * Outer loop opened at the level shift
@@ -36,7 +36,8 @@ xlev   vcc  0 levp levn lbp lbn vbnh             rfd_shift
 * one collector, as the input does at the top of its swing
 rsrcp  0 inp 50
 rsrcn  0 inn 50
-xin    vcc  0 inp inn qbop qbon vbnh             rfd_inbuf
+xin    vcc  0 inp inn qbop qbon ibp ibn vbnh     rfd_inbuf
+xservo vcc  0 qbop qbon ibp ibn vbnh             rfd_servo
 voffp  qbp  qbop dc 0.2
 voffn  qbn  qbon dc -0.2
 

@@ -608,6 +608,32 @@ def margins(freq, gain):
     return found
 
 
+def low_frequency_gain(table, case):
+    """|T| of one loop case at the lowest frequency of the sweep."""
+    letters = [table.complex(f"{case}_{letter}") for letter in "abcd"]
+    return float(abs(tian_loop_gain(*letters)[0]))
+
+
+def corner_frequency(freq, response):
+    """First frequency at which |response| falls 3 dB below its value at the
+    lowest frequency, interpolated in log |H| against log f."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        level = np.log(np.abs(response))
+    if not np.all(np.isfinite(level)):
+        raise MeasureError("response has a zero or non-finite point")
+    level = level - level[0] + 0.5 * math.log(2.0)
+    below = np.nonzero(level < 0)[0]
+    if below.size == 0:
+        raise MeasureError("response never falls 3 dB inside the sweep")
+    index = below[0]
+    share = level[index - 1] / (level[index - 1] - level[index])
+    log_freq = np.log(freq)
+    return math.exp(log_freq[index - 1] + share * (log_freq[index] - log_freq[index - 1]))
+
+
 def loop_figures(table):
     freq = table.real("frequency")
     if freq.size < 3:

@@ -27,7 +27,7 @@ rsrcn  srcn  inn 50
 * ----------------------------------------------------------------------------
 .include cells/rfd_div2.spice
 xdut   vcc  0 inp inn outp outn iref pd          rfd_div2
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 
 * start-up imbalance

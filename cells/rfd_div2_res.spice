@@ -4,7 +4,8 @@
 
 .subckt rfd_div2_res vcc gnd inp inn outp outn iref pd
 xbias  vcc gnd iref pd vbnh                                rfd_bias
-xin    vcc gnd inp inn qbp qbn vbnh                        rfd_inbuf
+xin    vcc gnd inp inn qbp qbn bp bn vbnh                  rfd_inbuf
+xservo vcc gnd qbp qbn bp bn vbnh                          rfd_servo
 * fbp/fbn join xp/xn here, as in rfd_div2
 xcore  vcc gnd qbp qbn lbp lbn xp xn xp xn ldp ldn vbnh    rfd_rcore
 xshift vcc gnd ldp ldn lbp lbn vbnh                        rfd_shift

@@ -2,7 +2,7 @@
 * rfd_inbuf.spice  AC-coupled emitter-follower input buffer
 * ----------------------------------------------------------------------------
 
-.subckt rfd_inbuf vcc gnd inp inn qbp qbn vbnh
+.subckt rfd_inbuf vcc gnd inp inn qbp qbn bp bn vbnh
 
 * termination
 * 100 ohm differential, w=4u keeps the end resistance below 20% of the total
@@ -17,18 +17,24 @@ xcbotp  inp  gnd       cparasitic  c=18f
 xcbotn  inn  gnd       cparasitic  c=18f
 
 * base bias
-* 1.5 kohm carries only the base current and drops at most 25 mV (slow, hot)
+* 1.5 kohm carries the base current, at most 25 mV (slow, hot), and the
+* offset servo's steering current, which bp and bn bring out
 xrbp    vcc  bp   gnd  rppd        w=1u   l=5.53u
 xrbn    vcc  bn   gnd  rppd        w=1u   l=5.53u
 
 * followers
-* 3 devices share 2.8 mA, just below peak fT at 0.9 mA each
+* 4 devices share 2.8 mA at 0.7 mA each. The fourth lowers Vbe by
+* VT ln(4/3), which gives back the common mode that the servo pulls off the
+* bases, and cuts the offset that the servo must span from 5.8 to 4.3 mV
+* sigma with the input off at the slow, hot corner.
 xqp1    vcc  bp   qbp  gnd  npn13G2  Nx=1
 xqp2    vcc  bp   qbp  gnd  npn13G2  Nx=1
 xqp3    vcc  bp   qbp  gnd  npn13G2  Nx=1
+xqp4    vcc  bp   qbp  gnd  npn13G2  Nx=1
 xqn1    vcc  bn   qbn  gnd  npn13G2  Nx=1
 xqn2    vcc  bn   qbn  gnd  npn13G2  Nx=1
 xqn3    vcc  bn   qbn  gnd  npn13G2  Nx=1
+xqn4    vcc  bn   qbn  gnd  npn13G2  Nx=1
 
 * sink isolation
 * The sink drain adds 57 fF, as much as the quad bases. 277 ohm hides it from

@@ -21,7 +21,7 @@ vsrcn  srcn  0 dc 0 ac -0.5
 rsrcp  srcp  inp 50
 rsrcn  srcn  inn 50
 xdut   vcc  0 inp inn outp outn iref pd          rfd_div2
-xnext  vccl 0 outp outn nqbp nqbn nvbnh          rfd_inbuf
+xnext  vccl 0 outp outn nqbp nqbn nbp nbn nvbnh  rfd_inbuf
 xnbias vccl 0 irefl 0 nvbnh                      rfd_bias
 
 * ----------------------------------------------------------------------------
@@ -40,7 +40,7 @@ xlnbias lvccl 0 lirefl 0 lnvbnh                   rfd_bias
 xcore  lvcc 0 qbp qbn lbp lbn xp xn xp xn ldp ldn lvbnh  rfd_core
 xshift lvcc  0 ldp ldn lbxp lbxn lvbnh           rfd_shift
 xout   lvcc  0 ldp ldn loutp loutn lvbnh         rfd_outbuf
-xlnext lvccl 0 loutp loutn lnqbp lnqbn lnvbnh    rfd_inbuf
+xlnext lvccl 0 loutp loutn lnqbp lnqbn lnbp lnbn lnvbnh  rfd_inbuf
 
 vlevp  levp 0 dc 2.5 ac 0.5
 vlevn  levn 0 dc 2.5 ac -0.5
@@ -49,7 +49,8 @@ xlev   lvcc  0 levp levn lbp lbn lvbnh           rfd_shift
 * quad bases from a terminated input buffer, with a static offset
 rlinp  0 linp 50
 rlinn  0 linn 50
-xlin   lvcc  0 linp linn qbop qbon lvbnh         rfd_inbuf
+xlin   lvcc  0 linp linn qbop qbon libp libn lvbnh  rfd_inbuf
+xlsvo  lvcc  0 qbop qbon libp libn lvbnh         rfd_servo
 voffp  qbp  qbop dc 0
 voffn  qbn  qbon dc 0
 

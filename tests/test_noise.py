@@ -297,11 +297,11 @@ def test_transform_instruments_flat_and_schematic_cells():
 
 def test_transform_on_project_schematics():
     text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in
-                     ("rfd_bias", "rfd_inbuf", "rfd_mixer", "rfd_load", "rfd_core",
-                      "rfd_shift", "rfd_outbuf", "rfd_div2"))
+                     ("rfd_bias", "rfd_inbuf", "rfd_servo", "rfd_mixer", "rfd_load",
+                      "rfd_core", "rfd_shift", "rfd_outbuf", "rfd_div2"))
     _, sources = noisenet.instrument(text, "rfd_div2", "xdut")
-    assert sum(source.kind == "npn" for source in sources) == 34
-    assert sum(source.kind == "res" for source in sources) == 22
+    assert sum(source.kind == "npn" for source in sources) == 36
+    assert sum(source.kind == "res" for source in sources) == 26
     assert "xdut.xcore.xmix.xqa1" in {source.path for source in sources}
 
 

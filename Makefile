@@ -76,9 +76,12 @@ margins: $(GDS)
 crossings: $(GDS)
 	$(PYTHON) searches/crossings.py $(if $(CORNER),--corner $(CORNER))
 
-# static offsets and each device group's share, 100 samples a slow corner
+# static offsets and each device group's share, 100 samples a slow corner,
+# then their spread over the samples
 offsets: $(GDS)
 	$(SIGNOFF) sim benches/offset.toml offset --corner slow_hot,slow_cold -j $(JOBS) --out build/offsets
+	$(PYTHON) searches/spread.py build/offsets/spec/values.csv qb_offset qb_servo_offset \
+	  qb_follower_share ld_offset lb_offset
 
 # datasheet curves; the transistor points come from make margins
 plots: $(GDS) layout-png

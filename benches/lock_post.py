@@ -35,8 +35,11 @@ def main():
         table.real("time"), table.real("outp"), table.real("outn"), fin,
         isupply=table.real("isupply"))
 
-    # junction bias is reported whether or not the window divides
+    # junction bias and the quad's DC drive are reported whether or not the
+    # window divides
     junction, junction_notes = meas.junction_figures(table, start, stop)
+    junction["qb_dc_mv"] = meas.dc_difference_mv(table.real("time"), table.real("qbp"),
+                                                 table.real("qbn"), start, stop)
     startup, startup_notes = startup_figures(table, fin, (start, stop))
     meas.report(figures | junction | startup, notes + junction_notes + startup_notes)
 

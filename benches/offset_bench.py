@@ -17,11 +17,11 @@ TOP_CELLS = [ROOT / "cells" / "rfd_div2.spice"]
 TIMEOUT_S = 300
 
 # HBT groups of the divider, by the net on their base or by their block
-GROUPS = ("quad", "lower", "load", "shift")
+GROUPS = ("follower", "quad", "lower", "load", "shift")
 BASE_GROUP = {"xdut.qbp": "quad", "xdut.qbn": "quad",
               "xdut.lbp": "lower", "xdut.lbn": "lower",
               "xdut.xp": "load", "xdut.xn": "load"}
-NODES = ("ldp", "ldn", "lbp", "lbn", "xp", "xn")
+NODES = ("ldp", "ldn", "lbp", "lbn", "xp", "xn", "qbp", "qbn")
 
 _LISTING = re.compile(r"^\s*\d+\s*:\s*(q\S*)\s+(\S+)\s+(\S+)\s+(\S+)", re.IGNORECASE)
 _PRINTED = re.compile(r"^\s*v\(xdut\.(\w+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -41,6 +41,8 @@ def hbt_groups(listing):
         name, base = match.group(1).lower(), match.group(3).lower()
         if name.startswith("q.xdut.xshift."):
             groups["shift"].append(name)
+        elif name.startswith("q.xdut.xin."):
+            groups["follower"].append(name)
         elif base in BASE_GROUP and name.startswith("q.xdut.xcore."):
             groups[BASE_GROUP[base]].append(name)
     empty = [name for name, devices in groups.items() if not devices]
@@ -66,11 +68,11 @@ def node_voltages(log):
 
 
 def offsets(values):
-    """Differential offsets in mV: ld, lb, x, and the level shift's own (ld - lb)."""
+    """Differential offsets in mV: ld, lb, x, qb, and the level shift's own (ld - lb)."""
     ld = values["ldp"] - values["ldn"]
     lb = values["lbp"] - values["lbn"]
     return {"ld": 1e3 * ld, "lb": 1e3 * lb, "x": 1e3 * (values["xp"] - values["xn"]),
-            "shift": 1e3 * (ld - lb)}
+            "qb": 1e3 * (values["qbp"] - values["qbn"]), "shift": 1e3 * (ld - lb)}
 
 
 def shares(whole, without):
@@ -122,12 +124,14 @@ def main():
     rest = offsets(node_voltages(operating_point(folder, "offset_rest", every)))
 
     figures = {"ld_offset_mv": whole["ld"], "lb_offset_mv": whole["lb"],
-               "x_offset_mv": whole["x"], "shift_offset_mv": whole["shift"]}
+               "x_offset_mv": whole["x"], "qb_offset_mv": whole["qb"],
+               "shift_offset_mv": whole["shift"]}
     for group, share in shares(whole, without).items():
-        figures[f"ld_{group}_mv"] = share["ld"]
-        figures[f"lb_{group}_mv"] = share["lb"]
-    figures["ld_rest_mv"] = rest["ld"]
-    figures["lb_rest_mv"] = rest["lb"]
+        for node in ("ld", "lb", "qb"):
+            figures[f"{node}_{group}_mv"] = share[node]
+    # with every HBT nominal, what is left on qb is the servo's own offset
+    for node in ("ld", "lb", "qb"):
+        figures[f"{node}_rest_mv"] = rest[node]
     notes = [f"{group}: {len(devices)} HBTs" for group, devices in groups.items()]
     meas.report(figures, notes)
 

@@ -471,6 +471,11 @@ def junction_figures(table, start, stop, columns=None):
     return figures, notes
 
 
+def dc_difference_mv(time, positive, negative, start, stop):
+    """Mean of positive - negative over the window, in mV."""
+    return 1000.0 * time_mean(time, positive - negative, start, stop)
+
+
 def idle_supply(time, isupply, release):
     check_time(time)
     return time_mean(time, isupply, release - PD_IDLE_SPAN_S, release)

@@ -186,3 +186,21 @@ def test_idle_window_outside_record_fails():
     time = sampled()
     with pytest.raises(meas.MeasureError, match="does not cover"):
         meas.idle_supply(time, 0 * time, 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# DC difference of the quad bases
+# ----------------------------------------------------------------------------
+
+def test_dc_difference_under_a_large_tone():
+    time = np.linspace(0, 2e-9, 4001)
+    tone = 0.15 * np.sin(2 * np.pi * 40e9 * time)
+    positive, negative = 2.2 + 0.0015 + tone, 2.2 - 0.0015 - tone
+    assert meas.dc_difference_mv(time, positive, negative, 0.5e-9, 1.5e-9) == pytest.approx(3.0, abs=1e-3)
+    assert meas.dc_difference_mv(time, negative, positive, 0.5e-9, 1.5e-9) == pytest.approx(-3.0, abs=1e-3)
+
+
+def test_dc_difference_outside_the_record_fails():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(meas.MeasureError, match="does not cover"):
+        meas.dc_difference_mv(time, time, time, 0.5e-9, 1.5e-9)

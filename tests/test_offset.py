@@ -26,11 +26,12 @@ def test_groups_by_base_net_and_block():
     assert groups["lower"] == ["q.xdut.xcore.x71.qnpn13g2"]
     assert groups["load"] == ["q.xdut.xcore.xload_xqan.qnpn13g2"]
     assert groups["shift"] == ["q.xdut.xshift.xqfp1.qnpn13g2"]
+    assert groups["follower"] == ["q.xdut.xin.xqp1.qnpn13g2"]
 
 
-def test_buffers_and_next_stage_stay_out():
+def test_output_buffer_and_next_stage_stay_out():
     everything = [name for names in bench.hbt_groups(LISTING).values() for name in names]
-    assert not any(".xout." in name or ".xin." in name or "xnext" in name for name in everything)
+    assert not any(".xout." in name or "xnext" in name for name in everything)
 
 
 def test_missing_group_fails():
@@ -48,6 +49,7 @@ def test_offsets_in_millivolts_with_sign():
     assert figures["ld"] == pytest.approx(10.0, abs=1e-6)
     assert figures["lb"] == pytest.approx(7.0, abs=1e-6)
     assert figures["x"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["qb"] == pytest.approx(-2.0, abs=1e-6)
     assert figures["shift"] == pytest.approx(3.0, abs=1e-6)
 
 

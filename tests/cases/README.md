@@ -46,9 +46,9 @@ written before the simulation starts.
 
 `offset_listing.txt` holds eight `listing e` lines cut from an offset
 testbench run at slow_hot (`make offsets`), one HBT of each kind the
-testbench groups or leaves out, followed by six printed levels in ngspice's format whose values
+testbench groups or leaves out, followed by eight printed levels in ngspice's format whose values
 were chosen for the test: each differential level is set to a known offset (ld
-10 mV, lb 7 mV, x -4 mV) so that a wrong sign or factor fails the test.
+10 mV, lb 7 mV, x -4 mV, qb -2 mV) so that a wrong sign or factor fails the test.
 
 The netcaps netlists were written for the tests in the format of the
 extracted core, and `test_netcaps.py` states each expected total beside its

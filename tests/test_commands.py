@@ -57,11 +57,12 @@ def division(periods=60, amplitude=0.2):
 
 
 def junction_nodes(time):
-    """Quad and lower-pair nodes whose largest bias is qbn-xp 0.33 V and lbn-en 0.22 V."""
+    """Quad and lower-pair nodes whose largest bias is qbn-xp 0.33 V and lbn-en 0.22 V,
+    with qbp 3 mV above qbn in the mean."""
     output = np.cos(2 * np.pi * time / T)
     carrier = np.cos(4 * np.pi * time / T)
     return {
-        "qbp": 2.45 - 0.10 * carrier,
+        "qbp": 2.453 - 0.10 * carrier,
         "qbn": 2.45 + 0.10 * carrier,
         "xp":  2.37 - 0.15 * output,
         "xn":  2.39 - 0.15 * output,
@@ -128,8 +129,10 @@ def test_lock_command(tmp_path):
     result, figures = run("lock_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"phase_drift_deg", "period_error_pct", "swing_mvpp", "supply_ma",
-                            "vbc_quad_dyn_v", "vbc_lower_dyn_v", "start_cycles", "delay_ps"}
+                            "vbc_quad_dyn_v", "vbc_lower_dyn_v", "qb_dc_mv", "start_cycles",
+                            "delay_ps"}
     assert figures["phase_drift_deg"] < 0.01
+    assert figures["qb_dc_mv"] == pytest.approx(3.0, abs=0.01)
     assert figures["start_cycles"] == pytest.approx(START_CYCLES, abs=0.01)
     assert figures["delay_ps"] == pytest.approx(DELAY_PS, abs=0.05)
     assert figures["swing_mvpp"] == pytest.approx(400, rel=0.01)

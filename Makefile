@@ -68,7 +68,7 @@ lock-copy:
 # ----------------------------------------------------------------------------
 # Margins and crossings, outside CI
 # ----------------------------------------------------------------------------
-.PHONY: margins crossings offsets model-tb model-speed model-startup plots
+.PHONY: margins crossings offsets model-tb model-speed model-startup plots return-loss-png
 
 margins: $(GDS)
 	$(PYTHON) searches/margins.py $(if $(CORNER),--corner $(CORNER))
@@ -83,6 +83,11 @@ offsets: $(GDS)
 # datasheet curves; the transistor points come from make margins
 plots: $(GDS) layout-png
 	$(PYTHON) plots/plots.py
+
+# input return loss at every corner and its datasheet curve
+return-loss-png: $(GDS)
+	$(SIGNOFF) sim signoff/divider.toml return_loss --corner tt,slow_hot,slow_cold,fast_cold --samples 0 -j 2 --out build/return_loss
+	$(PYTHON) plots/return_loss_png.py build/return_loss
 
 # ----------------------------------------------------------------------------
 # Real-number model

@@ -662,3 +662,106 @@ def loop_figures(table):
         figures["crossover_ghz"] = crossing / 1e9
     notes.append(f"worst case {worst}")
     return figures, notes
+
+
+# ----------------------------------------------------------------------------
+# Input return loss
+# ----------------------------------------------------------------------------
+
+PORT_OHM        = 100.0
+BAND_HZ         = (38e9, 40.5e9)
+FREQ_TOLERANCE  = 1e-6
+# An exact match reads as this level, so that the figure stays finite
+FLOOR_DB        = -200.0
+
+
+def port_impedance(voltage, current):
+    voltage = np.asarray(voltage, dtype=complex)
+    current = np.asarray(current, dtype=complex)
+    if voltage.shape != current.shape:
+        raise MeasureError("port voltage and current differ in length")
+    if np.any(current == 0):
+        raise MeasureError("port current is zero")
+    impedance = voltage / current
+    if not np.all(np.isfinite(impedance)):
+        raise MeasureError("port impedance is not finite")
+    return impedance
+
+
+def reflection(impedance, reference=PORT_OHM):
+    """Reflection coefficient of impedance against a real reference."""
+    impedance = np.asarray(impedance, dtype=complex)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gamma = (impedance - reference) / (impedance + reference)
+    if not np.all(np.isfinite(gamma)):
+        raise MeasureError("reflection is not finite")
+    return gamma
+
+
+def level_db(gamma):
+    magnitude = np.abs(np.asarray(gamma, dtype=complex))
+    with np.errstate(divide="ignore"):
+        level = 20.0 * np.log10(magnitude)
+    return np.maximum(level, FLOOR_DB)
+
+
+def check_frequency(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    if np.shape(values) != freq.shape:
+        raise MeasureError("frequency and values differ in length")
+    return freq
+
+
+def sample_index(freq, target):
+    """Index of the sample at target, within FREQ_TOLERANCE of it."""
+    freq = np.asarray(freq, dtype=float)
+    if target < freq[0] * (1 - FREQ_TOLERANCE) or target > freq[-1] * (1 + FREQ_TOLERANCE):
+        raise MeasureError(f"sweep from {freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz "
+                           f"does not reach {target / 1e9:g} GHz")
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > FREQ_TOLERANCE * target:
+        raise MeasureError(f"no sample point at {target / 1e9:g} GHz")
+    return index
+
+
+def value_at(freq, values, target):
+    freq = check_frequency(freq, values)
+    return float(np.asarray(values)[sample_index(freq, target)])
+
+
+def worst_over_band(freq, values, low, high):
+    """Largest value from low to high inclusive, and its frequency.
+
+    Both band edges must be sample points of the sweep.
+    """
+    freq = check_frequency(freq, values)
+    if not low < high:
+        raise MeasureError(f"empty band {low / 1e9:g} to {high / 1e9:g} GHz")
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values are not finite")
+    first, last = sample_index(freq, low), sample_index(freq, high)
+    worst = first + int(np.argmax(values[first:last + 1]))
+    return float(values[worst]), float(freq[worst])
+
+
+def return_loss_curve(table):
+    """Frequency and |S11| in dB of the port's vport and iport columns."""
+    freq = table.real("frequency")
+    impedance = port_impedance(table.complex("vport"), table.complex("iport"))
+    return freq, level_db(reflection(impedance))
+
+
+def return_loss_figures(table, band=BAND_HZ):
+    freq, level = return_loss_curve(table)
+    low, high = band
+    worst, at = worst_over_band(freq, level, low, high)
+    figures = {
+        "return_loss_db":       worst,
+        "return_loss_38g_db":   value_at(freq, level, 38e9),
+        "return_loss_40g5_db":  value_at(freq, level, 40.5e9),
+    }
+    notes = [f"worst |S11| in {low / 1e9:g} to {high / 1e9:g} GHz at {at / 1e9:.2f} GHz"]
+    return figures, notes

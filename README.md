@@ -204,7 +204,7 @@ The full model, edge and peer figures at each corner are in the datasheet.
 | KLayout's Python module (the Python named by `PYTHON_EXE`) | `layout/rfd_core.py`, with the kit's PCell library, and the layout picture |
 | KLayout, Magic and netgen | run by `signoff` for DRC, LVS and extraction of the drawn core |
 | Icarus Verilog 13 | the real-number model and its testbench (`iverilog -g2012`, `vvp`) |
-| Matplotlib | `make plots` only, for the datasheet's curves; CI does not use it |
+| Matplotlib | `make plots` and `make return-loss-png` only, for the datasheet's curves; CI does not use it |
 | GNU make | the commands below |
 
 `signoff run` ends with one of SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR.
@@ -235,11 +235,14 @@ the work as follows.
 | `benches/` | the ngspice testbenches, their post scripts, the edge, offset, peer and noise testbenches, and the measurement library `rfdmeas.py` that they share |
 | `model/` | the real-number model, its self-checking testbench, the block AC deck, the fit and the model testbench that runs them, the start-up table with its generator, and the speed testbench |
 | `searches/` | `make margins` and `make crossings`, and the point runner they share |
-| `plots/` | `make plots` and `make layout-png` |
+| `plots/` | `make plots`, `make layout-png` and `make return-loss-png` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | the tests of every measurement, with their cases and planted faults |
 
 `make layout-png` redraws `doc/rfd_core_layout.png` from the GDS.
+`make return-loss-png` runs the return loss testbench at every corner into
+`build/return_loss` and redraws `doc/input_return_loss.png`, stamped and
+refused in the same way as `make plots`.
 `make margins` and `make crossings` run outside CI (about 23 and 6 minutes on 8 cores)
 and rewrite `doc/margins.rst` and `doc/crossings.rst`, each naming the netlist
 that its run folders show was simulated. `make plots` runs the

@@ -13,6 +13,7 @@ uses the kit, whose HBT corner library it reads through `PDK_ROOT`.
 | stress_sample.txt | stress_sample.sp (its stress.txt) | header and six rows |
 | stress_run.log | stress_sample.sp (its log) | the `listing e` part |
 | tian_toy_loop.txt | tian_toy.sp (its loop.txt) | header and eight rows from 15.8 to 79.4 GHz |
+| return_loss_rc.txt | return_loss_rc.sp | header and the 25 rows from 36 to 42 GHz |
 
 The model files are not simulator output. `rfd_div2_params.svh` is a sample
 of the model fit's include at tt, in the format that the fit writes, with

@@ -71,7 +71,8 @@ peer figures come from the whole CI run at commit a759a60, and the lowest
 dividing powers from ``make margins`` on the same circuit (stamp
 33c7d73-dirty, whose uncommitted changes touch only the model AC deck and
 the model testbench). The added phase-noise floor comes from the noise
-testbench at commit b6f7e62 (section 11).
+testbench at commit b6f7e62 (section 11), and the input return loss from
+the return loss testbench at commit a6078e3 (section 5.1).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
@@ -98,6 +99,7 @@ Core area                              drawn rfd_core              1995 um2     
 Sensitivity advantage over the         40 GHz, each corner         5.25 dB worst   schematic
 resistive-load peer                                                                peer
 Added phase-noise floor at fin/2       40 GHz, -10 dBm, slow_hot   -143.9 dBc/Hz   extracted
+Input return loss against 100 ohm      38 to 40.5 GHz, slow_hot    -12.1 dB        extracted
 =====================================  ==========================  ==============  =========
 
 5. Locking range and sensitivity
@@ -148,6 +150,46 @@ slow_hot   -13.50 dBm   -8.25 dBm    5.25 dB    -13.98 dBm  -0.48 dB
 slow_cold  -18.25 dBm   -11.25 dBm   7.0 dB     -18.39 dBm  -0.14 dB
 fast_cold  -24.00 dBm   -16.25 dBm   7.75 dB    -24.23 dBm  -0.23 dB
 =========  ===========  ===========  =========  ==========  ===========
+
+5.1 Input match
+---------------
+
+The input is terminated on chip by a 100 ohm rppd resistor across inp and
+inn, which the coupling capacitors and the followers' bases load in
+parallel. The return loss is the differential-mode \|S11\| against 100 ohm,
+computed from the input impedance in a small-signal AC run of the return
+loss testbench. That testbench holds the whole divider at its operating
+point with the input off and the next stage's input buffer on the outputs.
+The swing of a -10 dBm input is not included. The figures below come from
+``make return-loss-png`` at commit a6078e3, which runs ``signoff sim
+signoff/divider.toml return_loss`` at every corner on the extracted core,
+with the other blocks from their schematics.
+
+The worst figure from 38 to 40.5 GHz at each corner is listed below with the
+figures at the two band edges.
+
+=========  ==========  ==========  =====================
+Corner     38 GHz      40.5 GHz    Worst, 38 to 40.5 GHz
+=========  ==========  ==========  =====================
+tt         -14.46 dB   -13.87 dB   -13.87 dB
+slow_hot   -12.70 dB   -12.11 dB   -12.11 dB
+slow_cold  -13.29 dB   -12.71 dB   -12.71 dB
+fast_cold  -15.63 dB   -15.11 dB   -15.11 dB
+=========  ==========  ==========  =====================
+
+The match falls with frequency at every corner, and the worst figure lies at
+40.5 GHz. There the input looks like 101 ohm in parallel with 16 fF at tt,
+and like 111 ohm in parallel with 19 fF at slow_hot, where the rppd
+termination is at its high corner. The project's bound of -10 dB is met with
+2.1 dB to spare at slow_hot, where the match reaches -10 dB at 51 GHz. With
+the core from its schematic (``--schematic``, same commit) the worst figure
+is -14.00 dB at tt and -12.31 dB at slow_hot, 0.13 and 0.20 dB better than
+with the extracted core.
+
+The figure shows \|S11\| from 20 to 60 GHz at each corner, with the band
+shaded and the -10 dB bound dashed. It is made by ``make return-loss-png``.
+
+.. image:: input_return_loss.png
 
 6. Output
 =========

@@ -108,10 +108,10 @@ model-speed: SPEED_PARAMS ?= tests/cases
 model-speed:
 	$(PYTHON) model/model_speed.py --params $(SPEED_PARAMS)
 
-# START_CYCLES, RELEASE_CYCLES and DELAY_S from the transistors at every
-# corner (model/rfd_startup.txt), outside CI
+# record of the transistors' start-up cycles and delay at every corner
+# (model/rfd_startup.txt), outside CI; the model testbench measures its own
 model-startup: $(GDS)
-	$(PYTHON) model/startup_table.py
+	$(PYTHON) model/startup_table.py $(if $(STARTUP_JOBS),-j $(STARTUP_JOBS))
 
 clean:
 	rm -rf build

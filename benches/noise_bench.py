@@ -3,7 +3,6 @@
 # noise_bench.py  added jitter and phase-noise floor of the divider
 # ----------------------------------------------------------------------------
 
-import resource
 import sys
 from pathlib import Path
 
@@ -111,11 +110,8 @@ def pwl(values, start, step):
 
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = lockdeck.run_ngspice(folder, f"{name}.sp", name, RUN_TIMEOUT_S)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return output, seconds
+    run = lockdeck.run_ngspice(folder, f"{name}.sp", name, RUN_TIMEOUT_S)
+    return run.text, run.cpu_s
 
 
 def source_densities(sources, values, temp_c):

@@ -195,7 +195,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER") or "unnamed"
     try:
         _, figures = model_bench.model_at_corner(run_dir / "model", corner)
-    except ModelError as error:
+    except (ModelError, meas.MeasureError) as error:
         raise meas.MeasureError(f"model: {error}") from None
     model = figures["sensitivity_40g_dbm"]
 

@@ -1,29 +1,42 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model_bench.py  block AC runs, model fit and Icarus sweep
+# model_bench.py  transistor runs, model fit and Icarus sweep
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from benches import lockdeck
 from benches import rfdmeas as meas
 from model import rfdmodel
 from model.rfdmodel import ModelError
 
 ROOT       = Path(__file__).resolve().parents[1]
 AC_DECK    = ROOT / "model" / "model_ac.sp"
-TOP_CELLS  = [ROOT / "cells" / "rfd_div2.spice"]
+TOP        = "rfd_div2"
+TOP_CELL   = ROOT / "cells" / "rfd_div2.spice"
 MODEL_SV   = ROOT / "model" / "rfd_div2.sv"
 BENCH_SV   = ROOT / "model" / "tb_rfd_div2.sv"
 GENERATOR  = "model/model_bench.py"
 
 NGSPICE_TIMEOUT_S = 1200
 ICARUS_TIMEOUT_S  = 1200
+RETRY_LINE        = "model_ac: retry:"
+
+# transistor runs for start-up and delay
+STARTUP_FINS  = (38e9, 40e9, 40.5e9)
+RELEASE_FIN   = 40e9
+DELAY_FIN     = 40e9
+STARTUP_PIN   = -10.0
+SIMULATORS    = 2
 
 # agreement of the Verilog model with the fit's own evaluation
 EDGE_AGREEMENT    = 0.005
@@ -36,81 +49,101 @@ FIGURE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
 # Block AC runs
 # ----------------------------------------------------------------------------
 
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set")
-    path = Path(value)
-    if not path.is_file():
-        raise ModelError(f"{name} names a missing file: {path}")
-    return path
-
-
-def build_deck(template, header, netlist, extra=TOP_CELLS):
-    """A deck of the template behind the corner's header and the cells."""
-    lines = Path(template).read_text().splitlines()
-    if not lines or lines[0].startswith("*") or lines[0].startswith("."):
-        raise ModelError(f"{template} has no title line")
-    includes = [f".include {header}", f".include {netlist}"]
-    includes += [f".include {path}" for path in extra]
-    return "\n".join([lines[0]] + includes + lines[1:]) + "\n"
-
-
-def run_ngspice(deck_text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    log = folder / f"{name}.log"
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise ModelError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{name}: ngspice timed out after {NGSPICE_TIMEOUT_S} s") from None
-    log.write_text(result.stdout + result.stderr)
-    text = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    try:
-        check_log(text)
-    except ModelError as error:
-        raise ModelError(f"{name}: {error} (see {log})") from None
-    return log
-
-
-# A failed operating point prints these errors; the deck then runs the point
-# again and echoes one retry line for each failed run.
-RETRY_LINE     = "model_ac: retry:"
-OP_FAILED      = "error: the operating point could not be simulated successfully."
-OP_FAILED_WHY  = ("error: transient op failed, timestep too small",)
-
-
-def check_log(text):
-    """Reject every ngspice error except one failed operating point a retry.
-
-    ngspice writes the errors to stderr and the deck's retry lines to stdout,
-    so the two are counted over the whole log, not matched by position.
-    """
-    lines = [line.strip() for line in text.splitlines()]
-    retries = sum(line.startswith(RETRY_LINE) for line in lines)
-    failed = 0
-    for line in lines:
-        lowered = line.lower()
-        if lowered == OP_FAILED:
-            failed += 1
-        elif lowered.startswith("error") and not (retries and lowered in OP_FAILED_WHY):
-            raise ModelError(f"ngspice reported '{line}'")
-    if failed != retries:
-        raise ModelError(f"{failed} failed operating points against {retries} retry lines")
-    return retries
-
-
 def block_runs(folder):
-    header = environment_file("SIGNOFF_HEADER")
-    netlist = environment_file("SIGNOFF_NETLIST")
-    run_ngspice(build_deck(AC_DECK, header, netlist), folder, "model_ac")
-    return rfdmodel.read_blocks(folder)
+    header = lockdeck.environment_file("SIGNOFF_HEADER")
+    netlist = lockdeck.environment_file("SIGNOFF_NETLIST")
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = lockdeck.assemble(AC_DECK.read_text(), header, netlist, [TOP_CELL])
+    (folder / AC_DECK.name).write_text(deck)
+    run = lockdeck.run_ngspice(folder, AC_DECK.name, "model_ac", NGSPICE_TIMEOUT_S,
+                               retry_line=RETRY_LINE)
+    return rfdmodel.read_blocks(folder), run
+
+
+# ----------------------------------------------------------------------------
+# Start-up and delay from the transistors
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Startup:
+    starts:         dict
+    delays_s:       dict
+    release_cycles: float
+    cpu_s:          float = 0.0
+
+    @property
+    def start_fin(self):
+        if not self.starts:
+            raise ModelError("no start-up counts")
+        return max(self.starts, key=lambda fin: self.starts[fin])
+
+    @property
+    def start_cycles(self):
+        return self.starts[self.start_fin]
+
+    @property
+    def delay_s(self):
+        if DELAY_FIN not in self.delays_s:
+            raise ModelError(f"no delay at {DELAY_FIN / 1e9:g} GHz")
+        return self.delays_s[DELAY_FIN]
+
+
+def figure(figures, name, where):
+    if name not in figures:
+        raise ModelError(f"{where} gave no {name}")
+    value = figures[name]
+    if not isinstance(value, float) or not math.isfinite(value):
+        raise ModelError(f"{where} gave {name} = {value}")
+    return value
+
+
+def transistor_run(folder, deck, record, read, fin):
+    """One start-up run of deck at fin; returns (figures, CPU seconds)."""
+    name = f"{deck.stem}_{fin / 1e9:g}g"
+    run, where = lockdeck.deck_point(deck, record, TOP, fin, STARTUP_PIN, folder / name,
+                                     [TOP_CELL])
+    try:
+        return read(folder / name, fin), run.cpu_s
+    except meas.MeasureError as error:
+        raise ModelError(f"{where}: {error}") from None
+
+
+def startup_of(lock, release):
+    """Startup from {fin: lock figures} and the power-down figures."""
+    starts = {fin: figure(figures, "start_cycles", f"the lock deck at {fin / 1e9:g} GHz")
+              for fin, figures in lock.items()}
+    delays = {fin: 1e-12 * figure(figures, "delay_ps", f"the lock deck at {fin / 1e9:g} GHz")
+              for fin, figures in lock.items()}
+    cycles = figure(release, "release_cycles", "the power-down deck")
+    return Startup(starts, delays, cycles)
+
+
+def run_all(folder):
+    """Block AC runs and the start-up runs, two ngspice processes at a time.
+
+    Returns (block data, Startup, CPU seconds of the block AC run).
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(max_workers=SIMULATORS) as pool:
+        release = pool.submit(transistor_run, folder, lockdeck.PD_DECK, "pd.txt",
+                              lockdeck.read_release, RELEASE_FIN)
+        locks = {fin: pool.submit(transistor_run, folder, lockdeck.DECK, "lock.txt",
+                                  lockdeck.read_startup, fin)
+                 for fin in STARTUP_FINS}
+        blocks = pool.submit(block_runs, folder)
+        jobs = [release, *locks.values(), blocks]
+        _, waiting = wait(jobs, return_when=FIRST_EXCEPTION)
+        for job in waiting:
+            job.cancel()
+    errors = [job.exception() for job in jobs if not job.cancelled() and job.exception()]
+    if errors:
+        raise errors[0]
+
+    data, ac_run = blocks.result()
+    lock = {fin: job.result()[0] for fin, job in locks.items()}
+    startup = startup_of(lock, release.result()[0])
+    startup.cpu_s = sum(job.result()[1] for job in [*locks.values(), release])
+    return data, startup, ac_run.cpu_s
 
 
 # ----------------------------------------------------------------------------
@@ -202,19 +235,29 @@ def agree(name, verilog, python, tolerance, relative):
                          f"{python:.6g}")
 
 
-def model_at_corner(folder, corner):
-    """Block runs, fit, generated include and grid, Icarus sweep.
+def model_at_corner(folder, corner, startup=None, data=None):
+    """Fit, generated include and grid, Icarus sweep.
 
+    data are the block AC runs, run here when not given. Without startup,
+    START_CYCLES and RELEASE_CYCLES are 1 and DELAY_S is the fit's estimate,
+    which leaves the edges and sensitivities of the sweep as they are.
     Returns (model, figures), the figures being the Verilog model's own.
     """
     folder.mkdir(parents=True, exist_ok=True)
-    data = block_runs(folder)
+    if data is None:
+        data, _ = block_runs(folder)
     model = rfdmodel.fit(data, corner)
     estimate = model.delay_s
-    model.start_cycles, model.release_cycles, model.delay_s = rfdmodel.startup_parameters(corner)
-    model.notes.append(f"START_CYCLES, RELEASE_CYCLES and DELAY_S from "
-                       f"{rfdmodel.STARTUP_TABLE.name}, the first-harmonic delay estimate "
-                       f"is {1e12 * estimate:.3f} ps")
+    if startup is None:
+        model.notes.append(f"no start-up runs, so START_CYCLES and RELEASE_CYCLES are 1 and "
+                           f"DELAY_S is the first-harmonic estimate, {1e12 * estimate:.3f} ps")
+    else:
+        model.start_cycles, model.release_cycles = rfdmodel.startup_counts(
+            startup.start_cycles, startup.release_cycles)
+        model.delay_s = startup.delay_s
+        model.notes.append(f"START_CYCLES {model.start_cycles} and RELEASE_CYCLES "
+                           f"{model.release_cycles} are the transistors' counts rounded up, "
+                           f"the first-harmonic delay estimate is {1e12 * estimate:.3f} ps")
     rfdmodel.write_include(model, folder / "rfd_div2_params.svh", GENERATOR)
     points = rfdmodel.grid_points(model)
     rfdmodel.write_grid(points, folder / "grid.txt")
@@ -233,24 +276,40 @@ def model_at_corner(folder, corner):
     return model, figures
 
 
+def startup_notes(startup, ac_cpu_s):
+    starts = ", ".join(f"{cycles:.3f} at {fin / 1e9:g} GHz"
+                       for fin, cycles in startup.starts.items())
+    delays = ", ".join(f"{1e12 * delay:.3f} ps at {fin / 1e9:g} GHz"
+                       for fin, delay in startup.delays_s.items())
+    return [
+        f"start_cycles, release_cycles and delay_ps from this run's transistors: the lock "
+        f"deck at {', '.join(f'{fin / 1e9:g}' for fin in STARTUP_FINS)} GHz and the "
+        f"power-down deck at {RELEASE_FIN / 1e9:g} GHz, {STARTUP_PIN:g} dBm",
+        f"start-up cycles {starts}",
+        f"delays {delays}",
+        f"CPU of the start-up runs {startup.cpu_s:.1f} s, of the block AC run {ac_cpu_s:.1f} s",
+    ]
+
+
 def main():
     meas.ArgumentParser(description="Model of the divider at the corner of $SIGNOFF_CORNER.").parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or "unnamed"
     folder = meas.run_dir() / "model"
-    model, figures = model_at_corner(folder, corner)
+    data, startup, ac_cpu_s = run_all(folder)
+    model, figures = model_at_corner(folder, corner, startup, data)
 
     upper = figures["upper_edge_hz"]
     lower = figures["lower_edge_hz"]
-    for note in model.notes:
+    for note in startup_notes(startup, ac_cpu_s) + model.notes:
         print(f"note: {note}")
     print(f"upper_edge_ghz = {upper / 1e9:.4f}")
     print(f"lower_edge_ghz = {lower / 1e9:.4f}")
     print(f"range_ratio = {upper / lower:.4f}")
     print(f"sensitivity_40g_dbm = {figures['sensitivity_40g_dbm']:.3f}")
     print(f"sensitivity_40g5_dbm = {figures['sensitivity_40g5_dbm']:.3f}")
-    print(f"delay_ps = {1e12 * model.delay_s:.3f}")
-    print(f"start_cycles = {model.start_cycles}")
-    print(f"release_cycles = {model.release_cycles}")
+    print(f"start_cycles = {startup.start_cycles:.3f}")
+    print(f"release_cycles = {startup.release_cycles:.3f}")
+    print(f"delay_ps = {1e12 * startup.delay_s:.3f}")
 
 
 if __name__ == "__main__":

@@ -520,62 +520,23 @@ def fit(data, corner):
 
 
 # ----------------------------------------------------------------------------
-# Start-up table
+# Start-up
 # ----------------------------------------------------------------------------
 
-STARTUP_TABLE   = Path(__file__).resolve().parent / "rfd_startup.txt"
-STARTUP_COLUMNS = ("corner", "start_cycles", "release_cycles",
-                   "delay_38g_ps", "delay_40g_ps", "delay_40g5_ps")
+def startup_counts(start_cycles, release_cycles):
+    """START_CYCLES and RELEASE_CYCLES from the transistors' counts.
 
-
-def read_startup(path=STARTUP_TABLE):
-    """Rows of the start-up table as {corner: {column: value}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"missing {path}")
-    header, rows = None, {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        fields = line.split()
-        if header is None:
-            if tuple(fields) != STARTUP_COLUMNS:
-                raise ModelError(f"{path.name} line {number} is not the column line "
-                                 f"{' '.join(STARTUP_COLUMNS)}")
-            header = fields
-            continue
-        if len(fields) != len(header):
-            raise ModelError(f"{path.name} line {number} has {len(fields)} fields, "
-                             f"{len(header)} expected")
-        try:
-            values = [float(field) for field in fields[1:]]
-        except ValueError:
-            raise ModelError(f"{path.name} line {number} is not numeric") from None
-        if not all(math.isfinite(value) and value >= 0 for value in values):
-            raise ModelError(f"{path.name} line {number} holds a negative or infinite value")
-        if fields[0] in rows:
-            raise ModelError(f"{path.name} lists corner {fields[0]} twice")
-        rows[fields[0]] = dict(zip(header[1:], values))
-    if not rows:
-        raise ModelError(f"{path.name} holds no corner")
-    return rows
-
-
-def startup_parameters(corner, path=STARTUP_TABLE):
-    """START_CYCLES, RELEASE_CYCLES and DELAY_S at corner.
-
-    The cycles are the transistors' rounded up, so that the model never
-    divides before the transistors do. DELAY_S is the transistors' delay at
-    40 GHz.
+    The counts are rounded up, so that the model never divides before the
+    transistors do.
     """
-    rows = read_startup(path)
-    if corner not in rows:
-        raise ModelError(f"{Path(path).name} has no row for corner {corner}")
-    row = rows[corner]
-    start, release = math.ceil(row["start_cycles"]), math.ceil(row["release_cycles"])
-    if start < 1 or release < 1:
-        raise ModelError(f"{Path(path).name}: corner {corner} starts in less than one cycle")
-    return start, release, 1e-12 * row["delay_40g_ps"]
+    counts = []
+    for name, value in (("start", start_cycles), ("release", release_cycles)):
+        if not math.isfinite(value) or value < 0:
+            raise ModelError(f"the transistors' {name} count is {value}")
+        counts.append(math.ceil(value))
+    if min(counts) < 1:
+        raise ModelError("the transistors divide in less than one cycle")
+    return tuple(counts)
 
 
 # ----------------------------------------------------------------------------

@@ -73,24 +73,7 @@ def test_garbled_testbench_figure_fails():
         model_bench.parse_bench("upper_edge_hz = 7.7e10x\n")
 
 
-def test_deck_keeps_its_title_and_includes_the_cells(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("Title line\nv1 a 0 1\n.end\n")
-    text = model_bench.build_deck(template, "/h.spice", "/n.spice", extra=["/top.spice"])
-    lines = text.splitlines()
-    assert lines[0] == "Title line"
-    assert lines[1:4] == [".include /h.spice", ".include /n.spice", ".include /top.spice"]
-    assert "v1 a 0 1" in lines
-
-
-def test_deck_without_a_title_fails(tmp_path):
-    template = tmp_path / "deck.sp"
-    template.write_text("* no title\nv1 a 0 1\n")
-    with pytest.raises(ModelError):
-        model_bench.build_deck(template, "/h.spice", "/n.spice")
-
-
 def test_missing_header_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    with pytest.raises(ModelError):
-        model_bench.environment_file("SIGNOFF_HEADER")
+    with pytest.raises(meas.MeasureError, match="SIGNOFF_HEADER"):
+        model_bench.block_runs(Path("/nonexistent"))

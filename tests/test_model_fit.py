@@ -254,53 +254,18 @@ def test_include_and_grid(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Start-up table
+# Start-up counts
 # ----------------------------------------------------------------------------
 
-TABLE_HEAD = "# made for the test\ncorner start_cycles release_cycles delay_38g_ps delay_40g_ps delay_40g5_ps\n"
+@pytest.mark.parametrize("start, release, counts", [(2.064, 258.132, (3, 259)),
+                                                    (4.0, 390.27, (4, 391)),
+                                                    (0.2, 1.0, (1, 1))])
+def test_startup_counts_round_up(start, release, counts):
+    assert rfdmodel.startup_counts(start, release) == counts
 
 
-def write_table(folder, rows):
-    path = folder / "startup.txt"
-    path.write_text(TABLE_HEAD + "".join(row + "\n" for row in rows))
-    return path
-
-
-def test_startup_cycles_round_up(tmp_path):
-    path = write_table(tmp_path, ["tt 2.064 258.132 2.300 2.814 2.936",
-                                  "slow_hot 4.000 390.27 5.75 6.06 6.13"])
-    start, release, delay = rfdmodel.startup_parameters("tt", path)
-    assert (start, release) == (3, 259)
-    assert delay == pytest.approx(2.814e-12)
-    assert rfdmodel.startup_parameters("slow_hot", path)[:2] == (4, 391)
-
-
-def test_committed_table_has_every_corner():
-    rows = rfdmodel.read_startup()
-    assert set(rows) == {"tt", "slow_hot", "slow_cold", "fast_cold"}
-    for row in rows.values():
-        assert 1 <= row["start_cycles"] < row["release_cycles"]
-
-
-@pytest.mark.parametrize("rows", [
-    [],
-    ["tt 2.0 258.0 2.3 2.8"],
-    ["tt 2.0 258.0 2.3 2.8 x"],
-    ["tt 2.0 -258.0 2.3 2.8 2.9"],
-    ["tt 2.0 258.0 2.3 2.8 2.9", "tt 3.0 258.0 2.3 2.8 2.9"],
-])
-def test_garbled_startup_table_fails(tmp_path, rows):
-    path = write_table(tmp_path, rows)
+@pytest.mark.parametrize("start, release", [(0.0, 258.1), (2.1, 0.0), (-2.1, 258.1),
+                                            (2.1, math.nan), (math.inf, 258.1)])
+def test_impossible_startup_counts_fail(start, release):
     with pytest.raises(ModelError):
-        rfdmodel.startup_parameters("tt", path)
-
-
-def test_missing_corner_or_table_fails(tmp_path):
-    path = write_table(tmp_path, ["tt 2.0 258.0 2.3 2.8 2.9"])
-    with pytest.raises(ModelError):
-        rfdmodel.startup_parameters("fast_cold", path)
-    with pytest.raises(ModelError):
-        rfdmodel.startup_parameters("tt", tmp_path / "none.txt")
-    path.write_text("corner start release\ntt 2 258\n")
-    with pytest.raises(ModelError):
-        rfdmodel.startup_parameters("tt", path)
+        rfdmodel.startup_counts(start, release)

@@ -274,12 +274,12 @@ RELEASE_CYCLES                  cycle  input cycles from pd release to
 ==============================  =====  ==========================================
 
 The model does not use SOURCE_GAIN. Its testbench uses it to turn dBm into A.
-DELAY_S, START_CYCLES and RELEASE_CYCLES come from ``model/rfd_startup.txt``,
-which ``make model-startup`` writes from the lock and power-down testbenches
-at each corner (design notes 5.6 and 5.7). The cycles there are rounded up,
-so at 40 GHz the model never divides before the transistors. DELAY_S
-replaces a first-harmonic estimate of the fit, which was about 7 ps longer
-than the transistors' delay.
+DELAY_S, START_CYCLES and RELEASE_CYCLES come from the lock and power-down
+testbenches, which the model testbench runs at its own corner and supply
+(design notes 5.6 and 5.7). The cycles are rounded up, so at 40 GHz the
+model never divides before the transistors. DELAY_S replaces a
+first-harmonic estimate of the fit, which was about 7 ps longer than the
+transistors' delay.
 
 Before the first division outp is low and outn high. With pd
 high both outputs are high, and they stay high after pd falls until division

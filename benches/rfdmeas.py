@@ -662,3 +662,94 @@ def loop_figures(table):
         figures["crossover_ghz"] = crossing / 1e9
     notes.append(f"worst case {worst}")
     return figures, notes
+
+
+# ----------------------------------------------------------------------------
+# Servo noise and quad-base phase sensitivity
+# ----------------------------------------------------------------------------
+
+def spot_density(freq, density, at):
+    """Noise density at frequency at, interpolated in log density against log f."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.size < 2 or density.shape != freq.shape:
+        raise MeasureError("the spectrum needs two points or more, one density a frequency")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    if np.any(density <= 0):
+        raise MeasureError("the spectrum has a zero or negative density")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep, {freq[0]:g} to {freq[-1]:g} Hz")
+    return float(np.exp(np.interp(math.log(at), np.log(freq), np.log(density))))
+
+
+def noise_share(spectrum, names, total="onoise_spectrum"):
+    """Share of the output noise power that the named generators carry.
+
+    spectrum maps ngspice's noise vector names to densities at one
+    frequency. A generator that makes no noise fails, since a kit resistor
+    or device without noise would leave the figure low without a sign.
+    """
+    if total not in spectrum:
+        raise MeasureError(f"the noise file holds no {total}")
+    whole = spectrum[total]
+    if not whole > 0:
+        raise MeasureError(f"{total} is {whole}, not positive")
+    power = 0.0
+    for name in names:
+        if name not in spectrum:
+            raise MeasureError(f"the noise file holds no {name}")
+        if not spectrum[name] > 0:
+            raise MeasureError(f"{name} makes no noise")
+        power += spectrum[name] ** 2
+    return power / whole ** 2
+
+
+def lock_phase_deg(table, fin):
+    """Mean phase of the fin/2 output against the input over the lock window.
+
+    The phase is -180 fin t in degrees of the output, t the delay from
+    output_delay, so a later output has a lower phase. The delay is known
+    modulo the input period, the phase modulo 180 degrees. A record that
+    does not divide fails.
+    """
+    time, outp, outn = table.real("time"), table.real("outp"), table.real("outn")
+    figures, notes, window = lock_figures(time, outp, outn, fin)
+    if not is_dividing(figures):
+        reason = "; ".join(notes) or (f"drift {figures['phase_drift_deg']:.3g} deg, "
+                                      f"swing {figures['swing_mvpp']:.1f} mVpp")
+        raise MeasureError(f"the record does not divide ({reason})")
+    delay = output_delay(time, table.real("inp"), table.real("inn"), outp, outn, fin, window)
+    return -180.0 * fin * delay
+
+
+def phase_step(start, end):
+    """end - start in degrees of the output, wrapped into -90 to 90."""
+    return float((end - start + 90.0) % 180.0 - 90.0)
+
+
+def phase_slopes(zero, plus, minus, step_mv):
+    """Slopes in degrees per mV from the phases at 0, +step_mv and -step_mv.
+
+    Returns (upper, lower, mean): the slope from 0 to +step_mv, the slope
+    from -step_mv to 0, and their mean.
+    """
+    if not step_mv > 0:
+        raise MeasureError(f"the offset step must be positive, not {step_mv} mV")
+    upper = phase_step(zero, plus) / step_mv
+    lower = phase_step(minus, zero) / step_mv
+    return upper, lower, (upper + lower) / 2
+
+
+def phase_noise_estimate(slope_deg_mv, density):
+    """L in dBc/Hz of a density in V/rtHz through a slope in degrees per mV.
+
+    With K in rad/V, L = 20 log10(K v) - 3.01 dB, the phase density halved
+    into one sideband.
+    """
+    gain = abs(slope_deg_mv) * math.pi / 180.0 * 1e3
+    if not gain > 0:
+        raise MeasureError("the phase sensitivity is zero")
+    if not density > 0:
+        raise MeasureError(f"the noise density {density} V/rtHz is not positive")
+    return 20.0 * math.log10(gain * density) - 10.0 * math.log10(2.0)

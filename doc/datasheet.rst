@@ -222,55 +222,6 @@ evaluated again only when that period moves by more than 1 fs plus 1e-9 of
 itself, or A by more than 1e-9 of itself, so a steady input costs one
 evaluation.
 
-
-The divider's added phase-noise floor at its 20 GHz output, with a 40 GHz
-input at -10 dBm, is listed below for each corner. The figures come from
-``signoff sim signoff/divider.toml noise -j 3`` at commit b6f7e62, on the
-extracted core with the other blocks from their schematics. The floor is
-L = 4 pi^2 f0 sigma_t^2, where sigma_t is the RMS difference between 208
-output zero crossings of the noisy run and those of the zero-amplitude
-reference run. The solver's floor is the same figure between two
-zero-amplitude runs with 0.5 ps and 0.35 ps largest steps.
-
-=========  ===============  =========  ===============
-Corner     Floor            sigma_t    Solver's floor
-=========  ===============  =========  ===============
-tt         -151.0 dBc/Hz    31.8 fs    -201.1 dBc/Hz
-slow_hot   -143.9 dBc/Hz    71.5 fs    -191.2 dBc/Hz
-slow_cold  -148.2 dBc/Hz    43.8 fs    -182.7 dBc/Hz
-fast_cold  -152.8 dBc/Hz    25.8 fs    -204.9 dBc/Hz
-=========  ===============  =========  ===============
-
-The project's bound of -150 dBc/Hz is met at tt and fast_cold and missed by
-6.1 dB at slow_hot and 1.8 dB at slow_cold.
-
-Every npn13G2 of the divider carries a series source at its base with the
-density of its collector shot noise, VT sqrt(2q/Ic), and of its base and
-emitter resistances, and every kit resistor a series source of 4kTR, each a
-seeded piecewise-linear wave of independent samples every 1 ps, sized from
-the operating point and switched on at 2.5 ns once the divider has started.
-Crossings are paired from 3 ns on against a run that carries the same
-sources at zero amplitude on the same time grid, so that the noise is the
-only difference between the two.
-
-The figure is an estimate. ngspice's devices make no noise in a transient,
-and a .noise analysis of a divider sees only its balanced operating point,
-so the sources stand in for the devices' own noise with densities from that
-point. A source at the base is gated by its own device's gm, so a switched
-device adds noise only while it conducts. At the operating point the
-sources carry 82% (tt), 82% (slow_hot), 71% (slow_cold) and 85%
-(fast_cold) of the divider's own .noise density at 20 GHz. The rest is
-almost all the base resistance of the npn13G2's parasitic substrate
-transistor (17% at tt and slow_hot, 29% at slow_cold, 15% at fast_cold),
-which lies inside the model and cannot be reached from the device's
-terminals, and the base shot noise (under 1%). Were that share to hold while
-dividing, the floor would be up to 1.5 dB higher (slow_cold). The current sinks are
-left out, since together they carry 0.01% at tt and their noise enters the
-tails in common mode. The source resistance and the next stage are not
-part of the divider and carry no sources. With every source doubled, a run
-of the same testbench at tt outside signoff gave 63.7 fs against 31.8 fs,
-so the noise stays in the small-signal range that the formula assumes.
-=======
 While the point lies inside the curve the model toggles outp and outn
 DELAY_S after every rising input edge. Division starts on the
 START_CYCLES-th rising edge inside the curve after the input comes on, and
@@ -353,4 +304,52 @@ the tree of commit 812302c). These edges and the delay at 38 and 40.5 GHz
 against the transistors are in design notes 5.
 
 11. Added phase noise
-==============
+=====================
+
+The divider's added phase-noise floor at its 20 GHz output, with a 40 GHz
+input at -10 dBm, is listed below for each corner. The figures come from
+``signoff sim signoff/divider.toml noise -j 3`` at commit b6f7e62, on the
+extracted core with the other blocks from their schematics. The floor is
+L = 4 pi^2 f0 sigma_t^2, where sigma_t is the RMS difference between 208
+output zero crossings of the noisy run and those of the zero-amplitude
+reference run. The solver's floor is the same figure between two
+zero-amplitude runs with 0.5 ps and 0.35 ps largest steps.
+
+=========  ===============  =========  ===============
+Corner     Floor            sigma_t    Solver's floor
+=========  ===============  =========  ===============
+tt         -151.0 dBc/Hz    31.8 fs    -201.1 dBc/Hz
+slow_hot   -143.9 dBc/Hz    71.5 fs    -191.2 dBc/Hz
+slow_cold  -148.2 dBc/Hz    43.8 fs    -182.7 dBc/Hz
+fast_cold  -152.8 dBc/Hz    25.8 fs    -204.9 dBc/Hz
+=========  ===============  =========  ===============
+
+The project's bound of -150 dBc/Hz is met at tt and fast_cold and missed by
+6.1 dB at slow_hot and 1.8 dB at slow_cold.
+
+Every npn13G2 of the divider carries a series source at its base with the
+density of its collector shot noise, VT sqrt(2q/Ic), and of its base and
+emitter resistances, and every kit resistor a series source of 4kTR, each a
+seeded piecewise-linear wave of independent samples every 1 ps, sized from
+the operating point and switched on at 2.5 ns once the divider has started.
+Crossings are paired from 3 ns on against a run that carries the same
+sources at zero amplitude on the same time grid, so that the noise is the
+only difference between the two.
+
+The figure is an estimate. ngspice's devices make no noise in a transient,
+and a .noise analysis of a divider sees only its balanced operating point,
+so the sources stand in for the devices' own noise with densities from that
+point. A source at the base is gated by its own device's gm, so a switched
+device adds noise only while it conducts. At the operating point the
+sources carry 82% (tt), 82% (slow_hot), 71% (slow_cold) and 85%
+(fast_cold) of the divider's own .noise density at 20 GHz. The rest is
+almost all the base resistance of the npn13G2's parasitic substrate
+transistor (17% at tt and slow_hot, 29% at slow_cold, 15% at fast_cold),
+which lies inside the model and cannot be reached from the device's
+terminals, and the base shot noise (under 1%). Were that share to hold while
+dividing, the floor would be up to 1.5 dB higher (slow_cold). The current sinks are
+left out, since together they carry 0.01% at tt and their noise enters the
+tails in common mode. The source resistance and the next stage are not
+part of the divider and carry no sources. With every source doubled, a run
+of the same testbench at tt outside signoff gave 63.7 fs against 31.8 fs,
+so the noise stays in the small-signal range that the formula assumes.

@@ -353,3 +353,57 @@ tails in common mode. The source resistance and the next stage are not
 part of the divider and carry no sources. With every source doubled, a run
 of the same testbench at tt outside signoff gave 63.7 fs against 31.8 fs,
 so the noise stays in the small-signal range that the formula assumes.
+
+Inside its band, up to its crossover near 25 to 40 MHz, the offset servo
+writes its own input noise onto the quad bases, where a DC difference turns
+the output phase. ngspice has no periodic noise analysis and its MOS devices
+make no noise in a transient, so this contribution is an estimate. It is the
+servo's input-referred density from a .noise analysis at 1 MHz, v_n, times
+the output phase per mV of static quad-base offset measured in lock runs, K
+in rad/V, as L = 20 log10(K v_n) - 3.01 dB.
+
+The density comes from the servo noise testbench (``signoff sim
+signoff/divider.toml servo_noise --corner tt,slow_hot,slow_cold,fast_cold
+--samples 0`` at commit 309ad5e, schematic). It runs the servo alone, its
+sense inputs held at the quad-base level of a replica input buffer with the
+input off and its outputs into the followers' 1.5 kohm base resistors. At tt
+the replica's level is within 0.4 mV of the quad-base DC in a lock run. The
+sensitivity comes from the qb_sensitivity testbench (``signoff sim
+signoff/divider.toml qb_sensitivity --samples 0`` at every corner, commit
+309ad5e, extracted core with the other blocks from their schematics). It
+makes three lock runs at 40 GHz and -10 dBm with 0, +2 and -2 mV in series
+between the input buffer's qbp, which the servo senses, and the core's quad
+base, so the servo cannot take the offset out. The sensitivity is the mean
+of the slopes from 0 to +2 mV and from -2 mV to 0, in degrees of the 20 GHz
+output. It is negative because a positive offset, which raises the core's
+qbp, delays the output.
+
+The servo's input noise, the sensitivity and the estimate are listed below
+for each corner.
+
+=========  ===============  ===============  ===============  ===============
+Corner     Input noise,     Input noise,     Sensitivity      Estimated
+           1 MHz            100 kHz                           phase noise
+=========  ===============  ===============  ===============  ===============
+tt         15.4 nV/rtHz     16.1 nV/rtHz     -0.365 deg/mV    -143.2 dBc/Hz
+slow_hot   17.9 nV/rtHz     18.8 nV/rtHz     -0.314 deg/mV    -143.2 dBc/Hz
+slow_cold  15.9 nV/rtHz     16.4 nV/rtHz     -0.163 deg/mV    -149.9 dBc/Hz
+fast_cold  12.8 nV/rtHz     13.4 nV/rtHz     -0.372 deg/mV    -144.6 dBc/Hz
+=========  ===============  ===============  ===============  ===============
+
+The project's bound of 8 nV/rtHz, the noise of the followers' own two
+1.5 kohm bias resistors that the servo replaces inside its band, is missed
+at every corner. The two 4.8 kohm rhigh sense resistors carry 80% (slow_hot)
+to 88% (slow_cold) of the noise power at 1 MHz. With them shorted in a copy
+of the testbench run outside signoff, the density falls to the MOS devices'
+own 6.2 (tt), 7.9 (slow_hot), 5.5 (slow_cold) and 5.1 nV/rtHz (fast_cold).
+The resistors are sized for the load that they put on qb at fin.
+
+Inside the servo's band the estimate lies above the divider's own floor at
+tt (7.8 dB), slow_hot (0.7 dB) and fast_cold (8.2 dB), and 1.7 dB below it
+at slow_cold. It takes the servo's whole input noise onto qb. With a loop
+gain T only T/(1+T) of it reaches qb, about 1 dB less at the loop gain of 8
+that the servo_loop_gain row holds, and above the crossover the contribution
+falls away. The two slopes agree within 0.1% at tt, but differ by 4% at
+slow_hot (-0.321 and -0.307 deg/mV), 4.5% at fast_cold and 15% at slow_cold
+(-0.151 and -0.176 deg/mV), where the phase is least linear in the offset.

@@ -18,15 +18,16 @@ xrcp vcc ldp gnd rppd w=4.2u l=7.31u
 xrcn vcc ldn gnd rppd w=4.2u l=7.31u
 
 * feedback resistors and series damping
-* 2.15 um of rfb and 0.5 um of rdamp in series, about 413 ohm at typical, set
+* 2.5 um of rfb and 0.5 um of rdamp in series, about 458 ohm at typical, set
 * the transimpedance. rdamp is the damping resistor at the x end, drawn at the
 * kit's shortest rppd (0.5 um). At this loop gain the inner loop keeps over
-* 70 deg of margin with rdamp shorted too, so it carries no stability. A
-* longer rfb gains sensitivity at the slow, hot corner but carries the quad's
-* offset into more mismatch samples at the slow, cold one: 2.5 um failed 3 of
-* 30 there on this layout.
-xrfbp ldp fbmp gnd rppd w=2u l=2.15u
-xrfbn ldn fbmn gnd rppd w=2u l=2.15u
+* 70 deg of margin with rdamp shorted too, so it carries no stability. 2.5 um
+* in place of 2.15 um gains about 1 dB at the slow, hot corner; with the
+* level shift's series resistor as long as before it carried the quad's
+* offset into a slow, cold sample (2 of 30 failed), and with that resistor
+* shortened to 149 ohm none of 30 fails there.
+xrfbp ldp fbmp gnd rppd w=2u l=2.5u
+xrfbn ldn fbmn gnd rppd w=2u l=2.5u
 xrdp  fbmp fbp gnd rppd w=2u l=0.5u
 xrdn  fbmn fbn gnd rppd w=2u l=0.5u
 

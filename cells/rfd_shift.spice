@@ -17,15 +17,18 @@ xqfn2 vcs ldn efn gnd npn13G2 Nx=1
 xqfn3 vcs ldn efn gnd npn13G2 Nx=1
 
 * series resistors
-* About 183 ohm at 27 C and the lower pair's diffusion capacitance roll the
+* About 149 ohm at 27 C and the lower pair's diffusion capacitance roll the
 * loop off above fout. The pole falls as gm rises, so it bites hardest at the
 * fast, cold corner, where the loop otherwise runs as an unlocked pair of
 * tones at 27 GHz and 0 dBm. rhigh in place of rppd: its -2300 ppm/K lowers
 * the resistor by a fifth at 125 C and raises it by a sixth at -40 C, so the
 * pole moves up where gain is short and down where it is plentiful.
-* w = 8 um keeps its head resistance small at this length.
-xrsp efp lbp gnd rhigh w=8u l=0.95u
-xrsn efn lbn gnd rhigh w=8u l=0.95u
+* w = 8 um keeps its head resistance small at this length. 0.75 um in place
+* of 0.95 um (183 ohm) moves the pole up: with the longer rfb of rfd_load it
+* gains 1.5 dB at the slow, hot corner, and the slow, cold mismatch sample
+* that the quad's offset had stopped divides again.
+xrsp efp lbp gnd rhigh w=8u l=0.75u
+xrsn efn lbn gnd rhigh w=8u l=0.75u
 
 * collector drop
 * 180 ohm drops 0.55 V at 3 mA, so Vce stays below 1.4 V with ld 0.25 V

@@ -352,7 +352,7 @@ for sgn, net in ((-1, "xp"), (1, "xn")):
 # and their tops are level under the vcc rail.
 R_BOT = 18.5
 R_TOP = R_BOT + 7.31
-RFB_LENGTH = 2.15                         # rdamp's place and the fb tracks follow it
+RFB_LENGTH = 2.50                         # rdamp's place and the fb tracks follow it
 RES_W = {"rc": 4.2, "rfb": 2.0, "rdamp": 2.0, "rpup": 3.8}
 res = {
     "rc": (2.9, 7.31, R_BOT),

@@ -98,7 +98,7 @@ def deck_text(control):
 def run(folder, name, control):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text(control))
-    return run_ngspice(folder, deck.name, name, TIMEOUT_S)
+    return run_ngspice(folder, deck.name, name, TIMEOUT_S).text
 
 
 def operating_point(folder, name, nominal=(), listing=False):

@@ -76,3 +76,16 @@ def test_share_is_the_whole_less_the_rest_in_both_orders():
                                   "load": {"ld": 25.0, "lb": 10.0}})
     assert shares["quad"] == {"ld": 20.0, "lb": -5.0}
     assert shares["load"] == {"ld": 5.0, "lb": 10.0}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def test_run_hands_on_the_log_text(tmp_path, monkeypatch):
+    from benches import lockdeck
+    monkeypatch.setattr(bench, "deck_text", lambda control: "* deck\n.end\n")
+    monkeypatch.setattr(bench, "run_ngspice",
+                        lambda folder, deck, where, timeout: lockdeck.Run(LISTING, 1.0, 0))
+    text = bench.run(tmp_path, "offset_all", [])
+    assert bench.offsets(bench.node_voltages(text))["qb"] == pytest.approx(-2.0, abs=1e-6)

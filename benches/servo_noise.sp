@@ -54,13 +54,13 @@ alter vsp dc = $&level
 alter vsn dc = $&level
 
 * spectrum
-noise v(xservo.o, xservo.vm) vsp dec 20 1e4 1e9
+noise v(xservo.on, xservo.op) vsp dec 20 1e4 1e9
 setplot noise1
 wrdata servo_noise.txt inoise_spectrum onoise_spectrum
 
 * contributions at 1 MHz
 * a one-point sweep makes one plot, the current one
-noise v(xservo.o, xservo.vm) vsp lin 1 1e6 1e6 1
+noise v(xservo.on, xservo.op) vsp lin 1 1e6 1e6 1
 write servo_contrib.raw
 .endc
 .end

@@ -15,7 +15,8 @@ FLICKER_HZ = 1e5
 
 SENSE = ("onoise_n.xservo.xrfp.nr1", "onoise_n.xservo.xrfn.nr1")
 PAIR  = ("onoise_n.xservo.xm1a.nsg13_hv_nmos", "onoise_n.xservo.xm1b.nsg13_hv_nmos")
-LOAD  = ("onoise_n.xservo.xp2a.nsg13_hv_pmos", "onoise_n.xservo.xp2b.nsg13_hv_pmos")
+LOAD  = ("onoise_n.xservo.xp2a.nsg13_hv_pmos", "onoise_n.xservo.xp2b.nsg13_hv_pmos",
+         "onoise_n.xservo.xp3a.nsg13_hv_pmos", "onoise_n.xservo.xp3b.nsg13_hv_pmos")
 
 
 def spectrum_figures(table):

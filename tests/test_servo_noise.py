@@ -121,8 +121,8 @@ def write_run(folder):
                  {"frequency": SWEEP, "inoise_spectrum": flicker(SWEEP),
                   "onoise_spectrum": 100 * flicker(SWEEP)})
     noise = spectrum()
-    noise["onoise_n.xservo.xp2a.nsg13_hv_pmos"] = 1e-6 / math.sqrt(2)
-    noise["onoise_n.xservo.xp2b.nsg13_hv_pmos"] = 1e-6 / math.sqrt(2)
+    for device in ("xp2a", "xp2b", "xp3a", "xp3b"):
+        noise[f"onoise_n.xservo.{device}.nsg13_hv_pmos"] = 1e-6 / 2
     write_raw(folder / "servo_contrib.raw", noise)
 
 

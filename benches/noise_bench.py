@@ -20,6 +20,7 @@ TOP      = "rfd_div2"
 INSTANCE = "xdut"
 
 RUN_TIMEOUT_S = 1200
+OP_VALUES     = "noise_op_values.txt"
 
 # Noise samples and time grid
 # The divider starts without noise, so that the noisy run divides in the
@@ -78,6 +79,10 @@ def op_deck(title, header, netlist, copies, sources, f0):
             prints.append(f"print {model}[rbx] {model}[re] {model}[xrb] {model}[xre] {model}[tnom]")
         else:
             prints.append(f"print @{source.device}[r_ac]")
+    # into a file of their own: ngspice's warnings on stderr can land inside
+    # a line of the log
+    prints = [f"{line} {'>' if index == 0 else '>>'} {OP_VALUES}"
+              for index, line in enumerate(prints)]
     circuit = CIRCUIT.format(plus="dc 0 ac 0.5", minus="dc 0 ac -0.5", top=TOP,
                              suffix=noisenet.NOISY_SUFFIX, imbalance="20u")
     return (head(title, header, netlist) + noisenet.render(copies, zero) + circuit
@@ -107,6 +112,13 @@ def pwl(values, start, step):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+
+def read_op_values(folder):
+    path = folder / OP_VALUES
+    if not path.is_file():
+        raise meas.MeasureError(f"the operating point wrote no {OP_VALUES}")
+    return path.read_text()
+
 
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
@@ -173,8 +185,8 @@ def main():
     title = "RFD2 noise testbench"
 
     # operating point and .noise
-    output, op_seconds = run(folder, "noise_op", op_deck(title, header, netlist, copies, sources, f0))
-    values = noisemeas.parse_prints(output)
+    _, op_seconds = run(folder, "noise_op", op_deck(title, header, netlist, copies, sources, f0))
+    values = noisemeas.parse_prints(read_op_values(folder))
     densities = source_densities(sources, values, temp_c)
     spectrum = noisemeas.parse_ascii_raw((folder / "noise_op.raw").read_text())
     covered, shares = noisemeas.noise_shares(spectrum, sources, INSTANCE)

@@ -335,3 +335,25 @@ def test_render_needs_every_wave_and_no_other():
         noisenet.render(copies, dict(list(waves.items())[1:]))
     with pytest.raises(MeasureError, match="not in the netlist"):
         noisenet.render(copies, waves | {"xdut.x99": "dc 0"})
+
+
+# ----------------------------------------------------------------------------
+# Operating-point deck
+# ----------------------------------------------------------------------------
+
+def test_op_prints_go_to_their_own_file(monkeypatch):
+    from benches import noise_bench
+    monkeypatch.setattr(noise_bench.noisenet, "render", lambda copies, waves: "")
+    sources = [noisenet.Source("xdut.xin.xqp1", "npn", "q.xdut.xin.xqp1.qnpn13g2"),
+               noisenet.Source("xdut.xin.xrterm", "res", "n.xdut.xin.xrterm.nr1")]
+    deck = noise_bench.op_deck("* t", "h.spice", "n.spice", "", sources, 20e9)
+    prints = [line for line in deck.splitlines() if line.startswith("print ")]
+    assert len(prints) == 3
+    assert prints[0].endswith(f"> {noise_bench.OP_VALUES}")
+    assert all(line.endswith(f">> {noise_bench.OP_VALUES}") for line in prints[1:])
+
+
+def test_missing_op_values_fail(tmp_path):
+    from benches import noise_bench
+    with pytest.raises(MeasureError, match="wrote no"):
+        noise_bench.read_op_values(tmp_path)

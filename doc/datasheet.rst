@@ -19,6 +19,12 @@ CML into a copy of the divider's own input buffer. Bias currents are mirrored
 from a 200 uA bench current, and a power-down pin turns every sink off. There
 is no trim.
 
+An offset servo holds the DC difference of the quad bases near zero. It
+senses them through a low-pass filter with its crossover at 13 to 20 MHz,
+far below fin/2, and steers a small current between the input followers'
+bases, so that the followers' own mismatch does not reach the quad as a
+switching offset.
+
 Every figure below names the run that made it and whether it comes from the
 model, the schematic or the extracted layout. "Extracted" means the drawn
 core (quad, lower pair, active load and their sinks) extracted by Magic,
@@ -66,39 +72,45 @@ Output load            one copy of the input buffer (100 ohm termination)
 ==================
 
 The table gives the worst figure over the corners unless a condition is
-named. The division, swing, current, stability, stress, mismatch, model and
-peer figures come from the whole CI run at commit a759a60, and the lowest
-dividing powers from ``make margins`` on the same circuit (stamp
-33c7d73-dirty, whose uncommitted changes touch only the model AC deck and
-the model testbench). The added phase-noise floor comes from the noise
-testbench at commit b6f7e62 (section 11), and the input return loss from
-the return loss testbench at commit a6078e3 (section 5.1).
+named. The division, swing, current, stability, stress, mismatch, model,
+peer, noise-floor (slow corners) and input-match figures come from
+``signoff run signoff/divider.toml`` at commit fbae9c7, and the core area
+from ``signoff run signoff/core.toml`` at commit 57e7b9f. The noise
+floor at tt and fast_cold comes from the noise testbench at commit 57e7b9f,
+whose only change is how the testbench reads its operating point, and the
+lowest dividing powers from ``make margins`` at the same commit. The draws
+of seeds 2027 and 3113 are ``signoff sim`` runs at commit fbae9c7 (design
+notes 9.5).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
 =====================================  ==========================  ==============  =========
-Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.39 deg        extracted
-Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.77 deg worst  extracted
+Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.41 deg        extracted
+Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.10 deg worst  extracted
                                        corner, project draw
-Division in 30 mismatch samples        40 GHz, -10 dBm, each       1 of 120 fail   extracted
-                                       corner, seed 9100           at both slow
+Division in 30 mismatch samples        40 GHz, -10 dBm, each       1 of 240 fail   extracted
+                                       corner, seeds 2027, 3113    at both slow
                                                                    corners
-Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   5 of 200 fail   extracted
+Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   1.20 deg worst  extracted
                                        and slow_cold
-Division in 30 mismatch samples        40.5 GHz, -13 dBm,          11 of 30 fail   extracted
+Division in 30 mismatch samples        40.5 GHz, -13 dBm,          3 of 30 fail    extracted
                                        slow_hot
-Locking range, model                   0 dBm, tt                   3.58 : 1        model
-Lowest dividing power                  40.5 GHz, tt                -19.5 dBm       extracted
-Lowest dividing power                  40.5 GHz, slow_hot          -13.0 dBm       extracted
+Quad-base DC while dividing            40 GHz, -10 dBm, 100        0.56 mV sigma   extracted
+                                       samples, slow_hot
+Locking range, model                   0 dBm, tt                   3.45 : 1        model
+Lowest dividing power                  40.5 GHz, tt                -20.5 dBm      extracted
+Lowest dividing power                  40.5 GHz, slow_hot          -14.5 dBm      extracted
 Output swing                           40 GHz input, -10 dBm       437 mVpp        extracted
-Supply current                         3.3 V, tt, dividing         22.2 mA         extracted
+Supply current                         3.3 V, tt, dividing         22.4 mA         extracted
 Supply current, power-down             pd high, 3.6 V              0.61 uA         extracted
-Active-load loop phase margin          input off                   74.8 deg        extracted
-Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.20 V          extracted
+Active-load loop phase margin          input off                   75.7 deg        extracted
+Offset servo phase margin              input off                   54.5 deg        extracted
+Offset servo DC loop gain              input off                   10.1            extracted
+Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.21 V          extracted
 Core area                              drawn rfd_core              1995 um2        extracted
-Sensitivity advantage over the         40 GHz, each corner         5.25 dB worst   schematic
+Sensitivity advantage over the         40 GHz, each corner         6.0 dB worst    schematic
 resistive-load peer                                                                peer
-Added phase-noise floor at fin/2       40 GHz, -10 dBm, slow_hot   -143.9 dBc/Hz   extracted
+Added phase-noise floor at fin/2       40 GHz, -10 dBm, slow_hot   -143.1 dBc/Hz   extracted
 Input return loss against 100 ohm      38 to 40.5 GHz, slow_hot    -12.1 dB        extracted
 =====================================  ==========================  ==============  =========
 
@@ -108,34 +120,43 @@ Input return loss against 100 ohm      38 to 40.5 GHz, slow_hot    -12.1 dB     
 The figure shows the lowest dividing power against the input frequency at
 each corner. The solid lines are the model's lower boundary and the dashed
 lines the power above which its offset rule closes the curve. The circles are
-transistor points of ``make margins`` (stamp 33c7d73-dirty, extracted core): the
+transistor points of ``make margins`` (commit 57e7b9f, extracted core): the
 lowest dividing power at 38 and 40.5 GHz and the band edges at -10 and 0 dBm,
 judged by the lock rows' own test (drift at most 5 deg). The plot is made by
 ``make plots``.
 
 .. image:: sensitivity.png
 
-The model's figures at each corner and the transistors' at typical are
-listed below. The transistor edges at typical come from the edge testbench,
-a bisection of the lock testbench to 0.5% in fin.
+The model's figures and the transistors' band at 0 dBm are listed below for
+each corner. The transistor edges come from the edge testbench, a scan and
+bisection of the lock testbench to 0.5% in fin.
 
 =========  ==================  ==================  ==================  ==============
 Corner     Model band, 0 dBm   Model range ratio   Model, 40.5 GHz     Transistors
 =========  ==================  ==================  ==================  ==============
-tt         20.8 to 74.5 GHz    3.58                -19.2 dBm           20.3 to
-                                                                       75.8 GHz
-slow_hot   17.2 to 74.2 GHz    4.31                -13.9 dBm
-slow_cold  17.6 to 69.1 GHz    3.93                -18.3 dBm
-fast_cold  25.7 to 92.2 GHz    3.58                -24.2 dBm
+tt         21.3 to 73.6 GHz    3.45                -20.6 dBm           20.4 to
+                                                                       75.5 GHz
+slow_hot   17.4 to 64.0 GHz    3.67                -15.3 dBm           16.0 to
+                                                                       69.6 GHz
+slow_cold  18.3 to 67.0 GHz    3.66                -19.9 dBm           17.6 to
+                                                                       63.7 GHz
+fast_cold  26.5 to 92.7 GHz    3.49                -25.3 dBm           25.8 to
+                                                                       64.6 GHz
 =========  ==================  ==================  ==================  ==============
 
-Away from typical the model is less close. In the ``make margins`` points
-(stamp 33c7d73-dirty) the band at 0 dBm runs from 16.0 to 69.1 GHz at
-slow_hot, 17.5 to 63.2 GHz at slow_cold and 25.8 to 83.5 GHz at fast_cold,
-so the model's upper edge is 7%, 9% and 10% high there, and its lower edge
-7% high at slow_hot. Those margins points judge swing as well as drift,
-which the model's edges do not, so the comparison is not exact; the edge
-testbench is run at typical only.
+The model's figures and the transistors' edges come from the model and edge
+testbenches of ``signoff run signoff/divider.toml`` at commit fbae9c7. The
+model's edges lie within 5.2% of the transistors' at tt and slow_cold, and
+its lower edge within 8% at every corner but slow_hot (8.8%). Its upper edge
+is 8.1% low at slow_hot, and at fast_cold it is 43.5% high, because the
+transistors stop dividing at 64.7 GHz and fail up to at least 71.1 GHz
+with 14 to 108 deg of drift, a gap for which the model has no rule. These
+three misses stand in signoff/pending. The margins search of ``make margins``
+(commit 57e7b9f, extracted core), which also asks 300 mVpp of swing, gives
+bands at 0 dBm of 20.5 to 70.5 GHz at tt, 16.2 to 59.0 GHz at slow_hot,
+17.7 to 62.0 GHz at slow_cold and 26.1 to 88.7 GHz at fast_cold; its coarse
+grid of 16% steps does not land in the fast_cold gap, so its upper edge there
+is the one beyond the gap.
 
 The peer testbench finds the lowest dividing power at 40 GHz of the divider
 and of its resistive-load peer (rfd_div2_res, schematic, the same 5 mA core
@@ -145,10 +166,10 @@ model's figure at the same corner with the divider's. Its results are below.
 =========  ===========  ===========  =========  ==========  ===========
 Corner     Divider      Peer         Advantage  Model       Model error
 =========  ===========  ===========  =========  ==========  ===========
-tt         -19.50 dBm   -13.00 dBm   6.5 dB     -19.28 dBm  +0.23 dB
-slow_hot   -13.50 dBm   -8.25 dBm    5.25 dB    -13.98 dBm  -0.48 dB
-slow_cold  -18.25 dBm   -11.25 dBm   7.0 dB     -18.39 dBm  -0.14 dB
-fast_cold  -24.00 dBm   -16.25 dBm   7.75 dB    -24.23 dBm  -0.23 dB
+tt         -21.00 dBm   -13.00 dBm   8.0 dB     -20.61 dBm  +0.39 dB
+slow_hot   -14.75 dBm   -8.75 dBm    6.0 dB     -15.45 dBm  -0.70 dB
+slow_cold  -19.75 dBm   -11.75 dBm   8.0 dB     -19.89 dBm  -0.14 dB
+fast_cold  -25.00 dBm   -16.00 dBm   9.0 dB     -25.36 dBm  -0.36 dB
 =========  ===========  ===========  =========  ==========  ===========
 
 5.1 Input match
@@ -205,31 +226,39 @@ testbench at tt, 40 GHz and -10 dBm (extracted core), made by ``make plots``.
 With pd high every current sink is off and the supply current is 0.61 uA
 worst at 3.6 V (extracted). Both outputs rise toward vcc and the output
 carries no edges. Division returns after pd falls: the power-down testbench
-releases pd at 2.05 ns and reads 0.04 deg of drift worst over the last
-40 output cycles.
+releases pd at 2.05 ns, kicks the loop once the bias has settled (16 ns
+later at slow_hot) and reads 0.20 deg of drift worst over the last 40
+output cycles (``signoff run`` at commit fbae9c7).
+
+The offset servo settles inside that window. In one run outside signoff at
+slow_hot, 40.5 GHz, -13 dBm and 3.0 V with a mismatch sample that does not
+divide without the servo, the divider released with 0.67 deg of drift, and
+with the input off the quad-base DC came within 2.2 mV 15 ns after release
+and within 1 mV after 30 ns (design notes 9.4).
 
 8. Margins
 ==========
 
 The lowest dividing power and the bands below come from ``make margins``
-(stamp 33c7d73-dirty, extracted core, no mismatch). A point counts there as
+(commit 57e7b9f, extracted core, no mismatch). A point counts there as
 dividing when its drift is at most 5 deg and its swing at least 300 mVpp,
-which puts the tt band at 0 dBm at 69.1 GHz although the drift alone stays
+which puts the tt band at 0 dBm at 70.5 GHz although the drift alone stays
 under 5 deg further up.
 
 =========  ============  ==============  ==================  ==================
 Corner     38 GHz        40.5 GHz        Band at -10 dBm     Band at 0 dBm
 =========  ============  ==============  ==================  ==================
-tt         -20.0 dBm     -19.5 dBm       21.8 to 80.3 GHz    20.3 to 69.8 GHz
-slow_hot   -14.0 dBm     -13.0 dBm       20.1 to 50.3 GHz    16.0 to 69.1 GHz
-slow_cold  -18.5 dBm     -18.0 dBm       19.0 to 71.2 GHz    17.5 to 63.2 GHz
-fast_cold  -23.5 dBm     -24.0 dBm       28.0 to 92.3 GHz    25.8 to 83.5 GHz
+tt         -21.0 dBm     -20.5 dBm       22.0 to 85.2 GHz    20.5 to 70.5 GHz
+slow_hot   -15.5 dBm     -14.5 dBm       20.5 to 54.5 GHz    16.2 to 59.0 GHz
+slow_cold  -20.0 dBm     -19.5 dBm       19.2 to 77.1 GHz    17.7 to 62.0 GHz
+fast_cold  -24.5 dBm     -25.0 dBm       28.2 to 87.8 GHz    26.1 to 88.7 GHz
 =========  ============  ==============  ==================  ==================
 
-In mismatch the slow corners have less to spare. At 40 GHz and -10 dBm,
-5 of 200 samples (100 at slow_hot and 100 at slow_cold) fail, and at
-slow_hot, 40.5 GHz and -13 dBm, 11 of 30 fail (CI at commit a759a60, design
-notes 7).
+In mismatch the slow_hot corner has the least to spare. At 40 GHz and
+-10 dBm none of 200 samples (100 at slow_hot and 100 at slow_cold) fails,
+the worst drifting 1.20 deg, but at slow_hot, 40.5 GHz and -13 dBm, 3 of 30
+fail (signoff run signoff/divider.toml at commit fbae9c7, design notes 9.5
+and 9.6).
 
 9. Layout
 =========
@@ -337,20 +366,23 @@ not count, and division starts again START_CYCLES clean rising edges later.
 With pd high both outputs are high whatever clock_in does. A port still at X
 or Z 1 fs after time zero counts as unknown.
 
-At 0 dBm, typical, the model divides from 20.8 to 75.6 GHz (``signoff sim
-signoff/divider.toml model`` at commit 812302c) against 20.3 to 75.8 GHz for
-the transistors (edge testbench of the CI run at commit a759a60, extracted
-core). At the other corners its upper edge at 0 dBm is 4.5% (slow_hot), 8.1%
-(slow_cold) and 11.8% (fast_cold) above the transistors' (edge testbench on
-the tree of commit 812302c). These edges and the delay at 38 and 40.5 GHz
+At 0 dBm, typical, the model divides from 21.3 to 73.6 GHz against 20.4 to
+75.5 GHz for the transistors (model and edge testbenches of ``signoff run
+signoff/divider.toml`` at commit fbae9c7, extracted core). At the other
+corners its upper edge at 0 dBm is 8.1% below the transistors' at slow_hot,
+5.2% above at slow_cold and 43.5% above at fast_cold, where the transistors
+stop at 64.6 GHz (section 5). These edges and the delay at 38 and 40.5 GHz
 against the transistors are in design notes 5.
 
 11. Added phase noise
 =====================
 
 The divider's added phase-noise floor at its 20 GHz output, with a 40 GHz
-input at -10 dBm, is listed below for each corner. The figures come from
-``signoff sim signoff/divider.toml noise -j 3`` at commit b6f7e62, on the
+input at -10 dBm, is listed below for each corner. The figures at the slow
+corners come from the noise testbench of ``signoff run
+signoff/divider.toml`` at commit fbae9c7, and those at tt and fast_cold from
+``signoff sim signoff/divider.toml noise`` at commit 57e7b9f, whose
+testbench reads its operating point from a file of its own. Both are on the
 extracted core with the other blocks from their schematics. The floor is
 L = 4 pi^2 f0 sigma_t^2, where sigma_t is the RMS difference between 208
 output zero crossings of the noisy run and those of the zero-amplitude
@@ -360,14 +392,14 @@ zero-amplitude runs with 0.5 ps and 0.35 ps largest steps.
 =========  ===============  =========  ===============
 Corner     Floor            sigma_t    Solver's floor
 =========  ===============  =========  ===============
-tt         -151.0 dBc/Hz    31.8 fs    -201.1 dBc/Hz
-slow_hot   -143.9 dBc/Hz    71.5 fs    -191.2 dBc/Hz
-slow_cold  -148.2 dBc/Hz    43.8 fs    -182.7 dBc/Hz
-fast_cold  -152.8 dBc/Hz    25.8 fs    -204.9 dBc/Hz
+tt         -152.0 dBc/Hz    28.3 fs    -201.1 dBc/Hz
+slow_hot   -143.1 dBc/Hz    79.1 fs    -173.0 dBc/Hz
+slow_cold  -149.1 dBc/Hz    39.7 fs    -177.3 dBc/Hz
+fast_cold  -153.9 dBc/Hz    22.7 fs    -215.8 dBc/Hz
 =========  ===============  =========  ===============
 
 The project's bound of -150 dBc/Hz is met at tt and fast_cold and missed by
-6.1 dB at slow_hot and 1.8 dB at slow_cold.
+6.9 dB at slow_hot and 0.9 dB at slow_cold.
 
 Every npn13G2 of the divider carries a series source at its base with the
 density of its collector shot noise, VT sqrt(2q/Ic), and of its base and
@@ -396,7 +428,7 @@ part of the divider and carry no sources. With every source doubled, a run
 of the same testbench at tt outside signoff gave 63.7 fs against 31.8 fs,
 so the noise stays in the small-signal range that the formula assumes.
 
-Inside its band, up to its crossover near 25 to 40 MHz, the offset servo
+Inside its band, up to its crossover near 13 to 20 MHz, the offset servo
 writes its own input noise onto the quad bases, where a DC difference turns
 the output phase. ngspice has no periodic noise analysis and its MOS devices
 make no noise in a transient, so this contribution is an estimate. It is the
@@ -406,13 +438,13 @@ in rad/V, as L = 20 log10(K v_n) - 3.01 dB.
 
 The density comes from the servo noise testbench (``signoff sim
 signoff/divider.toml servo_noise --corner tt,slow_hot,slow_cold,fast_cold
---samples 0`` at commit 309ad5e, schematic). It runs the servo alone, its
+--samples 0`` at commit fbae9c7, schematic). It runs the servo alone, its
 sense inputs held at the quad-base level of a replica input buffer with the
 input off and its outputs into the followers' 1.5 kohm base resistors. At tt
 the replica's level is within 0.4 mV of the quad-base DC in a lock run. The
 sensitivity comes from the qb_sensitivity testbench (``signoff sim
 signoff/divider.toml qb_sensitivity --samples 0`` at every corner, commit
-309ad5e, extracted core with the other blocks from their schematics). It
+fbae9c7, extracted core with the other blocks from their schematics). It
 makes three lock runs at 40 GHz and -10 dBm with 0, +2 and -2 mV in series
 between the input buffer's qbp, which the servo senses, and the core's quad
 base, so the servo cannot take the offset out. The sensitivity is the mean
@@ -427,25 +459,28 @@ for each corner.
 Corner     Input noise,     Input noise,     Sensitivity      Estimated
            1 MHz            100 kHz                           phase noise
 =========  ===============  ===============  ===============  ===============
-tt         15.4 nV/rtHz     16.1 nV/rtHz     -0.365 deg/mV    -143.2 dBc/Hz
-slow_hot   17.9 nV/rtHz     18.8 nV/rtHz     -0.314 deg/mV    -143.2 dBc/Hz
-slow_cold  15.9 nV/rtHz     16.4 nV/rtHz     -0.163 deg/mV    -149.9 dBc/Hz
-fast_cold  12.8 nV/rtHz     13.4 nV/rtHz     -0.372 deg/mV    -144.6 dBc/Hz
+tt         15.5 nV/rtHz     16.1 nV/rtHz     -0.373 deg/mV    -142.9 dBc/Hz
+slow_hot   18.1 nV/rtHz     18.9 nV/rtHz     -0.209 deg/mV    -146.6 dBc/Hz
+slow_cold  16.0 nV/rtHz     16.5 nV/rtHz     -0.229 deg/mV    -146.9 dBc/Hz
+fast_cold  12.9 nV/rtHz     13.4 nV/rtHz     -0.377 deg/mV    -144.5 dBc/Hz
 =========  ===============  ===============  ===============  ===============
 
 The project's bound of 8 nV/rtHz, the noise of the followers' own two
 1.5 kohm bias resistors that the servo replaces inside its band, is missed
-at every corner. The two 4.8 kohm rhigh sense resistors carry 80% (slow_hot)
-to 88% (slow_cold) of the noise power at 1 MHz. With them shorted in a copy
-of the testbench run outside signoff, the density falls to the MOS devices'
-own 6.2 (tt), 7.9 (slow_hot), 5.5 (slow_cold) and 5.1 nV/rtHz (fast_cold).
-The resistors are sized for the load that they put on qb at fin.
+at every corner. The two 4.8 kohm rhigh sense resistors carry 79% (slow_hot)
+to 87% (slow_cold) of the noise power at 1 MHz, the input pair 8 to 14% and
+the four load devices the rest. With the resistors shorted in a copy of the
+testbench run outside signoff, the first, mirror-loaded servo's MOS devices
+gave 6.2 (tt), 7.9 (slow_hot), 5.5 (slow_cold) and 5.1 nV/rtHz (fast_cold).
+The resistors are sized for the load that they put on qb at fin (design
+notes 9.2).
 
 Inside the servo's band the estimate lies above the divider's own floor at
-tt (7.8 dB), slow_hot (0.7 dB) and fast_cold (8.2 dB), and 1.7 dB below it
-at slow_cold. It takes the servo's whole input noise onto qb. With a loop
-gain T only T/(1+T) of it reaches qb, about 1 dB less at the loop gain of 8
-that the servo_loop_gain row holds, and above the crossover the contribution
-falls away. The two slopes agree within 0.1% at tt, but differ by 4% at
-slow_hot (-0.321 and -0.307 deg/mV), 4.5% at fast_cold and 15% at slow_cold
-(-0.151 and -0.176 deg/mV), where the phase is least linear in the offset.
+tt (9.1 dB), slow_cold (2.2 dB) and fast_cold (9.4 dB), and 3.5 dB below it
+at slow_hot. It takes the servo's whole input noise onto qb. With a loop
+gain T only T/(1+T) of it reaches qb, about 0.8 dB less at the loop gain of
+10 that the servo_loop_gain row reads at slow_hot, and above the crossover
+the contribution falls away. The two slopes agree within 1.6% at tt and
+fast_cold, but differ by 14% at slow_hot (-0.224 and -0.195 deg/mV) and 11%
+at slow_cold (-0.217 and -0.241 deg/mV), where the phase is least linear in
+the offset.

@@ -339,8 +339,15 @@ commit a759a60), and where a solved run exists the figures moved by under
 1e-3 deg between settings. A deck run by signoff cannot retry a point
 without leaving ngspice's error lines in its log, so the cure is an
 operating point that does not start from scratch at each AC run, which is
-not built; the two crossings stand in signoff/pending
-(``crossing_loop_operating_point``).
+not built; the two crossings stood in signoff/pending.
+
+Since the servo of note 9 the deck solves at both ff crossings: ``make
+crossings`` at commit 57e7b9f (extracted core) gives a phase margin of
+82.9 deg at 125 C with bcs passives and 77.2 deg with wcs passives, and the
+pending entry was removed. The deck and its rshunt are unchanged, so the
+operating point's convergence at these crossings was not mended but moved
+with the circuit; the same failure may come back with another change, and
+the crossings run shows it if it does.
 
 4. The drawn core
 =================
@@ -1400,3 +1407,270 @@ least (notes 7.5). A cure would raise the slope at the output crossings at
 slow_hot: more core or output-buffer current, within the 5.8 mA left under
 the supply-current limit, or less resistance in the noisy paths. None has
 been tried yet, and the row stands in signoff/pending.
+
+9. The offset servo on the quad bases
+=====================================
+
+Figures in this section are from ``signoff sim`` on ``signoff/divider.toml``
+or ``benches/offset.toml``, the drawn core extracted and the other blocks,
+the servo among them, schematic, at the commit that each line names.
+
+9.1 What it does
+----------------
+
+The input followers leave a DC difference on qb that carries about half of
+the switching offset of note 7.3. rfd_servo holds it near zero. An NMOS pair
+senses qbp and qbn through 4.8 kohm of rhigh, whose resistance with the
+pair's gate capacitance is the low-pass filter, far below fin/2, so the
+servo stays outside the regenerative loop. Each side of the pair is loaded
+by a PMOS diode and a cross-coupled PMOS 2% narrower. The difference of the
+two drains steers a 12 uA tail between the followers' two bases through
+19 kohm rhigh isolation resistors. Each base is biased from vcc through
+1.5 kohm, so the whole tail moves a base by 18 mV, and the servo spans
++-18 mV of follower offset, 4 sigma of the 4.3 mV that four followers a
+side leave at slow_hot with the servo off. The steering pair is class A:
+both halves conduct at every offset in range, and its common mode, 6 uA a
+side, lowers both bases by 9 mV. The servo draws 162 uA, and the divider
+22.4 mA at tt. It adds to each qb net only the end of its sense resistor,
+about 0.14 fF, and to each follower base the end of its isolation resistor,
+about 0.4 fF, both estimated from the resistors' size since the servo is
+not drawn, against the 2 fF a side of the plan's section 12.
+
+The servo loop testbench (``benches/servo.sp``) breaks the loop at the
+servo's sense inputs with Tian probes, the core, level shift and output
+buffer in place on qb, and a base current of 3 uA that stands for two sigma
+of follower offset. The table gives its figures at every corner (``signoff
+sim signoff/divider.toml servo --corner tt,slow_hot,slow_cold,fast_cold
+--samples 0`` at commit fbae9c7, schematic servo and input buffer,
+extracted core).
+
+==============  ============  ============  ==========  ============
+Corner          Phase margin  DC loop gain  Crossover   Filter pole
+==============  ============  ============  ==========  ============
+tt              61.6 deg      12.6          16.0 MHz    3.64 MHz
+slow_hot        68.2 deg      10.1          12.6 MHz    7.31 MHz
+slow_cold       54.5 deg      15.0          16.1 MHz    1.99 MHz
+fast_cold       57.0 deg      14.8          19.7 MHz    3.83 MHz
+==============  ============  ============  ==========  ============
+
+The filter pole is that of the differential voltage at the pair's gates,
+which the pair's Miller capacitance sets as much as the gate capacitance.
+
+9.2 Failures while sizing it
+----------------------------
+
+- The sense resistors load qb with their real part at fin, because the
+  pair's gate capacitance is a short there. With 500 ohm slow_hot no longer
+  divided at 40.5 GHz and -13 dBm; 1 kohm cost about 0.3 dB of sensitivity
+  there, 2 kohm about 0.2 dB and 5 kohm under 0.1 dB (lock testbench, one
+  run a point, without mismatch). 4.8 kohm was kept. Each resistor head sits
+  on qb, so qb sees only the resistor's end, about 0.14 fF, and the 5 fF
+  wire estimate lies behind the resistor.
+- With three followers a side the servo needed about +-20 mV of range
+  (5.8 mV sigma at slow_hot). The larger steering current pulled the bases'
+  common mode down, which raised the lower pair's forward bias with the
+  input off at fast_cold, 3.0 V, to 0.293 to 0.297 V against the project's
+  0.3 V bound. A fourth follower a side lowers Vbe by VT ln(4/3), which gives
+  back that common mode, and cuts the follower offset to 4.3 mV sigma.
+- The first servo had a PMOS mirror load. Its loop rows held (phase margin
+  51.5 to 59.5 deg, DC loop gain 11.1 to 20.1), but after power-down it
+  took about 45 ns at slow_hot to bring qb within 1 mV, against the power-down
+  testbench's release window of about 20 ns (note 9.4). When the sinks
+  turn on, qb falls by 0.4 V in common mode. The pair's input on the
+  mirror's high-impedance side carries that drain's Miller capacitance, so
+  its filter pole lies ten times lower than the other input's, and the
+  common-mode step reached the pair as a 57 mV difference. The steering then
+  sat at one end for about 25 ns and put 22 mV on qb. Loads that are alike
+  on both drains cure it. PMOS current sources with their gates at the
+  drains' common mode through two 500 kohm rhigh resistors were tried first;
+  the 400 ns time constant of that common-mode node let both drains fall to
+  the pair's source after power-down. A diode and a cross-coupled device a
+  side settle the common mode as diodes. The cross device's width sets the
+  loop gain: 0.8 of the diode's gave a DC loop gain of 1.9 at slow_hot,
+  0.96 gave 6.2, 0.98 gave 8.7 and 0.99 10.5, with a 10 uA steering tail.
+  0.98 was kept, so that the cross devices' mismatch leaves the load
+  positive. A 300 uA pair tail gave no more gain than 150 uA. With a 14 uA
+  steering tail the loop gain at slow_hot was 11.5 but the lower pair's
+  forward bias at fast_cold, 3.0 V, rose to 0.291 V; 12 uA gives 10.1 and
+  0.290 V.
+- The servo's input-referred noise at 1 MHz is 15.5 (tt), 18.1 (slow_hot),
+  16.0 (slow_cold) and 12.9 nV/rtHz (fast_cold) against the 8 nV/rtHz of
+  the plan's section 12 (servo noise testbench at commit fbae9c7). The two
+  sense resistors carry 79 to 87% of the noise power. With them shorted,
+  the mirror-loaded servo's MOS devices gave 6.2 nV/rtHz at tt. What is left
+  of 8 nV/rtHz at tt allows about 770 ohm a side, and less when hot, where
+  1 kohm already costs 0.3 dB at slow_hot and 500 ohm lost the -13 dBm
+  point. The noise budget and the sense resistors' load on qb cannot both be
+  met with the filter resistor at qb. The in-band phase noise that results
+  is estimated in datasheet section 11, and servo_input_noise stands in
+  signoff/pending.
+
+9.3 Offsets
+-----------
+
+``make offsets`` at commit fbae9c7 gives the offsets with the input off in
+100 samples at each slow corner, with the servo's own devices in the draw.
+qb's offset is the servo's residual. Its own share is what is left with
+every HBT at nominal area, and a group's share is the change when that
+group's areas are set back to nominal. The table gives the standard
+deviation over the 100 samples and, in brackets, the largest magnitude, in
+mV.
+
+=============================  ===============  ===============
+Offset                         slow_hot         slow_cold
+=============================  ===============  ===============
+qb, the residual               0.55 (1.37)      0.48 (1.24)
+qb, the servo's own            0.45 (1.18)      0.46 (1.17)
+qb, the followers' share       0.35 (1.04)      0.18 (0.55)
+lb                             35.3 (89.7)      37.3 (98.7)
+lb, the quad's share           31.3 (75.2)      34.1 (93.2)
+lb, the load pair's share      15.1 (56.1)      15.0 (63.1)
+lb, the level shift's share    5.29 (19.1)      4.36 (19.0)
+lb, the lower pair's share     2.12 (13.4)      2.47 (17.5)
+lb, the followers' share       0.62 (3.25)      0.61 (2.82)
+=============================  ===============  ===============
+
+With the steering tail off, operating points of the same 100 slow_hot
+samples put 4.3 mV sigma on qb (commit 2d52bec, largest 8.5 mV). The
+residual agrees with the budget of the plan's section 12: the followers'
+4.3 mV over one plus the loop gain of 10.1 is 0.39 mV, and with the servo's
+own 0.45 mV the sum of squares is 0.60 mV against 0.55 mV measured. No
+sample latches: the largest residual is 1.37 mV, inside the +-18 mV range.
+While dividing at 40 GHz and -10 dBm the lock testbench reads qb's DC
+difference with 0.56 mV sigma at slow_hot (largest 1.73 mV) and 0.49 mV
+at slow_cold (largest 1.43 mV), 100 samples each (note 9.5).
+
+9.4 Settling after power-down
+-----------------------------
+
+The power-down testbench runs without mismatch, so a servo with nothing to
+correct passes its release row whatever its settling. Its deck was therefore
+run once more outside signoff with a mismatch sample that needs the servo:
+sample 3 of the project's -13 dBm draw (note 9.5), which with the servo's
+steering tail switched off (gate to ground in a copy of the deck) does not
+divide in the lock testbench at slow_hot, 40.5 GHz, -13 dBm and 3.0 V,
+holding 2.9 mV on qb, and divides with it (3.53 deg). The copy of
+``benches/pd.sp`` uses that sample's netlist and seed at the same point,
+and saves qb. pd falls at 2.05 ns, the bias settles 16.0 ns later, the
+testbench kicks the loop 1 ns after that and reads the last 40 output
+cycles, about 22 ns after release.
+
+With the servo the divider releases with 0.67 deg of drift and 499 input
+cycles to division, against the release row's 5 deg. With the steering
+tail off it does not divide (360 deg). With the input off, in the
+testbench's first run, qb's DC difference jumps to 12 mV 2 ns after release
+as the followers turn on, swings to -4.3 mV at 10 ns while the sinks come
+up, and is within 2.2 mV from 15 ns after release and within 1 mV from
+30 ns (commit fbae9c7, extracted core).
+
+The same run with the first, mirror-loaded servo, on sample 16 of its own
+draw, which also failed without the servo, did not divide inside the
+window: qb's DC difference rose to 22 mV 13 ns after release and came back
+within 1 mV only about 45 ns after release (note 9.2). That run led to the
+symmetric loads.
+
+9.5 Mismatch draws
+------------------
+
+The kept circuit, with the servo of note 9.2 and the gain change of note
+9.6, was run in the project's draw by ``signoff run signoff/divider.toml``
+at commit fbae9c7, and in two draws of new seeds by ``signoff sim
+signoff/divider.toml lock --corner tt,slow_hot,slow_cold,fast_cold --at
+fin=40e9 --at pin=-10 --samples 30 --seed N`` at the same commit, all on
+the extracted core. The table gives the failing samples and the worst
+drift of those that divide, in degrees.
+
+=====================  ==========  ==========  ==========  ==========  ==========
+Draw                   tt          slow_hot    slow_cold   fast_cold   slow_hot,
+                                                                       40.5 GHz,
+                                                                       -13 dBm
+=====================  ==========  ==========  ==========  ==========  ==========
+project, 30 samples    0, 0.31     0, 1.10     0, 0.50     0, 0.31     3, 3.53
+project, 100 samples   --          0, 1.20     0, 0.54     --          --
+seed 2027, 30 samples  0, 0.35     0, 0.51     0, 0.37     0, 0.32     --
+seed 3113, 30 samples  0, 0.29     1, 0.59     1, 0.41     0, 0.33     --
+=====================  ==========  ==========  ==========  ==========  ==========
+
+The specification's 30-sample row holds at every corner in the project's
+draw and in that of seed 2027, and ``mismatch_slow`` holds: every one of
+the 100 samples at each slow corner divides. In the draw of seed 3113 one
+sample, 31130020, fails at both slow corners: no division at slow_hot and
+15.9 deg of drift at slow_cold, with only 0.52 and 0.44 mV on qb. Copies of
+its decks with one group's areas set back to nominal (``alter`` before the
+transient) divide with the quad nominal (0.09 and 0.11 deg) or the load
+pair nominal (0.29 and 0.24 deg), and still fail with the followers, the
+lower pair or the level shift nominal. It is the quad's own offset of design
+review finding J2, which the servo cannot reach, as in the one sample that
+failed at both slow corners in each of the draws of seeds 7000 and 9100
+(note 7.5). Sample 9 at slow_cold, which the quad's own offset had
+stopped in the draws of the first servo (52 deg at commit 2d52bec), divides
+since the gain change of note 9.6. At 40.5 GHz and -13 dBm samples 14, 16
+and 27 fail (note 9.6).
+
+The qb DC while dividing at 40 GHz and -10 dBm has a sigma of 0.56 mV at
+slow_hot and 0.49 mV at slow_cold in the project's draw (100 samples), and
+of 0.80 and 0.70 mV in the 30 samples of seed 2027 and 0.76 and 0.60 mV in
+those of seed 3113, against 5.8 and 4.5 mV for three followers without the
+servo (note 7.3).
+
+Before the gain change, on the core of note 4.8 with the first servo
+(``signoff sim signoff/divider.toml lock`` at commit 2d52bec), the project's
+draw failed one sample, slow_cold 9 with 52 deg, in both the 30-sample row
+and ``mismatch_slow``, and 19 of 30 at -13 dBm. That sample is the quad's
+share of design review finding J2; the followers' nominal areas had not
+mended it either.
+
+9.6 Gain at 125 C for the -13 dBm draw
+--------------------------------------
+
+The row ``mismatch_margin`` asks for division at slow_hot, 40.5 GHz and
+-13 dBm in each of 30 samples. With the servo in place and the core of note
+4.8 (rfb 2.15 um, 183 ohm rhigh series resistors in the level shift) the
+circuit without mismatch divides there and not at -13.5 dBm (375 mVpp at
+-13 dBm), and 19 of 30 samples fail (``signoff sim signoff/divider.toml
+lock`` at commit 2d52bec, the mirror-loaded servo). The servo holds qb's
+DC within 1.1 mV in every sample of that draw, so the failures come from
+the other groups of note 7.2 and the gain that is left. The design review
+found 7 of 30 failing with the followers' and the quad's areas nominal
+(finding J3). The row therefore needs division gain at 125 C, from the
+transimpedance or from the lower pair's series resistance, within the rows
+that bound them: typical at
+50.6 GHz and 0 dBm, fast_cold at 27 GHz and 0 dBm, and slow_cold at 46 and
+48.3 GHz and 0 dBm.
+
+Three variants were run on that tree with the lengths edited, the rfb
+variants with the core redrawn by ``make layout``. Each was judged by lock
+runs without mismatch at those points and at slow_hot, 40.5 GHz, stepping
+the power down by 0.5 dB, and by the 30-sample draw at -13 dBm. The table
+gives the drift in degrees where no other unit is named.
+
+=================  ==========  ==========  ==========  ==========  ==========  ==========
+Variant            Lowest      tt,         fast_cold,  slow_cold,  -13 dBm     slow_cold,
+                   dividing    50.6 GHz    27 GHz      46 and      draw        40 GHz,
+                   power,                              48.3 GHz                -10 dBm,
+                   slow_hot                                                    30 samples
+=================  ==========  ==========  ==========  ==========  ==========  ==========
+kept core          -13 dBm     0.83        0.08        0.56, 0.13  19 of 30    1 of 30
+rfb 2.5 um         -14 dBm     0.82        0.09        0.46, 0.42  11 of 30    2 of 30
+series 0.75 um     -14 dBm     0.58        0.09        0.83, 0.62  11 of 30    not run
+both               -14.5 dBm   1.10        0.07        0.68, 0.50  4 of 30     0 of 30
+=================  ==========  ==========  ==========  ==========  ==========  ==========
+
+rfb 2.5 um raises rfb and rdamp together from 412 to 458 ohm at 27 C, and
+0.75 um of rhigh lowers the series resistor from 183 to 149 ohm. Either
+alone gains about 1 dB without mismatch but fails the same 11 samples of
+the -13 dBm draw. rfb 2.5 um alone also fails slow_cold samples 9 (65 deg)
+and 29 (7.1 deg) at 40 GHz and -10 dBm. Together they gain 1.5 dB, fail
+samples 4, 9, 24 and 29 of the -13 dBm draw, and at slow_cold divide in all
+30 samples, sample 9 with 0.80 deg. The higher lower-pair pole seems to damp
+the period doubling of note 7.1 that the longer rfb alone brought on in
+sample 9, though no run isolates the two. The design keeps both changes
+(commit 4a11bce), with the symmetric-load servo of note 9.2. Its own figures
+are in note 9.5.
+
+Each change costs margin elsewhere. The lower pair's forward bias with the
+input off at fast_cold, 3.0 V, rose from 0.284 to 0.288 V with the two
+changes (levels testbench), and to 0.290 V with the servo's 12 uA tail,
+against the project's 0.3 V. Typical at 50.6 GHz drifts 1.10 deg against
+0.83 deg. ``mismatch_margin`` stays in signoff/pending with the best figure
+of the three attempts.

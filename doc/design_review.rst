@@ -583,3 +583,95 @@ yet, and say so.
      - CI's wall time.
      - The whole of ``.ci/run`` took 25 min on 8 cores at commit
        75fb8df, with the 230 mismatch runs of the project rows.
+
+7. Review of the mismatch work and the offset servo
+===================================================
+
+The design with six and then three input followers was run on a clean clone
+and read at its failing samples, and the plan's section on the offset servo
+was read against the circuits. The table gives the findings that this step
+covers, with the run or test and its result. J2, J5, J6 and J7 belong to
+the redraw of the core and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 22 22 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - J1
+     - The input followers' offset on qb carries half of the failures
+       (slow_hot sample 97: 14.2 mV on qb, no division).
+     - high
+     - rfd_servo holds qb's DC difference near zero by steering current
+       out of the followers' bases, and a fourth follower a side cuts the
+       offset that it must span (design notes 9).
+     - ``make offsets`` (100 samples at slow_hot and slow_cold, servo's
+       devices in the draw); the mismatch_slow row.
+     - Met. Residual on qb with the input off 0.55 mV sigma at slow_hot and
+       0.48 mV at slow_cold (``make offsets`` at commit fbae9c7), and
+       0.56 and 0.49 mV while dividing. mismatch_slow: 0 of 200 samples
+       fail, worst 1.20 deg (``signoff run`` at commit fbae9c7); the draws
+       of seeds 2027 and 3113 divide in 239 of 240 samples; sample 31130020
+       fails at both slow corners from the quad's own offset (J2)
+       (design notes 9.5).
+   * - J3
+     - The -13 dBm mismatch margin is a gain limit at 125 C.
+     - medium
+     - Three recorded attempts at gain at 125 C: a longer rfb, a shorter
+       level-shift series resistor, and both (design notes 9.6). Both are
+       kept.
+     - mismatch_margin row; the attempts' lock runs and draws.
+     - Not met, in signoff/pending: 3 of 30 fail (samples 14, 16 and 27,
+       ``signoff run`` at commit fbae9c7). The attempts failed 11, 11 and
+       4 of 30 with the first servo.
+   * - J4
+     - The model's start-up table can fall behind the circuit.
+     - medium
+     - The model testbench measures START_CYCLES, RELEASE_CYCLES and DELAY_S
+       from its own lock and power-down runs at its corner; the start-up
+       table is a generated record.
+     - The model rows (``signoff sim signoff/divider.toml model``).
+     - Done at every corner. START_CYCLES is 3 (5 at fast_cold) and
+       RELEASE_CYCLES 253 (tt), 363 (slow_hot), 279 (slow_cold) and 213
+       (fast_cold), from the testbench's own runs; model_agreement reads
+       2.52% at tt (``signoff run`` at commit fbae9c7).
+   * - J8
+     - The servo writes its input noise onto qb.
+     - medium
+     - Input noise from .noise of the servo alone, and the in-band phase
+       noise estimated from it and the output phase per mV of static
+       quad-base offset (datasheet section 11).
+     - servo_input_noise row (servo noise testbench); qb_sensitivity
+       testbench.
+     - Not met, in signoff/pending: 12.9 to 18.1 nV/rtHz against 8, with
+       the sense resistors carrying 79 to 87%. The estimate is -142.9 (tt),
+       -146.6 (slow_hot), -146.9 (slow_cold) and -144.5 dBc/Hz (fast_cold),
+       datasheet section 11 (commit fbae9c7).
+   * - J9
+     - The residual and the servo's own offset must be budgeted together.
+     - medium
+     - A MOS input pair of 480 um2 a device and a DC loop gain of at least
+       8.
+     - ``make offsets`` (qb_offset and qb_servo_offset rows);
+       servo_loop_gain row.
+     - Met. The servo's own offset is 0.45 mV sigma at slow_hot and
+       0.46 mV at slow_cold, the DC loop gain 10.1 to 15.0, and the
+       residual 0.55 and 0.48 mV (commit fbae9c7).
+   * - J10
+     - The servo's settling after power-down is never exercised with an
+       offset.
+     - medium
+     - One power-down run at slow_hot with a mismatch sample that fails
+       without the servo (design notes 9.4). It showed the first,
+       mirror-loaded servo held at one end after release, which the
+       symmetric loads cure.
+     - That recorded run.
+     - Met with the symmetric loads: slow_hot sample 3 of the project's
+       -13 dBm draw, which does not divide with the steering off, releases
+       with 0.67 deg of drift, and qb's DC is within 2.2 mV 15 ns after
+       release (design notes 9.4, commit fbae9c7).

@@ -57,13 +57,15 @@ voffn  qbn  qbon dc 0
 .control
 set num_threads=1
 set wr_singlescale
-* A 1 Tohm shunt on every node lets the operating point converge at every
-* corner and moves no figure. gmin 1e-14 moves no figure by more than 1e-4
-* of itself at any corner; a point whose operating point fails at it is run
-* again at the gmins of the retry list below, each such run is echoed as a
-* retry line, and the bench accepts one failed operating point per retry
-* line and nothing else.
-option rshunt=1e12 gmin=1e-14
+* A 100 Gohm shunt on every node lets the operating point converge at every
+* corner and moves no figure by more than 1.3e-3 of itself against 1 Tohm.
+* With 1 Tohm the first operating point failed at slow_hot and fast_cold
+* once the servo's pair ran at 450 uA. gmin 1e-14 moves no figure by more
+* than 1e-4 of itself at any corner; a point whose operating point fails at
+* it is run again at the gmins of the retry list below, each such run is
+* echoed as a retry line, and the bench accepts one failed operating point
+* per retry line and nothing else.
+option rshunt=1e11 gmin=1e-14
 
 * levels for the second shift
 op

@@ -72,45 +72,46 @@ Output load            one copy of the input buffer (100 ohm termination)
 ==================
 
 The table gives the worst figure over the corners unless a condition is
-named. The division, swing, current, stability, stress, mismatch, model,
-peer, noise-floor (slow corners) and input-match figures come from
-``signoff run signoff/divider.toml`` at commit fbae9c7, and the core area
-from ``signoff run signoff/core.toml`` at commit 57e7b9f. The noise
-floor at tt and fast_cold comes from the noise testbench at commit 57e7b9f,
-whose only change is how the testbench reads its operating point, and the
-lowest dividing powers from ``make margins`` at the same commit. The draws
-of seeds 2027 and 3113 are ``signoff sim`` runs at commit fbae9c7 (design
-notes 9.5).
+named. The division, swing, current, stability, stress, mismatch,
+noise-floor and input-match figures come from ``signoff run
+signoff/divider.toml`` at commit 31324b5, and the core area from ``signoff
+run signoff/core.toml`` at commit 57e7b9f. The model and peer figures come
+from ``signoff sim signoff/divider.toml model peer edge`` at commit
+0dbba83, whose only change is the model AC deck's node shunt (design notes
+5.5), and the lowest dividing powers from ``make margins`` at commit
+31324b5. The draws of seeds 2027 and 3113 are ``signoff sim`` runs at
+commit 31324b5 (design notes 9.5).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
 =====================================  ==========================  ==============  =========
-Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.41 deg        extracted
+Phase drift over 40 output cycles      38 to 40.5 GHz, -10 dBm     0.40 deg        extracted
 Division in 30 mismatch samples        40 GHz, -10 dBm, each       1.10 deg worst  extracted
                                        corner, project draw
 Division in 30 mismatch samples        40 GHz, -10 dBm, each       1 of 240 fail   extracted
                                        corner, seeds 2027, 3113    at both slow
                                                                    corners
-Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   1.20 deg worst  extracted
+Division in 100 mismatch samples       40 GHz, -10 dBm, slow_hot   1.23 deg worst  extracted
                                        and slow_cold
-Division in 30 mismatch samples        40.5 GHz, -13 dBm,          3 of 30 fail    extracted
+Division in 30 mismatch samples        40.5 GHz, -13 dBm,          4 of 30 fail    extracted
                                        slow_hot
-Quad-base DC while dividing            40 GHz, -10 dBm, 100        0.56 mV sigma   extracted
+Quad-base DC while dividing            40 GHz, -10 dBm, 100        0.50 mV sigma   extracted
                                        samples, slow_hot
 Locking range, model                   0 dBm, tt                   3.45 : 1        model
-Lowest dividing power                  40.5 GHz, tt                -20.5 dBm      extracted
-Lowest dividing power                  40.5 GHz, slow_hot          -14.5 dBm      extracted
+Lowest dividing power                  40.5 GHz, tt                -20.5 dBm       extracted
+Lowest dividing power                  40.5 GHz, slow_hot          -14.5 dBm       extracted
 Output swing                           40 GHz input, -10 dBm       437 mVpp        extracted
-Supply current                         3.3 V, tt, dividing         22.4 mA         extracted
-Supply current, power-down             pd high, 3.6 V              0.61 uA         extracted
+Supply current                         3.3 V, tt, dividing         22.7 mA         extracted
+Supply current, power-down             pd high, 3.6 V              0.64 uA         extracted
 Active-load loop phase margin          input off                   75.7 deg        extracted
-Offset servo phase margin              input off                   54.5 deg        extracted
-Offset servo DC loop gain              input off                   10.1            extracted
+Offset servo phase margin              input off                   65.6 deg        extracted
+Offset servo DC loop gain              input off                   8.39            extracted
+Offset servo input noise               1 MHz, slow_hot             7.62 nV/rtHz    schematic
 Largest npn13G2 Vce                    dividing, 3.6 V, 125 C      1.21 V          extracted
 Core area                              drawn rfd_core              1995 um2        extracted
-Sensitivity advantage over the         40 GHz, each corner         6.0 dB worst    schematic
+Sensitivity advantage over the         40 GHz, each corner         6.25 dB worst   schematic
 resistive-load peer                                                                peer
-Added phase-noise floor at fin/2       40 GHz, -10 dBm, slow_hot   -143.1 dBc/Hz   extracted
+Added phase-noise floor at fin/2       40 GHz, -10 dBm, slow_hot   -142.4 dBc/Hz   extracted
 Input return loss against 100 ohm      38 to 40.5 GHz, slow_hot    -12.1 dB        extracted
 =====================================  ==========================  ==============  =========
 
@@ -120,7 +121,7 @@ Input return loss against 100 ohm      38 to 40.5 GHz, slow_hot    -12.1 dB     
 The figure shows the lowest dividing power against the input frequency at
 each corner. The solid lines are the model's lower boundary and the dashed
 lines the power above which its offset rule closes the curve. The circles are
-transistor points of ``make margins`` (commit 57e7b9f, extracted core): the
+transistor points of ``make margins`` (commit 31324b5, extracted core): the
 lowest dividing power at 38 and 40.5 GHz and the band edges at -10 and 0 dBm,
 judged by the lock rows' own test (drift at most 5 deg). The plot is made by
 ``make plots``.
@@ -134,27 +135,30 @@ bisection of the lock testbench to 0.5% in fin.
 =========  ==================  ==================  ==================  ==============
 Corner     Model band, 0 dBm   Model range ratio   Model, 40.5 GHz     Transistors
 =========  ==================  ==================  ==================  ==============
-tt         21.3 to 73.6 GHz    3.45                -20.6 dBm           20.4 to
-                                                                       75.5 GHz
-slow_hot   17.4 to 64.0 GHz    3.67                -15.3 dBm           16.0 to
-                                                                       69.6 GHz
-slow_cold  18.3 to 67.0 GHz    3.66                -19.9 dBm           17.6 to
-                                                                       63.7 GHz
-fast_cold  26.5 to 92.7 GHz    3.49                -25.3 dBm           25.8 to
+tt         21.3 to 73.6 GHz    3.45                -20.4 dBm           20.5 to
+                                                                       76.0 GHz
+slow_hot   17.4 to 64.2 GHz    3.68                -15.1 dBm           16.0 to
+                                                                       70.1 GHz
+slow_cold  18.3 to 67.0 GHz    3.66                -19.7 dBm           17.7 to
+                                                                       64.1 GHz
+fast_cold  26.5 to 92.7 GHz    3.49                -25.2 dBm           26.0 to
                                                                        64.6 GHz
 =========  ==================  ==================  ==================  ==============
 
 The model's figures and the transistors' edges come from the model and edge
-testbenches of ``signoff run signoff/divider.toml`` at commit fbae9c7. The
-model's edges lie within 5.2% of the transistors' at tt and slow_cold, and
-its lower edge within 8% at every corner but slow_hot (8.8%). Its upper edge
-is 8.1% low at slow_hot, and at fast_cold it is 43.5% high, because the
-transistors stop dividing at 64.7 GHz and fail up to at least 71.1 GHz
-with 14 to 108 deg of drift, a gap for which the model has no rule. These
-three misses stand in signoff/pending. The margins search of ``make margins``
-(commit 57e7b9f, extracted core), which also asks 300 mVpp of swing, gives
-bands at 0 dBm of 20.5 to 70.5 GHz at tt, 16.2 to 59.0 GHz at slow_hot,
-17.7 to 62.0 GHz at slow_cold and 26.1 to 88.7 GHz at fast_cold; its coarse
+testbenches of ``signoff sim signoff/divider.toml model peer edge`` at
+commit 0dbba83, whose only change from 31324b5 is the model AC deck's node
+shunt (design notes 5.5). The model's edges lie within 4.5% of the
+transistors' at tt and slow_cold, and its lower edge within 8% at every
+corner but slow_hot (8.8%). Its upper edge is 8.4% low at slow_hot, and at
+fast_cold it is 43.5% high, because the transistors stop dividing at
+64.6 GHz and fail up to at least 71.1 GHz with 14 to 108 deg of drift (edge
+testbench at commit fbae9c7), a gap for which the model has no rule. These
+three misses stand in signoff/pending. The margins search of ``make
+margins`` (commit 31324b5, extracted core), which also asks 300 mVpp of
+swing, gives bands at 0 dBm of 20.5 to 70.5 GHz at tt, 16.2 to 59.6 GHz at
+slow_hot, 17.7 to 62.6 GHz at slow_cold and 26.1 to 89.6 GHz at fast_cold;
+its coarse
 grid of 16% steps does not land in the fast_cold gap, so its upper edge there
 is the one beyond the gap.
 
@@ -166,10 +170,10 @@ model's figure at the same corner with the divider's. Its results are below.
 =========  ===========  ===========  =========  ==========  ===========
 Corner     Divider      Peer         Advantage  Model       Model error
 =========  ===========  ===========  =========  ==========  ===========
-tt         -21.00 dBm   -13.00 dBm   8.0 dB     -20.61 dBm  +0.39 dB
-slow_hot   -14.75 dBm   -8.75 dBm    6.0 dB     -15.45 dBm  -0.70 dB
-slow_cold  -19.75 dBm   -11.75 dBm   8.0 dB     -19.89 dBm  -0.14 dB
-fast_cold  -25.00 dBm   -16.00 dBm   9.0 dB     -25.36 dBm  -0.36 dB
+tt         -20.75 dBm   -12.75 dBm   8.0 dB     -20.47 dBm  +0.28 dB
+slow_hot   -14.75 dBm   -8.50 dBm    6.25 dB    -15.21 dBm  -0.46 dB
+slow_cold  -19.75 dBm   -11.50 dBm   8.25 dB    -19.79 dBm  -0.04 dB
+fast_cold  -24.75 dBm   -16.00 dBm   8.75 dB    -25.22 dBm  -0.47 dB
 =========  ===========  ===========  =========  ==========  ===========
 
 5.1 Input match
@@ -182,7 +186,7 @@ computed from the input impedance in a small-signal AC run of the return
 loss testbench. That testbench holds the whole divider at its operating
 point with the input off and the next stage's input buffer on the outputs.
 The swing of a -10 dBm input is not included. The figures below come from
-``make return-loss-png`` at commit a6078e3, which runs ``signoff sim
+``make return-loss-png`` at commit 31324b5, which runs ``signoff sim
 signoff/divider.toml return_loss`` at every corner on the extracted core,
 with the other blocks from their schematics.
 
@@ -192,20 +196,22 @@ figures at the two band edges.
 =========  ==========  ==========  =====================
 Corner     38 GHz      40.5 GHz    Worst, 38 to 40.5 GHz
 =========  ==========  ==========  =====================
-tt         -14.46 dB   -13.87 dB   -13.87 dB
-slow_hot   -12.70 dB   -12.11 dB   -12.11 dB
-slow_cold  -13.29 dB   -12.71 dB   -12.71 dB
-fast_cold  -15.63 dB   -15.11 dB   -15.11 dB
+tt         -14.41 dB   -13.82 dB   -13.82 dB
+slow_hot   -12.67 dB   -12.08 dB   -12.08 dB
+slow_cold  -13.26 dB   -12.69 dB   -12.69 dB
+fast_cold  -15.57 dB   -15.05 dB   -15.05 dB
 =========  ==========  ==========  =====================
 
 The match falls with frequency at every corner, and the worst figure lies at
-40.5 GHz. There the input looks like 101 ohm in parallel with 16 fF at tt,
-and like 111 ohm in parallel with 19 fF at slow_hot, where the rppd
-termination is at its high corner. The project's bound of -10 dB is met with
-2.1 dB to spare at slow_hot, where the match reaches -10 dB at 51 GHz. With
-the core from its schematic (``--schematic``, same commit) the worst figure
-is -14.00 dB at tt and -12.31 dB at slow_hot, 0.13 and 0.20 dB better than
-with the extracted core.
+40.5 GHz. The project's bound of -10 dB is met with 2.1 dB to spare at
+slow_hot. At commit a6078e3, with the servo of that time, the input looked
+like 101 ohm in parallel with 16 fF at tt and like 111 ohm in parallel with
+19 fF at slow_hot at 40.5 GHz, where the rppd termination is at its high
+corner, the match reached -10 dB at 51 GHz at slow_hot, and with the core
+from its schematic (``--schematic``) the worst figure was -14.00 dB at tt
+and -12.31 dB at slow_hot, 0.13 and 0.20 dB better than with the extracted
+core. The servo of design notes 9.7 moved the worst figures by under
+0.06 dB.
 
 The figure shows \|S11\| from 20 to 60 GHz at each corner, with the band
 shaded and the -10 dB bound dashed. It is made by ``make return-loss-png``.
@@ -223,24 +229,25 @@ testbench at tt, 40 GHz and -10 dBm (extracted core), made by ``make plots``.
 7. Power-down
 =============
 
-With pd high every current sink is off and the supply current is 0.61 uA
+With pd high every current sink is off and the supply current is 0.64 uA
 worst at 3.6 V (extracted). Both outputs rise toward vcc and the output
 carries no edges. Division returns after pd falls: the power-down testbench
 releases pd at 2.05 ns, kicks the loop once the bias has settled (16 ns
-later at slow_hot) and reads 0.20 deg of drift worst over the last 40
-output cycles (``signoff run`` at commit fbae9c7).
+later at slow_hot) and reads 0.12 deg of drift worst over the last 40
+output cycles (``signoff run`` at commit 31324b5).
 
 The offset servo settles inside that window. In one run outside signoff at
-slow_hot, 40.5 GHz, -13 dBm and 3.0 V with a mismatch sample that does not
-divide without the servo, the divider released with 0.67 deg of drift, and
-with the input off the quad-base DC came within 2.2 mV 15 ns after release
-and within 1 mV after 30 ns (design notes 9.4).
+slow_hot, 40 GHz, -10 dBm and 3.0 V with the mismatch sample that leaves
+the largest follower offset on qb (-11.4 mV with the servo's steering off,
+though that sample still divides), the quad-base DC with the input off came
+within 1 mV of its final -1.23 mV 13.7 ns after release, and the divider
+released with 0.28 deg of drift (design notes 9.4, commit 31324b5).
 
 8. Margins
 ==========
 
 The lowest dividing power and the bands below come from ``make margins``
-(commit 57e7b9f, extracted core, no mismatch). A point counts there as
+(commit 31324b5, extracted core, no mismatch). A point counts there as
 dividing when its drift is at most 5 deg and its swing at least 300 mVpp,
 which puts the tt band at 0 dBm at 70.5 GHz although the drift alone stays
 under 5 deg further up.
@@ -248,17 +255,17 @@ under 5 deg further up.
 =========  ============  ==============  ==================  ==================
 Corner     38 GHz        40.5 GHz        Band at -10 dBm     Band at 0 dBm
 =========  ============  ==============  ==================  ==================
-tt         -21.0 dBm     -20.5 dBm       22.0 to 85.2 GHz    20.5 to 70.5 GHz
-slow_hot   -15.5 dBm     -14.5 dBm       20.5 to 54.5 GHz    16.2 to 59.0 GHz
-slow_cold  -20.0 dBm     -19.5 dBm       19.2 to 77.1 GHz    17.7 to 62.0 GHz
-fast_cold  -24.5 dBm     -25.0 dBm       28.2 to 87.8 GHz    26.1 to 88.7 GHz
+tt         -21.0 dBm     -20.5 dBm       22.0 to 84.4 GHz    20.5 to 70.5 GHz
+slow_hot   -15.0 dBm     -14.5 dBm       20.5 to 53.9 GHz    16.2 to 59.6 GHz
+slow_cold  -20.0 dBm     -19.5 dBm       19.2 to 76.4 GHz    17.7 to 62.6 GHz
+fast_cold  -24.5 dBm     -25.0 dBm       28.2 to 87.8 GHz    26.1 to 89.6 GHz
 =========  ============  ==============  ==================  ==================
 
 In mismatch the slow_hot corner has the least to spare. At 40 GHz and
 -10 dBm none of 200 samples (100 at slow_hot and 100 at slow_cold) fails,
-the worst drifting 1.20 deg, but at slow_hot, 40.5 GHz and -13 dBm, 3 of 30
-fail (signoff run signoff/divider.toml at commit fbae9c7, design notes 9.5
-and 9.6).
+the worst drifting 1.23 deg, but at slow_hot, 40.5 GHz and -13 dBm, 4 of 30
+fail (signoff run signoff/divider.toml at commit 31324b5, design notes 9.5
+to 9.7).
 
 9. Layout
 =========
@@ -378,12 +385,10 @@ against the transistors are in design notes 5.
 =====================
 
 The divider's added phase-noise floor at its 20 GHz output, with a 40 GHz
-input at -10 dBm, is listed below for each corner. The figures at the slow
-corners come from the noise testbench of ``signoff run
-signoff/divider.toml`` at commit fbae9c7, and those at tt and fast_cold from
-``signoff sim signoff/divider.toml noise`` at commit 57e7b9f, whose
-testbench reads its operating point from a file of its own. Both are on the
-extracted core with the other blocks from their schematics. The floor is
+input at -10 dBm, is listed below for each corner. The figures come from
+the noise testbench of ``signoff run signoff/divider.toml`` at commit
+31324b5, on the extracted core with the other blocks from their
+schematics. The floor is
 L = 4 pi^2 f0 sigma_t^2, where sigma_t is the RMS difference between 208
 output zero crossings of the noisy run and those of the zero-amplitude
 reference run. The solver's floor is the same figure between two
@@ -392,14 +397,18 @@ zero-amplitude runs with 0.5 ps and 0.35 ps largest steps.
 =========  ===============  =========  ===============
 Corner     Floor            sigma_t    Solver's floor
 =========  ===============  =========  ===============
-tt         -152.0 dBc/Hz    28.3 fs    -201.1 dBc/Hz
-slow_hot   -143.1 dBc/Hz    79.1 fs    -173.0 dBc/Hz
-slow_cold  -149.1 dBc/Hz    39.7 fs    -177.3 dBc/Hz
-fast_cold  -153.9 dBc/Hz    22.7 fs    -215.8 dBc/Hz
+tt         -151.9 dBc/Hz    28.6 fs    -200.4 dBc/Hz
+slow_hot   -142.4 dBc/Hz    85.6 fs    -172.8 dBc/Hz
+slow_cold  -149.0 dBc/Hz    40.1 fs    -176.9 dBc/Hz
+fast_cold  -153.8 dBc/Hz    22.9 fs    -201.8 dBc/Hz
 =========  ===============  =========  ===============
 
 The project's bound of -150 dBc/Hz is met at tt and fast_cold and missed by
-6.9 dB at slow_hot and 0.9 dB at slow_cold.
+7.6 dB at slow_hot and 1.0 dB at slow_cold. With the servo's 6.0 kohm sense
+resistors (commit fbae9c7) the slow_hot floor was -143.1 dBc/Hz: the
+0.90 kohm resistors of design notes 9.7, whose 4kTR sources this testbench
+carries, inject more noise current into qb at fin, and slow_hot lost
+0.7 dB.
 
 Every npn13G2 of the divider carries a series source at its base with the
 density of its collector shot noise, VT sqrt(2q/Ic), and of its base and
@@ -428,7 +437,7 @@ part of the divider and carry no sources. With every source doubled, a run
 of the same testbench at tt outside signoff gave 63.7 fs against 31.8 fs,
 so the noise stays in the small-signal range that the formula assumes.
 
-Inside its band, up to its crossover near 13 to 20 MHz, the offset servo
+Inside its band, up to its crossover near 14 to 24 MHz, the offset servo
 writes its own input noise onto the quad bases, where a DC difference turns
 the output phase. ngspice has no periodic noise analysis and its MOS devices
 make no noise in a transient, so this contribution is an estimate. It is the
@@ -438,13 +447,13 @@ in rad/V, as L = 20 log10(K v_n) - 3.01 dB.
 
 The density comes from the servo noise testbench (``signoff sim
 signoff/divider.toml servo_noise --corner tt,slow_hot,slow_cold,fast_cold
---samples 0`` at commit fbae9c7, schematic). It runs the servo alone, its
+--samples 0`` at commit 31324b5, schematic). It runs the servo alone, its
 sense inputs held at the quad-base level of a replica input buffer with the
 input off and its outputs into the followers' 1.5 kohm base resistors. At tt
 the replica's level is within 0.4 mV of the quad-base DC in a lock run. The
 sensitivity comes from the qb_sensitivity testbench (``signoff sim
 signoff/divider.toml qb_sensitivity --samples 0`` at every corner, commit
-fbae9c7, extracted core with the other blocks from their schematics). It
+31324b5, extracted core with the other blocks from their schematics). It
 makes three lock runs at 40 GHz and -10 dBm with 0, +2 and -2 mV in series
 between the input buffer's qbp, which the servo senses, and the core's quad
 base, so the servo cannot take the offset out. The sensitivity is the mean
@@ -459,28 +468,27 @@ for each corner.
 Corner     Input noise,     Input noise,     Sensitivity      Estimated
            1 MHz            100 kHz                           phase noise
 =========  ===============  ===============  ===============  ===============
-tt         15.5 nV/rtHz     16.1 nV/rtHz     -0.373 deg/mV    -142.9 dBc/Hz
-slow_hot   18.1 nV/rtHz     18.9 nV/rtHz     -0.209 deg/mV    -146.6 dBc/Hz
-slow_cold  16.0 nV/rtHz     16.5 nV/rtHz     -0.229 deg/mV    -146.9 dBc/Hz
-fast_cold  12.9 nV/rtHz     13.4 nV/rtHz     -0.377 deg/mV    -144.5 dBc/Hz
+tt         6.50 nV/rtHz     7.13 nV/rtHz     -0.382 deg/mV    -150.3 dBc/Hz
+slow_hot   7.62 nV/rtHz     8.43 nV/rtHz     -0.244 deg/mV    -152.8 dBc/Hz
+slow_cold  6.49 nV/rtHz     7.02 nV/rtHz     -0.234 deg/mV    -154.5 dBc/Hz
+fast_cold  5.46 nV/rtHz     5.99 nV/rtHz     -0.386 deg/mV    -151.7 dBc/Hz
 =========  ===============  ===============  ===============  ===============
 
 The project's bound of 8 nV/rtHz, the noise of the followers' own two
-1.5 kohm bias resistors that the servo replaces inside its band, is missed
-at every corner. The two 4.8 kohm rhigh sense resistors carry 79% (slow_hot)
-to 87% (slow_cold) of the noise power at 1 MHz, the input pair 8 to 14% and
-the four load devices the rest. With the resistors shorted in a copy of the
-testbench run outside signoff, the first, mirror-loaded servo's MOS devices
-gave 6.2 (tt), 7.9 (slow_hot), 5.5 (slow_cold) and 5.1 nV/rtHz (fast_cold).
-The resistors are sized for the load that they put on qb at fin (design
-notes 9.2).
+1.5 kohm bias resistors that the servo replaces inside its band, is met at
+every corner, by 4.7% at slow_hot. The two 0.90 kohm rhigh sense resistors
+carry 65% (slow_hot) to 77% (slow_cold) of the noise power at 1 MHz, the
+input pair 18 to 28% and the four load devices the rest. With 6.0 kohm
+resistors and a smaller pair the servo gave 12.9 to 18.1 nV/rtHz and an
+estimate of -142.9 to -146.9 dBc/Hz (commit fbae9c7); design notes 9.7
+give the attempts between.
 
-Inside the servo's band the estimate lies above the divider's own floor at
-tt (9.1 dB), slow_cold (2.2 dB) and fast_cold (9.4 dB), and 3.5 dB below it
-at slow_hot. It takes the servo's whole input noise onto qb. With a loop
-gain T only T/(1+T) of it reaches qb, about 0.8 dB less at the loop gain of
-10 that the servo_loop_gain row reads at slow_hot, and above the crossover
-the contribution falls away. The two slopes agree within 1.6% at tt and
-fast_cold, but differ by 14% at slow_hot (-0.224 and -0.195 deg/mV) and 11%
-at slow_cold (-0.217 and -0.241 deg/mV), where the phase is least linear in
-the offset.
+Inside the servo's band the estimate lies 1.6 dB above the divider's own
+floor at tt and 2.1 dB above it at fast_cold, and 10.4 dB below it at
+slow_hot and 5.5 dB below it at slow_cold. It takes the servo's whole input
+noise onto qb. With a loop gain T only T/(1+T) of it reaches qb, about
+1.0 dB less at the loop gain of 8.4 that the servo_loop_gain row reads at
+slow_hot, and above the crossover the contribution falls away. The two
+slopes agree within 2% at tt and fast_cold, but differ by 6.5% at slow_hot
+(-0.252 and -0.236 deg/mV) and 12% at slow_cold (-0.221 and -0.248 deg/mV),
+where the phase is least linear in the offset.

@@ -341,13 +341,16 @@ without leaving ngspice's error lines in its log, so the cure is an
 operating point that does not start from scratch at each AC run, which is
 not built; the two crossings stood in signoff/pending.
 
-Since the servo of note 9 the deck solves at both ff crossings: ``make
-crossings`` at commit 57e7b9f (extracted core) gives a phase margin of
-82.9 deg at 125 C with bcs passives and 77.2 deg with wcs passives, and the
-pending entry was removed. The deck and its rshunt are unchanged, so the
-operating point's convergence at these crossings was not mended but moved
-with the circuit; the same failure may come back with another change, and
-the crossings run shows it if it does.
+With the servo of note 9.2 the deck solved at both ff crossings: ``make
+crossings`` at commit 57e7b9f (extracted core) gave a phase margin of
+82.9 deg at 125 C with bcs passives and 77.2 deg with wcs passives. The deck
+and its rshunt were unchanged, so the convergence was not mended but had
+moved with the circuit, and with the servo of note 9.7 it failed again at
+125 C with bcs passives (``make crossings`` at commit 0dbba83; 77.2 deg
+with wcs passives). rshunt 1e11, which solved the model AC deck of note 5.5,
+does not solve it (the crossing's run deck run again outside signoff), and
+the crossing stands in signoff/pending again
+(``crossing_loop_operating_point``).
 
 4. The drawn core
 =================
@@ -897,6 +900,17 @@ sensitivity at slow_hot, 40.5 GHz, and is caught (same command on the
 patched copy, this commit's deck). The whole CI run at commit a759a60
 judged both planted faults, and caught both.
 
+With the servo of note 9.7 (commit 31324b5) the deck's first operating
+point, the one that sets the second level shift's levels and has no retry,
+failed at slow_hot and fast_cold after gmin stepping, source stepping and
+the transient fallback (ngspice: trouble with xdut.xin.xqp1 again), and
+``signoff run`` could not judge the model rows nor the feedback-resistor
+fault that they catch. Run again on that run's folders outside signoff,
+rshunt 1e11 in place of 1e12 solves every corner with no retry, and moves
+the offset sweep's gains by at most 1.3e-4 and the loop responses by at
+most 1.3e-3 of themselves (slow_hot, whose first operating point had failed
+with 1e12). The deck now sets 1e11 (commit 0dbba83).
+
 5.6 Start-up and release
 ------------------------
 
@@ -1420,19 +1434,20 @@ the servo among them, schematic, at the commit that each line names.
 
 The input followers leave a DC difference on qb that carries about half of
 the switching offset of note 7.3. rfd_servo holds it near zero. An NMOS pair
-senses qbp and qbn through 4.8 kohm of rhigh, whose resistance with the
-pair's gate capacitance is the low-pass filter, far below fin/2, so the
+of 960 um2 a device at 450 uA senses qbp and qbn through 0.90 kohm of rhigh
+(27 C; 6.0 kohm before note 9.7), whose resistance with the pair's gate
+capacitance is the low-pass filter, far below fin/2, so the
 servo stays outside the regenerative loop. Each side of the pair is loaded
 by a PMOS diode and a cross-coupled PMOS 2% narrower. The difference of the
 two drains steers a 12 uA tail between the followers' two bases through
-19 kohm rhigh isolation resistors. Each base is biased from vcc through
-1.5 kohm, so the whole tail moves a base by 18 mV, and the servo spans
+23 kohm rhigh isolation resistors (27 C). Each base is biased from vcc
+through 1.5 kohm, so the whole tail moves a base by 18 mV, and the servo spans
 +-18 mV of follower offset, 4 sigma of the 4.3 mV that four followers a
 side leave at slow_hot with the servo off. The steering pair is class A:
 both halves conduct at every offset in range, and its common mode, 6 uA a
-side, lowers both bases by 9 mV. The servo draws 162 uA, and the divider
-22.4 mA at tt. It adds to each qb net only the end of its sense resistor,
-about 0.14 fF, and to each follower base the end of its isolation resistor,
+side, lowers both bases by 9 mV. The servo draws 462 uA, and the divider
+22.7 mA at tt. It adds to each qb net only the end of its sense resistor,
+about 0.1 fF, and to each follower base the end of its isolation resistor,
 about 0.4 fF, both estimated from the resistors' size since the servo is
 not drawn, against the 2 fF a side of the plan's section 12.
 
@@ -1441,20 +1456,24 @@ servo's sense inputs with Tian probes, the core, level shift and output
 buffer in place on qb, and a base current of 3 uA that stands for two sigma
 of follower offset. The table gives its figures at every corner (``signoff
 sim signoff/divider.toml servo --corner tt,slow_hot,slow_cold,fast_cold
---samples 0`` at commit fbae9c7, schematic servo and input buffer,
+--samples 0`` at commit 31324b5, schematic servo and input buffer,
 extracted core).
 
 ==============  ============  ============  ==========  ============
 Corner          Phase margin  DC loop gain  Crossover   Filter pole
 ==============  ============  ============  ==========  ============
-tt              61.6 deg      12.6          16.0 MHz    3.64 MHz
-slow_hot        68.2 deg      10.1          12.6 MHz    7.31 MHz
-slow_cold       54.5 deg      15.0          16.1 MHz    1.99 MHz
-fast_cold       57.0 deg      14.8          19.7 MHz    3.83 MHz
+tt              74.8 deg      11.5          19.1 MHz    52.5 MHz
+slow_hot        81.5 deg      8.39          13.9 MHz    62.4 MHz
+slow_cold       65.6 deg      14.0          21.8 MHz    31.5 MHz
+fast_cold       70.4 deg      14.0          24.3 MHz    51.5 MHz
 ==============  ============  ============  ==========  ============
 
 The filter pole is that of the differential voltage at the pair's gates,
 which the pair's Miller capacitance sets as much as the gate capacitance.
+It lies 300 to 600 times below fin/2, against the hundred of the plan's
+section 12. With the 6.0 kohm resistors of note 9.2 it lay at 2.0 to
+7.3 MHz and the loop's phase margin was 54.5 to 68.2 deg; the lower
+resistance moves that pole above the crossover, which raises the margin.
 
 9.2 Failures while sizing it
 ----------------------------
@@ -1463,9 +1482,10 @@ which the pair's Miller capacitance sets as much as the gate capacitance.
   pair's gate capacitance is a short there. With 500 ohm slow_hot no longer
   divided at 40.5 GHz and -13 dBm; 1 kohm cost about 0.3 dB of sensitivity
   there, 2 kohm about 0.2 dB and 5 kohm under 0.1 dB (lock testbench, one
-  run a point, without mismatch). 4.8 kohm was kept. Each resistor head sits
-  on qb, so qb sees only the resistor's end, about 0.14 fF, and the 5 fF
-  wire estimate lies behind the resistor.
+  run a point, without mismatch). 4.8 kohm, the value at 125 C (6.0 kohm
+  at 27 C), was kept; note 9.7 lowered it to 0.90 kohm at 27 C for noise.
+  Each resistor head sits on qb, so qb sees only the resistor's end, and
+  the 5 fF wire estimate lies behind the resistor.
 - With three followers a side the servo needed about +-20 mV of range
   (5.8 mV sigma at slow_hot). The larger steering current pulled the bases'
   common mode down, which raised the lower pair's forward bias with the
@@ -1493,36 +1513,33 @@ which the pair's Miller capacitance sets as much as the gate capacitance.
   steering tail the loop gain at slow_hot was 11.5 but the lower pair's
   forward bias at fast_cold, 3.0 V, rose to 0.291 V; 12 uA gives 10.1 and
   0.290 V.
-- The servo's input-referred noise at 1 MHz is 15.5 (tt), 18.1 (slow_hot),
+- The servo's input-referred noise at 1 MHz was 15.5 (tt), 18.1 (slow_hot),
   16.0 (slow_cold) and 12.9 nV/rtHz (fast_cold) against the 8 nV/rtHz of
-  the plan's section 12 (servo noise testbench at commit fbae9c7). The two
-  sense resistors carry 79 to 87% of the noise power. With them shorted,
-  the mirror-loaded servo's MOS devices gave 6.2 nV/rtHz at tt. What is left
-  of 8 nV/rtHz at tt allows about 770 ohm a side, and less when hot, where
-  1 kohm already costs 0.3 dB at slow_hot and 500 ohm lost the -13 dBm
-  point. The noise budget and the sense resistors' load on qb cannot both be
-  met with the filter resistor at qb. The in-band phase noise that results
-  is estimated in datasheet section 11, and servo_input_noise stands in
-  signoff/pending.
+  the plan's section 12 (servo noise testbench at commit fbae9c7), the two
+  sense resistors carrying 79 to 87% of the noise power. Note 9.7 gives the
+  attempts that brought it within the budget.
 
 9.3 Offsets
 -----------
 
-``make offsets`` at commit fbae9c7 gives the offsets with the input off in
+``make offsets`` at commit 31324b5 gives the offsets with the input off in
 100 samples at each slow corner, with the servo's own devices in the draw.
 qb's offset is the servo's residual. Its own share is what is left with
 every HBT at nominal area, and a group's share is the change when that
 group's areas are set back to nominal. The table gives the standard
 deviation over the 100 samples and, in brackets, the largest magnitude, in
-mV.
+mV. The lb shares of the core's and the level shift's groups are from
+commit fbae9c7, with the servo of note 9.2; ``make offsets`` at 31324b5
+ran the qb rows and lb as a whole, whose sigma moved by under 0.1 mV, and
+not the lb shares.
 
 =============================  ===============  ===============
 Offset                         slow_hot         slow_cold
 =============================  ===============  ===============
-qb, the residual               0.55 (1.37)      0.48 (1.24)
-qb, the servo's own            0.45 (1.18)      0.46 (1.17)
-qb, the followers' share       0.35 (1.04)      0.18 (0.55)
-lb                             35.3 (89.7)      37.3 (98.7)
+qb, the residual               0.49 (1.33)      0.34 (0.85)
+qb, the servo's own            0.31 (0.77)      0.30 (0.73)
+qb, the followers' share       0.41 (1.24)      0.19 (0.58)
+lb                             35.3 (90.1)      37.2 (95.8)
 lb, the quad's share           31.3 (75.2)      34.1 (93.2)
 lb, the load pair's share      15.1 (56.1)      15.0 (63.1)
 lb, the level shift's share    5.29 (19.1)      4.36 (19.0)
@@ -1533,35 +1550,50 @@ lb, the followers' share       0.62 (3.25)      0.61 (2.82)
 With the steering tail off, operating points of the same 100 slow_hot
 samples put 4.3 mV sigma on qb (commit 2d52bec, largest 8.5 mV). The
 residual agrees with the budget of the plan's section 12: the followers'
-4.3 mV over one plus the loop gain of 10.1 is 0.39 mV, and with the servo's
-own 0.45 mV the sum of squares is 0.60 mV against 0.55 mV measured. No
-sample latches: the largest residual is 1.37 mV, inside the +-18 mV range.
-While dividing at 40 GHz and -10 dBm the lock testbench reads qb's DC
-difference with 0.56 mV sigma at slow_hot (largest 1.73 mV) and 0.49 mV
-at slow_cold (largest 1.43 mV), 100 samples each (note 9.5).
+4.3 mV over one plus the loop gain of 8.39 is 0.46 mV, and with the servo's
+own 0.31 mV the sum of squares is 0.55 mV against 0.49 mV measured. The
+960 um2 pair halves the servo's own offset variance against the 480 um2
+pair of note 9.2 (0.45 mV), while the lower loop gain leaves more of the
+followers' share (0.35 mV before). No sample latches: the largest residual
+is 1.33 mV, inside the +-18 mV range. While dividing at 40 GHz and -10 dBm
+the lock testbench reads qb's DC difference with 0.50 mV sigma at slow_hot
+(largest 1.63 mV) and 0.35 mV at slow_cold (largest 1.15 mV), 100 samples
+each (note 9.5).
 
 9.4 Settling after power-down
 -----------------------------
 
 The power-down testbench runs without mismatch, so a servo with nothing to
 correct passes its release row whatever its settling. Its deck was therefore
-run once more outside signoff with a mismatch sample that needs the servo:
-sample 3 of the project's -13 dBm draw (note 9.5), which with the servo's
-steering tail switched off (gate to ground in a copy of the deck) does not
-divide in the lock testbench at slow_hot, 40.5 GHz, -13 dBm and 3.0 V,
-holding 2.9 mV on qb, and divides with it (3.53 deg). The copy of
-``benches/pd.sp`` uses that sample's netlist and seed at the same point,
-and saves qb. pd falls at 2.05 ns, the bias settles 16.0 ns later, the
-testbench kicks the loop 1 ns after that and reads the last 40 output
-cycles, about 22 ns after release.
+run once more outside signoff with mismatch samples. With the servo of note
+9.2 that was sample 3 of the project's -13 dBm draw, which then failed with
+the servo's steering tail switched off (gate to ground in a copy of the
+deck) and divided with it: the divider released with 0.67 deg of drift and
+499 input cycles to division, and with the input off qb's DC difference was
+within 2.2 mV from 15 ns after release and within 1 mV from 30 ns (commit
+fbae9c7).
 
-With the servo the divider releases with 0.67 deg of drift and 499 input
-cycles to division, against the release row's 5 deg. With the steering
-tail off it does not divide (360 deg). With the input off, in the
-testbench's first run, qb's DC difference jumps to 12 mV 2 ns after release
-as the followers turn on, swings to -4.3 mV at 10 ns while the sinks come
-up, and is within 2.2 mV from 15 ns after release and within 1 mV from
-30 ns (commit fbae9c7, extracted core).
+With the servo of note 9.7 no sample of the project's draws at slow_hot
+fails with the steering off and divides with it. Copies of the lock decks
+with the steering tail off (commit 31324b5) divide in all 100 samples at
+40 GHz and -10 dBm (worst 2.60 deg, sample 27, against 1.10 deg with the
+steering), and at 40.5 GHz and -13 dBm fail samples 3, 14, 16 and 27, the
+same four that fail with it. The gain change of note 9.6 mended the
+samples that the followers' offset had stopped. The settling is therefore
+shown on sample 9 of the 100-sample draw, which holds the largest follower
+offset: -11.4 mV on qb with the steering off. A copy of ``benches/pd.sp``
+uses that sample's netlist and seed at slow_hot, 40 GHz, -10 dBm and
+3.0 V, and saves qb. pd falls at 2.05 ns, the bias settles 16.2 ns later,
+the testbench kicks the loop 1 ns after that and reads the last 40 output
+cycles.
+
+With the input off, in the testbench's first run, qb's DC difference falls
+to -7.6 mV 5 ns after release as the followers and sinks come up, and is
+within 1 mV of its final -1.23 mV from 13.7 ns and within 0.3 mV from
+16.6 ns. With the steering off it runs to -11.4 mV and stays. The divider
+then releases with 0.28 deg of drift and 381 input cycles to division, and
+with the steering off with 0.23 deg and 351 cycles (commit 31324b5,
+extracted core, one run each).
 
 The same run with the first, mirror-loaded servo, on sample 16 of its own
 draw, which also failed without the servo, did not divide inside the
@@ -1572,9 +1604,9 @@ symmetric loads.
 9.5 Mismatch draws
 ------------------
 
-The kept circuit, with the servo of note 9.2 and the gain change of note
+The kept circuit, with the servo of note 9.7 and the gain change of note
 9.6, was run in the project's draw by ``signoff run signoff/divider.toml``
-at commit fbae9c7, and in two draws of new seeds by ``signoff sim
+at commit 31324b5, and in two draws of new seeds by ``signoff sim
 signoff/divider.toml lock --corner tt,slow_hot,slow_cold,fast_cold --at
 fin=40e9 --at pin=-10 --samples 30 --seed N`` at the same commit, all on
 the extracted core. The table gives the failing samples and the worst
@@ -1585,33 +1617,37 @@ Draw                   tt          slow_hot    slow_cold   fast_cold   slow_hot,
                                                                        40.5 GHz,
                                                                        -13 dBm
 =====================  ==========  ==========  ==========  ==========  ==========
-project, 30 samples    0, 0.31     0, 1.10     0, 0.50     0, 0.31     3, 3.53
-project, 100 samples   --          0, 1.20     0, 0.54     --          --
-seed 2027, 30 samples  0, 0.35     0, 0.51     0, 0.37     0, 0.32     --
-seed 3113, 30 samples  0, 0.29     1, 0.59     1, 0.41     0, 0.33     --
+project, 30 samples    0, 0.31     0, 1.10     0, 0.44     0, 0.32     4, 1.23
+project, 100 samples   --          0, 1.23     0, 0.52     --          --
+seed 2027, 30 samples  0, 0.35     0, 0.55     0, 0.38     0, 0.31     --
+seed 3113, 30 samples  0, 0.29     1, 0.65     1, 0.40     0, 0.32     --
 =====================  ==========  ==========  ==========  ==========  ==========
 
 The specification's 30-sample row holds at every corner in the project's
 draw and in that of seed 2027, and ``mismatch_slow`` holds: every one of
 the 100 samples at each slow corner divides. In the draw of seed 3113 one
 sample, 31130020, fails at both slow corners: no division at slow_hot and
-15.9 deg of drift at slow_cold, with only 0.52 and 0.44 mV on qb. Copies of
-its decks with one group's areas set back to nominal (``alter`` before the
-transient) divide with the quad nominal (0.09 and 0.11 deg) or the load
-pair nominal (0.29 and 0.24 deg), and still fail with the followers, the
-lower pair or the level shift nominal. It is the quad's own offset of design
-review finding J2, which the servo cannot reach, as in the one sample that
-failed at both slow corners in each of the draws of seeds 7000 and 9100
-(note 7.5). Sample 9 at slow_cold, which the quad's own offset had
-stopped in the draws of the first servo (52 deg at commit 2d52bec), divides
-since the gain change of note 9.6. At 40.5 GHz and -13 dBm samples 14, 16
-and 27 fail (note 9.6).
+15.6 deg of drift at slow_cold. With the servo of note 9.2 it failed in the
+same way (15.9 deg) with only 0.52 and 0.44 mV on qb, and copies of its
+decks with one group's areas set back to nominal (``alter`` before the
+transient, commit fbae9c7) divided with the quad nominal (0.09 and
+0.11 deg) or the load pair nominal (0.29 and 0.24 deg), and still failed
+with the followers, the lower pair or the level shift nominal; those copies
+were not run again on the servo of note 9.7, which changes nothing in those
+groups. It is the quad's own offset of design review finding J2, which the
+servo cannot reach, as in the one sample that failed at both slow corners
+in each of the draws of seeds 7000 and 9100 (note 7.5). Sample 9 at
+slow_cold, which the quad's own offset had stopped in the draws of the
+first servo (52 deg at commit 2d52bec), divides since the gain change of
+note 9.6. At 40.5 GHz and -13 dBm samples 3 (7.95 deg), 14, 16 and 27 fail
+(note 9.6).
 
-The qb DC while dividing at 40 GHz and -10 dBm has a sigma of 0.56 mV at
-slow_hot and 0.49 mV at slow_cold in the project's draw (100 samples), and
-of 0.80 and 0.70 mV in the 30 samples of seed 2027 and 0.76 and 0.60 mV in
+The qb DC while dividing at 40 GHz and -10 dBm has a sigma of 0.50 mV at
+slow_hot and 0.35 mV at slow_cold in the project's draw (100 samples), and
+of 0.67 and 0.50 mV in the 30 samples of seed 2027 and 0.71 and 0.47 mV in
 those of seed 3113, against 5.8 and 4.5 mV for three followers without the
-servo (note 7.3).
+servo (note 7.3). With the servo of note 9.2 the project's draw gave 0.56
+and 0.49 mV (commit fbae9c7).
 
 Before the gain change, on the core of note 4.8 with the first servo
 (``signoff sim signoff/divider.toml lock`` at commit 2d52bec), the project's
@@ -1665,12 +1701,79 @@ samples 4, 9, 24 and 29 of the -13 dBm draw, and at slow_cold divide in all
 30 samples, sample 9 with 0.80 deg. The higher lower-pair pole seems to damp
 the period doubling of note 7.1 that the longer rfb alone brought on in
 sample 9, though no run isolates the two. The design keeps both changes
-(commit 4a11bce), with the symmetric-load servo of note 9.2. Its own figures
-are in note 9.5.
+(commit 4a11bce). With the symmetric-load servo of note 9.2 the -13 dBm
+draw failed 3 of 30 (samples 14, 16 and 27, commit fbae9c7), the best
+figure of the attempts, and with the quieter servo of note 9.7, whose
+lower sense resistance loads qb at fin, it fails 4 of 30 (sample 3 too,
+with 7.95 deg, commit 31324b5). The kept circuit's figures are in note
+9.5.
 
 Each change costs margin elsewhere. The lower pair's forward bias with the
 input off at fast_cold, 3.0 V, rose from 0.284 to 0.288 V with the two
 changes (levels testbench), and to 0.290 V with the servo's 12 uA tail,
 against the project's 0.3 V. Typical at 50.6 GHz drifts 1.10 deg against
-0.83 deg. ``mismatch_margin`` stays in signoff/pending with the best figure
-of the three attempts.
+0.83 deg. ``mismatch_margin`` stays in signoff/pending with the kept
+circuit's figure and the best figure of the three attempts.
+
+9.7 Input noise
+---------------
+
+The servo of note 9.2, with 6.0 kohm rhigh sense resistors at 27 C
+(4.8 kohm at 125 C), had 15.5 (tt), 18.1 (slow_hot), 16.0 (slow_cold) and
+12.9 nV/rtHz (fast_cold) of input noise at 1 MHz against the 8 nV/rtHz of
+the plan's section 12, the two resistors carrying 79 to 87% of the noise
+power and its MOS devices 6.4 nV/rtHz at tt and 8.2 nV/rtHz at slow_hot.
+The budget asks for both less resistance and a quieter pair, and the
+resistors' real part loads qb at fin, where the pair's gate capacitance is
+a short. Each variant below was run with ``signoff sim
+signoff/divider.toml servo_noise servo`` at every corner and with the lock
+testbench at slow_hot, 40.5 GHz and -14.5, -14 and -13.5 dBm, without
+mismatch, schematic servo and extracted core (commit 556d6c1 with the cell
+edited). The table gives the noise at slow_hot, the worst corner, the DC
+loop gain at slow_hot, whose row asks for at least 8, and the output swing
+at -14.5 dBm, where the margins search asks for 300 mVpp.
+
+=====================================  ===========  ===========  ===========
+Variant                                Noise,       DC loop      Swing at
+                                       slow_hot     gain,        -14.5 dBm
+                                       (nV/rtHz)    slow_hot     (mVpp)
+=====================================  ===========  ===========  ===========
+servo of note 9.2                      18.1         10.1         385
+1 sense resistors 1.34 kohm            11.2         10.1         351
+2 1.04 kohm, pair 480/2 um at 450 uA,  8.39         8.98         333
+  loads 100/4 um
+3 as 2, 0.90 kohm, 600 uA              7.77         7.33         316
+4 as 2, 0.90 kohm, pair 960/1 um       7.27         7.16         316
+5 as 4, 0.99 cross ratio               7.27         7.65         316
+6 as 5, pair 640/1.5 um                7.62         9.30         316
+7 as 6, loads 100/6 um                 7.59         6.61         316
+8 as 6, 0.76 kohm                      7.17         9.30         285
+9 as 6, 0.98 cross ratio (kept)        7.62         8.39         316
+=====================================  ===========  ===========  ===========
+
+Lower resistance alone (1) left the MOS devices' share over the budget at
+slow_hot. A larger tail (2, 3) cut the pair's noise, but at 600 uA the
+higher PMOS gm lowered the loop gain below 8. Every pair from variant 2 on
+has 960 um2 of gate a device. With L of 1 um (4, 5) the pair lost gain to
+its own output conductance, and longer loads (7) left it too little drain
+headroom at 3.0 V and 125 C. 0.76 kohm (8) met the noise with 10% to spare
+but took the swing at -14.5 dBm below 300 mVpp, a 0.5 dB loss of margin at
+slow_hot. The design keeps variant 9 (commit 31324b5), with the 0.98 cross
+ratio of note 9.2 rather than 0.99, so that the cross devices' mismatch
+cannot latch either side: 6.50 (tt), 7.62 (slow_hot), 6.49 (slow_cold) and
+5.46 nV/rtHz (fast_cold), 4.7% under the budget at slow_hot, with a DC loop
+gain of 8.39 there, 4.9% over its row. Both rows are thin; what would widen
+them is less real load on qb at fin, which no resistor gives. The sense
+resistors now carry 65 to 77% of the noise power, the pair 18 to 28% and the
+loads 5 to 7%.
+
+The lower resistance costs gain at the edge of the -13 dBm draw: sample 3,
+which drifted 3.53 deg with the servo of note 9.2, drifts 7.95 deg, so 4 of
+30 samples fail there against 3 (``signoff sim signoff/divider.toml lock
+--corner slow_hot --at fin=40.5e9 --at pin=-13 --samples 30`` at commit
+31324b5). That row stood in signoff/pending before this change and stays
+there (note 9.6).
+
+The servo's area rises with it: the pair takes 1920 um2 of gate and the
+loads 1600 um2, against 960 and 400 um2 before, which the drawn macro's
+floor plan will have to hold. Its current rises from 162 to 462 uA.

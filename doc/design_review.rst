@@ -612,11 +612,11 @@ the redraw of the core and are not covered yet.
        offset that it must span (design notes 9).
      - ``make offsets`` (100 samples at slow_hot and slow_cold, servo's
        devices in the draw); the mismatch_slow row.
-     - Met. Residual on qb with the input off 0.55 mV sigma at slow_hot and
-       0.48 mV at slow_cold (``make offsets`` at commit fbae9c7), and
-       0.56 and 0.49 mV while dividing. mismatch_slow: 0 of 200 samples
-       fail, worst 1.20 deg (``signoff run`` at commit fbae9c7); the draws
-       of seeds 2027 and 3113 divide in 239 of 240 samples; sample 31130020
+     - Met. Residual on qb with the input off 0.49 mV sigma at slow_hot and
+       0.34 mV at slow_cold (``make offsets`` at commit 31324b5), and
+       0.50 and 0.35 mV while dividing. mismatch_slow: 0 of 200 samples
+       fail, worst 1.23 deg (``signoff run`` at commit 31324b5); the draws
+       of seeds 2027 and 3113 divide in 238 of 240 runs; sample 31130020
        fails at both slow corners from the quad's own offset (J2)
        (design notes 9.5).
    * - J3
@@ -626,9 +626,11 @@ the redraw of the core and are not covered yet.
        level-shift series resistor, and both (design notes 9.6). Both are
        kept.
      - mismatch_margin row; the attempts' lock runs and draws.
-     - Not met, in signoff/pending: 3 of 30 fail (samples 14, 16 and 27,
-       ``signoff run`` at commit fbae9c7). The attempts failed 11, 11 and
-       4 of 30 with the first servo.
+     - Not met, in signoff/pending: 4 of 30 fail (samples 3, 14, 16 and
+       27, ``signoff run`` at commit 31324b5). The attempts failed 11, 11
+       and 4 of 30 with the first servo, and the kept pair 3 of 30 with the
+       second (commit fbae9c7); the quieter servo's lower sense resistance
+       costs sample 3 (design notes 9.7).
    * - J4
      - The model's start-up table can fall behind the circuit.
      - medium
@@ -648,20 +650,21 @@ the redraw of the core and are not covered yet.
        quad-base offset (datasheet section 11).
      - servo_input_noise row (servo noise testbench); qb_sensitivity
        testbench.
-     - Not met, in signoff/pending: 12.9 to 18.1 nV/rtHz against 8, with
-       the sense resistors carrying 79 to 87%. The estimate is -142.9 (tt),
-       -146.6 (slow_hot), -146.9 (slow_cold) and -144.5 dBc/Hz (fast_cold),
-       datasheet section 11 (commit fbae9c7).
+     - Met: 5.46 to 7.62 nV/rtHz against 8, worst at slow_hot, with
+       0.90 kohm sense resistors and a 960 um2 pair at 450 uA after nine
+       recorded variants (design notes 9.7). The estimate is -150.3 (tt),
+       -152.8 (slow_hot), -154.5 (slow_cold) and -151.7 dBc/Hz (fast_cold),
+       datasheet section 11 (commit 31324b5).
    * - J9
      - The residual and the servo's own offset must be budgeted together.
      - medium
-     - A MOS input pair of 480 um2 a device and a DC loop gain of at least
+     - A MOS input pair of 960 um2 a device and a DC loop gain of at least
        8.
      - ``make offsets`` (qb_offset and qb_servo_offset rows);
        servo_loop_gain row.
-     - Met. The servo's own offset is 0.45 mV sigma at slow_hot and
-       0.46 mV at slow_cold, the DC loop gain 10.1 to 15.0, and the
-       residual 0.55 and 0.48 mV (commit fbae9c7).
+     - Met. The servo's own offset is 0.31 mV sigma at slow_hot and
+       0.30 mV at slow_cold, the DC loop gain 8.39 to 14.0, and the
+       residual 0.49 and 0.34 mV (commit 31324b5).
    * - J10
      - The servo's settling after power-down is never exercised with an
        offset.
@@ -669,9 +672,14 @@ the redraw of the core and are not covered yet.
      - One power-down run at slow_hot with a mismatch sample that fails
        without the servo (design notes 9.4). It showed the first,
        mirror-loaded servo held at one end after release, which the
-       symmetric loads cure.
+       symmetric loads cure. Since the gain change no sample of the
+       project's slow_hot draws fails without the servo, so the kept servo
+       is shown on the sample with the largest follower offset.
      - That recorded run.
-     - Met with the symmetric loads: slow_hot sample 3 of the project's
-       -13 dBm draw, which does not divide with the steering off, releases
-       with 0.67 deg of drift, and qb's DC is within 2.2 mV 15 ns after
-       release (design notes 9.4, commit fbae9c7).
+     - Settling shown, the failing case not: with the kept servo, slow_hot
+       sample 9 (40 GHz, -10 dBm, 3.0 V; -11.4 mV on qb with the steering
+       off, yet dividing) releases with 0.28 deg of drift, and qb's DC is
+       within 1 mV of its final -1.23 mV 13.7 ns after release (design notes
+       9.4, commit 31324b5). With the second servo, sample 3 of the -13 dBm
+       draw failed with the steering off and released with 0.67 deg
+       (commit fbae9c7).

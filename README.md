@@ -32,7 +32,7 @@ unit of `rfd_bias`.
 | Cell | Ports | Contents |
 |---|---|---|
 | rfd_inbuf | vcc gnd inp inn qbp qbn bp bn vbnh | 100 ohm rppd termination, 150 fF coupling, four followers a side at 2.8 mA |
-| rfd_servo | vcc gnd qbp qbn bp bn vbnh | offset servo: NMOS pair of 480 um2 a device behind 4.8 kohm rhigh sense resistors, diode and cross-coupled PMOS loads, 12 uA steered out of the followers' bases |
+| rfd_servo | vcc gnd qbp qbn bp bn vbnh | offset servo: NMOS pair of 960 um2 a device at 450 uA behind 0.90 kohm rhigh sense resistors, diode and cross-coupled PMOS loads, 12 uA steered out of the followers' bases |
 | rfd_mixer | vcc gnd qbp qbn lbp lbn xp xn vbnh | quad of eight npn13G2, lower pair of four, 3 mA tail |
 | rfd_load | vcc gnd xp xn fbp fbn ldp ldn vbnh | shunt-shunt feedback pair at 1 mA a side, 458 ohm feedback path with series damping resistor, 660 ohm pull-ups into x |
 | rfd_core | vcc gnd qbp qbn lbp lbn xp xn fbp fbn ldp ldn vbnh | rfd_mixer and rfd_load, drawn by `layout/rfd_core.py` |
@@ -47,10 +47,12 @@ unit of `rfd_bias`.
 The tables below give the worst figure of each row over the corners, samples
 and conditions it names, and follow section 4 of the datasheet
 (`doc/datasheet.rst`). They come from `signoff run signoff/divider.toml` at
-commit fbae9c7, the run that `.ci/run` makes, which leaves the full tables
-in `build/signoff/*/spec/table.md`, except the noise floor at tt and
-fast_cold (noise testbench at commit 57e7b9f, whose change is only in how
-that testbench reads its operating point). Every transistor figure is on the
+commit 31324b5, the run that `.ci/run` makes, which leaves the full tables
+in `build/signoff/*/spec/table.md`, except the model, edge and peer rows,
+whose model AC deck failed its operating point at slow_hot and fast_cold in
+that run; those come from `signoff sim signoff/divider.toml model peer edge`
+at commit 0dbba83, whose only change is that deck's node shunt (design
+notes 5). Every transistor figure is on the
 extracted core: the drawn rfd_core is extracted by `signoff extract`
 (Magic, capacitance only) and the other blocks are transistors from their
 schematics with estimated wire loads. signoff labels these rows "met on the
@@ -64,26 +66,26 @@ match, the extraction, division on the extracted core at 38, 39.25 and
 40.5 GHz and -10 dBm at every corner, and the planted layout fault caught.
 `signoff/divider.toml` ends in SIGNOFF OPEN, so the divider is not signed
 off. Every specification row and every project row is met except the
--13 dBm mismatch row (design notes 9.6), the servo's input noise (design
-notes 9.2), the noise floor at the slow corners (design notes 8) and the
-model's edges away from typical (datasheet section 5), and both planted
-faults are caught. Those rows stand in `signoff/pending` with the core's
-four current paths still over the limit, the draw of seed 3113 and the
-crossing of section 2.2.
+-13 dBm mismatch row (design notes 9.6 and 9.7), the noise floor at the
+slow corners (design notes 8) and the model's edges away from typical
+(datasheet section 5), and both planted faults are caught ({{FAULTS}}).
+Those rows stand in `signoff/pending` with the core's four current paths
+still over the limit, the draw of seed 3113 and the two crossings of
+section 2.2.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Division at 40 GHz, -10 dBm, typical | drift at most 5 deg | 0.05 deg | tt |
-| Division at 40 GHz, -10 dBm, every corner | drift at most 5 deg | 0.44 deg | slow_hot |
-| Division at 38, 39.25 and 40.5 GHz, -10 dBm | drift at most 5 deg | 0.41 deg | slow_hot, 40.5 GHz |
-| Mean output period against 2/fin | at most 0.1% | 0.0028% | slow_hot, 40.5 GHz |
+| Division at 40 GHz, -10 dBm, every corner | drift at most 5 deg | 0.40 deg | slow_hot |
+| Division at 38, 39.25 and 40.5 GHz, -10 dBm | drift at most 5 deg | 0.40 deg | slow_hot, 40.5 GHz |
+| Mean output period against 2/fin | at most 0.1% | 0.0027% | slow_hot, 40.5 GHz |
 | Division in 30 mismatch samples at each corner, 40 GHz, -10 dBm | drift at most 5 deg | 1.10 deg (project draw and seed 2027; in the draw of seed 3113 sample 31130020 fails at both slow corners from the quad's own offset, design notes 9.5) | slow_hot, sample 27 |
-| Division at 30 and 46 GHz, 0 dBm | drift at most 5 deg | 0.81 deg | slow_hot, 46 GHz |
+| Division at 30 and 46 GHz, 0 dBm | drift at most 5 deg | 0.83 deg | slow_hot, 46 GHz |
 | Output swing, 40 GHz input | at least 300 mVpp | 437 mVpp | fast_cold |
 | Kicked output 1 ns after the kick, input off | at most 10 mV | 0.09 mV | fast_cold |
 | Phase margin of the active-load loop | at least 45 deg | 75.7 deg | fast_cold |
 | Largest npn13G2 Vce, dividing at 3.6 V, 125 C | at most 1.5 V | 1.21 V | slow_hot, 0 dBm |
-| Supply current, 3.3 V, typical | at most 28 mA | 22.4 mA | tt |
+| Supply current, 3.3 V, typical | at most 28 mA | 22.7 mA | tt |
 | Model's upper edge at 0 dBm against the transistors' | within 8% | 2.52% | tt |
 | Sensitivity advantage over the resistive-load peer at 40 GHz (stretch) | at least 4 dB | 6.0 dB | slow_hot |
 | Model's locking range at 0 dBm (stretch) | at least 2:1 | 3.45 | tt |
@@ -97,31 +99,31 @@ margins of 3 dB in input power and 10% in frequency, from the same run.
 | Mixer tail sink drain, input off, 3.0 and 3.6 V | at least 0.25 V | 0.45 V | slow_cold, 3.0 V |
 | Quad forward base-collector bias, input off | at most 0.3 V | 0.13 V | slow_hot, 3.6 V |
 | Lower-pair forward base-collector bias, input off | at most 0.3 V | 0.29 V | fast_cold, 3.0 V |
-| Quad forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.63 V | fast_cold, 30 GHz |
+| Quad forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.62 V | fast_cold, 30 GHz |
 | Lower-pair forward base-collector bias, dividing at 30 and 46 GHz, 0 dBm | at most 0.7 V | 0.46 V | fast_cold, 30 GHz |
-| Quad forward base-collector bias in the stress runs | at most 0.7 V | 0.61 V | slow_hot, 0 dBm |
+| Quad forward base-collector bias in the stress runs | at most 0.7 V | 0.60 V | slow_hot, 0 dBm |
 | Lower-pair forward base-collector bias in the stress runs | at most 0.7 V | 0.31 V | fast_cold, -10 dBm |
 | Kick on ld in the kick runs | at least 200 mV | 268 mV | fast_cold |
-| Supply current with pd high, 3.6 V | at most 20 uA | 0.61 uA | slow_hot |
-| Division after pd falls, 3.6 V | drift at most 5 deg | 0.20 deg | slow_hot |
-| Division in the stress runs, 3.6 V, 125 C | drift at most 5 deg | 0.64 deg | slow_hot, 0 dBm |
+| Supply current with pd high, 3.6 V | at most 20 uA | 0.64 uA | slow_hot |
+| Division after pd falls, 3.6 V | drift at most 5 deg | 0.12 deg | slow_hot |
+| Division in the stress runs, 3.6 V, 125 C | drift at most 5 deg | 0.71 deg | slow_hot, 0 dBm |
 | Swing in the stress runs, 3.6 V, 125 C | at least 300 mVpp | 419 mVpp | fast_cold, 0 dBm |
 | Input return loss, 38 to 40.5 GHz, against 100 ohm | at most -10 dB | -12.1 dB | slow_hot |
-| Offset servo phase margin | at least 45 deg | 54.5 deg | slow_cold |
-| Offset servo DC loop gain | at least 8 | 10.1 | slow_hot |
-| Offset servo sense-filter pole | at most 190 MHz | 7.3 MHz | slow_hot |
-| Offset servo input noise at 1 MHz | at most 8 nV/rtHz | 18.1 nV/rtHz, pending | slow_hot |
-| Division at 38 and 40.5 GHz, -13 dBm | drift at most 5 deg | 0.18 deg | slow_cold, 40.5 GHz |
+| Offset servo phase margin | at least 45 deg | 65.6 deg | slow_cold |
+| Offset servo DC loop gain | at least 8 | 8.39 | slow_hot |
+| Offset servo sense-filter pole | at most 190 MHz | 62.4 MHz | slow_hot |
+| Offset servo input noise at 1 MHz | at most 8 nV/rtHz | 7.62 nV/rtHz | slow_hot |
+| Division at 38 and 40.5 GHz, -13 dBm | drift at most 5 deg | 0.13 deg | slow_cold, 40.5 GHz |
 | Division at 27 GHz, 0 dBm | drift at most 5 deg | 0.04 deg | fast_cold |
 | Division at 50.6 GHz, 0 dBm | drift at most 5 deg | 1.13 deg | tt |
-| Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.86 deg | slow_hot |
-| Division at 40 GHz, -10 dBm, 100 mismatch samples at each slow corner | drift at most 5 deg | 1.20 deg | slow_hot, sample 50 |
-| Division at 40.5 GHz, -13 dBm, 30 mismatch samples at slow_hot | drift at most 5 deg | 3 of 30 fail (14, 16, 27), pending | slow_hot |
-| Quad-base DC while dividing, 100 mismatch samples at each slow corner (stretch) | no limit | 0.56 mV sigma, 1.73 mV largest | slow_hot |
+| Division at 48.3 GHz, 0 dBm | drift at most 5 deg | 0.88 deg | slow_hot |
+| Division at 40 GHz, -10 dBm, 100 mismatch samples at each slow corner | drift at most 5 deg | 1.23 deg | slow_hot, sample 50 |
+| Division at 40.5 GHz, -13 dBm, 30 mismatch samples at slow_hot | drift at most 5 deg | 4 of 30 fail (3, 14, 16, 27), pending | slow_hot |
+| Quad-base DC while dividing, 100 mismatch samples at each slow corner (stretch) | no limit | 0.50 mV sigma, 1.63 mV largest | slow_hot |
 | Model's lower edge at 0 dBm against the transistors' | within 8% | 4.87% | tt |
 | Model's lowest dividing power at 40.5 GHz | at most -10 dBm | -15.3 dBm | slow_hot |
 | Model's lowest dividing power at 40 GHz against the transistors' | within 2 dB | -0.70 dB | slow_hot |
-| Added phase-noise floor at fin/2, 40 GHz, -10 dBm | at most -150 dBc/Hz | -143.1 dBc/Hz, pending (slow_cold -149.1) | slow_hot |
+| Added phase-noise floor at fin/2, 40 GHz, -10 dBm | at most -150 dBc/Hz | -142.4 dBc/Hz, pending (slow_cold -149.0) | slow_hot |
 | Model's upper edge at 0 dBm against the transistors', other corners | within 8% | 43.5%, pending (slow_hot 8.1%) | fast_cold |
 | Model's lower edge at 0 dBm against the transistors', other corners | within 8% | 8.8%, pending | slow_hot |
 
@@ -165,7 +167,7 @@ the circuit.
 ### 2.2 Margins
 
 The row figures show that each point divides, not how far it is from the
-edge. The margins below come from `make margins` at commit 57e7b9f. It
+edge. The margins below come from `make margins` at commit 31324b5. It
 searches the lock testbench at each corner with the extracted core and no
 mismatch, and writes `doc/margins.rst`. A point divides when its drift is at
 most 5 deg and its swing at least 300 mVpp. The lowest power is the lowest
@@ -174,32 +176,33 @@ dividing input frequency, to 1%.
 
 | Corner | Lowest power at 38 GHz | Lowest power at 40.5 GHz | Band at -10 dBm | Band at 0 dBm | Input margin at -10 dBm |
 |---|---|---|---|---|---|
-| tt | -21.0 dBm | -20.5 dBm | 22.0 to 85.2 GHz | 20.5 to 70.5 GHz | 10.5 dB |
-| slow_hot | -15.5 dBm | -14.5 dBm | 20.5 to 54.5 GHz | 16.2 to 59.0 GHz | 4.5 dB |
-| slow_cold | -20.0 dBm | -19.5 dBm | 19.2 to 77.1 GHz | 17.7 to 62.0 GHz | 9.5 dB |
-| fast_cold | -24.5 dBm | -25.0 dBm | 28.2 to 87.8 GHz | 26.1 to 88.7 GHz | 14.5 dB |
+| tt | -21.0 dBm | -20.5 dBm | 22.0 to 84.4 GHz | 20.5 to 70.5 GHz | 10.5 dB |
+| slow_hot | -15.0 dBm | -14.5 dBm | 20.5 to 53.9 GHz | 16.2 to 59.6 GHz | 4.5 dB |
+| slow_cold | -20.0 dBm | -19.5 dBm | 19.2 to 76.4 GHz | 17.7 to 62.6 GHz | 9.5 dB |
+| fast_cold | -24.5 dBm | -25.0 dBm | 28.2 to 87.8 GHz | 26.1 to 89.6 GHz | 14.5 dB |
 
 Against the specification every corner keeps at least 4.5 dB of input power
 at 38 and 40.5 GHz and at least 10% of frequency below 30 GHz and above
 46 GHz. Without mismatch the slow_hot corner divides at 40.5 GHz and
--14.5 dBm, but in mismatch 3 of 30 samples fail there at -13 dBm (design
-notes 9.6), which `signoff/pending` lists. The fast_cold band at 0 dBm starts
-at 26.1 GHz, 3% below the 27 GHz margin row; its upper edge is the one beyond
-a gap from 64.6 to at least 71.1 GHz that the edge testbench finds and the
-search's 16% grid steps over (datasheet 5).
+-14.5 dBm, but in mismatch 4 of 30 samples fail there at -13 dBm (design
+notes 9.6 and 9.7), which `signoff/pending` lists. The fast_cold band at
+0 dBm starts at 26.1 GHz, 3% below the 27 GHz margin row; its upper edge is
+the one beyond a gap from 64.6 to at least 71.1 GHz that the edge testbench
+finds and the search's 16% grid steps over (datasheet 5).
 
-`make crossings` at commit 57e7b9f runs every testbench at the four
+`make crossings` at commit 0dbba83 runs every testbench at the four
 crossings of the specified ranges that the corners leave out, with the
 extracted core, and writes `doc/crossings.rst`. Every division, swing, Vce,
-kick, loop and power-down figure holds there but one: the lower pair's
-forward bias with the input off reaches 0.323 V at ss devices with bcs
-passives, -40 C and 3.0 V, over the project's 0.3 V bound (design notes 3),
-which `signoff/pending` lists.
+kick and power-down figure holds there. The lower pair's forward bias with
+the input off reaches 0.323 V at ss devices with bcs passives, -40 C and
+3.0 V, over the project's 0.3 V bound, and the loop testbench's operating
+point fails at ff devices with bcs passives, 125 C and 3.0 V, so the phase
+margin is not judged there (design notes 3). Both stand in
+`signoff/pending`.
 
-`signoff/pending` lists that crossing, the mismatch rows at the margin and in
-other seeds' draws, the servo's input noise, the noise floor at the slow
-corners, the model's band edges at three corners and the core's current
-paths over the limit.
+`signoff/pending` lists those two crossings, the mismatch rows at the margin
+and in other seeds' draws, the noise floor at the slow corners, the model's
+band edges at three corners and the core's current paths over the limit.
 The full model, edge and peer figures at each corner are in the datasheet.
 
 ## 3 Tools

@@ -911,6 +911,14 @@ the offset sweep's gains by at most 1.3e-4 and the loop responses by at
 most 1.3e-3 of themselves (slow_hot, whose first operating point had failed
 with 1e12). The deck now sets 1e11 (commit 0dbba83).
 
+The CI run at commit 19e05b0 then judged the model rows at every corner,
+but not the feedback-resistor fault: in the fault's copy (rfb drawn 1.05 um)
+the model testbench's own power-down transistor run at slow_hot no longer
+divides (16.8 mVpp), the testbench stops with an error, and signoff counts
+no pass-to-fail for ``model_sensitivity``. The fault stands in
+signoff/pending. A faulted divider that does not divide should give the
+row a failing figure rather than an error; that change is not made yet.
+
 5.6 Start-up and release
 ------------------------
 

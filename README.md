@@ -68,10 +68,13 @@ match, the extraction, division on the extracted core at 38, 39.25 and
 off. Every specification row and every project row is met except the
 -13 dBm mismatch row (design notes 9.6 and 9.7), the noise floor at the
 slow corners (design notes 8) and the model's edges away from typical
-(datasheet section 5), and both planted faults are caught ({{FAULTS}}).
-Those rows stand in `signoff/pending` with the core's four current paths
-still over the limit, the draw of seed 3113 and the two crossings of
-section 2.2.
+(datasheet section 5). Of the two planted faults the level shift's
+collector on vcc is caught; the feedback resistor drawn short is not
+judged, because in its copy the model testbench's own transistor run at
+slow_hot no longer divides and the row gives no value (CI at commit
+19e05b0, design notes 5.5). Those rows and that fault stand in
+`signoff/pending` with the core's four current paths still over the limit,
+the draw of seed 3113 and the two crossings of section 2.2.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

@@ -11,7 +11,7 @@
 * sense resistors
 * rhigh at 0.90 kohm (27 C) with the input pair's gate capacitance is the
 * low-pass filter, near 50 MHz. Its thermal noise is the servo's largest
-* input noise, 61 to 77% of it: 6.0 kohm gave 18.1 nV/rtHz at the slow, hot
+* input noise, 65 to 77% of it: 6.0 kohm gave 18.1 nV/rtHz at the slow, hot
 * corner against 8. A smaller resistor loads qb with its real part at fin:
 * 0.76 kohm took the swing at 40.5 GHz and -14.5 dBm, slow and hot, below
 * 300 mVpp, 0.90 kohm leaves 316 mVpp. The resistor head sits on qb.

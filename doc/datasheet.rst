@@ -102,7 +102,8 @@ Lowest dividing power                  40.5 GHz, tt                -20.5 dBm    
 Lowest dividing power                  40.5 GHz, slow_hot          -14.5 dBm       extracted
 Output swing                           40 GHz input, -10 dBm       437 mVpp        extracted
 Supply current                         3.3 V, tt, dividing         22.7 mA         extracted
-Supply current, power-down             pd high, 3.6 V              0.64 uA         extracted
+Supply current, power-down             pd high, 3.6 V, sign-off    0.64 uA         extracted
+                                       corners
 Active-load loop phase margin          input off                   75.7 deg        extracted
 Offset servo phase margin              input off                   65.6 deg        extracted
 Offset servo DC loop gain              input off                   8.39            extracted
@@ -230,8 +231,10 @@ testbench at tt, 40 GHz and -10 dBm (extracted core), made by ``make plots``.
 =============
 
 With pd high every current sink is off and the supply current is 0.64 uA
-worst at 3.6 V (extracted). Both outputs rise toward vcc and the output
-carries no edges. Division returns after pd falls: the power-down testbench
+worst at 3.6 V over the sign-off corners (extracted). With ff devices at
+125 C it reaches 4.91 uA at 3.0 V (``make crossings`` at commit 0dbba83,
+extracted core). Both outputs rise toward vcc and the output carries no
+edges. Division returns after pd falls: the power-down testbench
 releases pd at 2.05 ns, kicks the loop once the bias has settled (16 ns
 later at slow_hot) and reads 0.12 deg of drift worst over the last 40
 output cycles (``signoff run`` at commit 31324b5).

@@ -107,7 +107,7 @@ margins of 3 dB in input power and 10% in frequency, from the same run.
 | Quad forward base-collector bias in the stress runs | at most 0.7 V | 0.60 V | slow_hot, 0 dBm |
 | Lower-pair forward base-collector bias in the stress runs | at most 0.7 V | 0.31 V | fast_cold, -10 dBm |
 | Kick on ld in the kick runs | at least 200 mV | 268 mV | fast_cold |
-| Supply current with pd high, 3.6 V | at most 20 uA | 0.64 uA | slow_hot |
+| Supply current with pd high, 3.6 V | at most 20 uA | 0.64 uA at the sign-off corners; 4.91 uA at ff devices, 125 C, 3.0 V (make crossings at commit 0dbba83) | slow_hot; ff devices with wcs passives, 125 C |
 | Division after pd falls, 3.6 V | drift at most 5 deg | 0.12 deg | slow_hot |
 | Division in the stress runs, 3.6 V, 125 C | drift at most 5 deg | 0.71 deg | slow_hot, 0 dBm |
 | Swing in the stress runs, 3.6 V, 125 C | at least 300 mVpp | 419 mVpp | fast_cold, 0 dBm |

@@ -63,6 +63,7 @@ PAIR_RING_X = RING_X[1:4]                 # the load pair's, on columns 1 and 2
 Y_ROW2, Y_ROW1 = 0.0, 6.66        # quad rows, row 1 flipped
 Y_LOWER = -7.5                    # lower pair, pSD kept 0.39 um from row 2's
 Y_PAIR = 13.7                     # load pair, pSD kept 0.38 um from row 1's
+COLL_PAD_Y = 1.425                # centre of a collector via array over its cell's origin
 
 # quad: (row y, flipped, [(emitter, base, collector) for each column])
 # Each position (A_p, A_n, B_p, B_n) has one device in each row, at columns
@@ -206,9 +207,10 @@ def npn_at(x, y, flip, base_to, coll_to, coll_dx=0.0, coll_vias=1, coll_width=0.
     # collector: bar at local y 1.01..1.25
     if coll_array:
         # a Metal1 pad over the bar with two rows of four Via1; the Metal2
-        # pad keeps 0.23 um from the emitter's
+        # pad keeps 0.25 um from the emitter's, where both pads are wider
+        # than 0.39 um side by side over 1.63 um and rule M2.e asks 0.24 um
         box(METAL[1], x - 0.925, y + s * 1.01, x + 0.925, y + s * 1.86)
-        cy = y + s * 1.405
+        cy = y + s * COLL_PAD_Y
         array(x, cy, 1, 2, 4, 2)
         if coll_to is not None:
             vwire(2, x + coll_dx, cy, coll_to, coll_width)
@@ -320,7 +322,7 @@ for sgn, net in ((-1, "lbp"), (1, "lbn")):
 
 # emitter straps, one per column, from the lower-pair collector to the
 # row-1 emitter; ep at the outer columns, en at the inner ones
-Y_LC = Y_LOWER + 1.405
+Y_LC = Y_LOWER + COLL_PAD_Y
 Y_EP_TIE = Y_ROW1 + 0.75
 for k, x in enumerate(XC):
     vwire(4, x, Y_LC - 0.2, (Y_EP_TIE + 0.2) if k in (0, 3) else (Y_ROW1 + 0.6), STRAP_W)

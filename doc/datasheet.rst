@@ -75,12 +75,16 @@ The table gives the worst figure over the corners unless a condition is
 named. The division, swing, current, stability, stress, mismatch,
 noise-floor and input-match figures come from ``signoff run
 signoff/divider.toml`` at commit 31324b5, and the core area from ``signoff
-run signoff/core.toml`` at commit 57e7b9f. The model and peer figures come
+run signoff/core.toml`` at commit b8bfe73. The model and peer figures come
 from ``signoff sim signoff/divider.toml model peer edge`` at commit
 0dbba83, whose only change is the model AC deck's node shunt (design notes
 5.5), and the lowest dividing powers from ``make margins`` at commit
 31324b5. The draws of seeds 2027 and 3113 are ``signoff sim`` runs at
-commit 31324b5 (design notes 9.5).
+commit 31324b5 (design notes 9.5). The core drawn at commit b8bfe73 has its
+lower and load pairs' collector via pads 0.02 um further from the emitter
+pads than at commit 31324b5; ``make netcaps`` at commit d08f63a, whose
+layout script is 31324b5's, and at b8bfe73 gives no net's extracted wiring
+a change larger than 0.13 fF (xmix_tail, 22.77 to 22.64 fF).
 
 =====================================  ==========================  ==============  =========
 Parameter                              Condition                   Value           Source
@@ -278,7 +282,12 @@ The core is drawn by ``layout/rfd_core.py``: the quad as a common-centroid
 load pair and its resistors mirrored about the same axis, and the sinks
 below. It measures 36.0 by 55.4 um (1995 um2). The lb pins sit at its two
 sides, level with the ld pins, so that the level shift can be placed beside
-it. The picture is made by ``make layout-png``.
+it. ``signoff run signoff/core.toml`` at commit b8bfe73 finds no DRC error
+in the kit's KLayout deck. The spacing rules beside wide lines, M1.e, Mn.e
+and Mn.f (SG13G2 Layout Rules, sections 5.16 and 5.17), were also measured
+on that commit's GDS by a KLayout script run by hand, which the project
+does not keep: no space is under its limit. The picture is made by ``make
+layout-png``.
 
 .. image:: rfd_core_layout.png
 

@@ -61,7 +61,7 @@ schematic, and the model rows are the model's. The corners are tt (3.3 V,
 27 C), slow_hot (ss, 3.0 V, 125 C), slow_cold (ss, 3.0 V, -40 C) and
 fast_cold (ff, 3.6 V, -40 C).
 
-`signoff/core.toml` ends in SIGNOFF PASS (`signoff run` at commit 57e7b9f): zero DRC errors, an LVS
+`signoff/core.toml` ends in SIGNOFF PASS (`signoff run` at commit b8bfe73): zero DRC errors, an LVS
 match, the extraction, division on the extracted core at 38, 39.25 and
 40.5 GHz and -10 dBm at every corner, and the planted layout fault caught.
 `signoff/divider.toml` ends in SIGNOFF OPEN, so the divider is not signed
@@ -142,18 +142,23 @@ mirrored about the same axis, and the two tails below, with em on one
 TopMetal1 strap along the axis and vcc and gnd on TopMetal1 over lower
 metal. The lb pins sit at the core's sides, level with the ld pins. The
 picture is made by `make layout-png` from the GDS that `make layout` writes.
-The core covers 1995 um2 (`signoff run signoff/core.toml`). The signal nets
-carry the wiring below (extracted, total to every other net, `make netcaps`
-at commit fbae9c7, whose rfb is 2.5 um long).
+The core covers 1995 um2 (`signoff run signoff/core.toml`). Besides
+signoff's DRC, the spacing rules beside wide lines, M1.e, Mn.e and Mn.f
+(SG13G2 Layout Rules, sections 5.16 and 5.17), were measured on the GDS of
+commit b8bfe73 by a KLayout script run by hand, which the project does not
+keep: no space is under its limit. The collector via pads of the lower and
+load pairs keep 0.25 um from the npn13G2 cell's emitter pad, where M2.e
+asks 0.24 um. The signal nets carry the wiring below (extracted, total to
+every other net, `make netcaps` at commit b8bfe73).
 
 | Net | Wiring | Net | Wiring |
 |---|---|---|---|
 | qbp | 7.13 fF | qbn | 7.04 fF |
 | xp | 8.07 fF | xn | 8.13 fF |
-| ep (xmix_ep) | 8.94 fF | en (xmix_en) | 8.87 fF |
+| ep (xmix_ep) | 8.87 fF | en (xmix_en) | 8.80 fF |
 | lbp | 5.55 fF | lbn | 5.56 fF |
-| ldp | 2.68 fF | ldn | 2.68 fF |
-| tail (xmix_tail) | 22.77 fF | em (xload_em) | 20.70 fF |
+| ldp | 2.64 fF | ldn | 2.64 fF |
+| tail (xmix_tail) | 22.64 fF | em (xload_em) | 20.64 fF |
 
 Partners differ by at most 1.3% (qb), and the largest qb coupling into lb or
 ld is 0.071 fF (qbp into lbp, with 0.060 fF from qbn into lbp). lb carries

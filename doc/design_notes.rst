@@ -915,8 +915,14 @@ The CI run at commit 19e05b0 then judged the model rows at every corner,
 but not the feedback-resistor fault: in the fault's copy (rfb drawn 1.05 um)
 the model testbench's own power-down transistor run at slow_hot no longer
 divides (16.8 mVpp), the testbench stops with an error, and signoff counts
-no pass-to-fail for ``model_sensitivity``. The fault stands in
-signoff/pending. A faulted divider that does not divide should give the
+no pass-to-fail for ``model_sensitivity``. In the CI run at commit
+11456fd, whose core keeps its collector via pads 0.25 um from the emitter
+pads, the fault's copy gives no value at two corners: slow_hot as above
+(18.1 mVpp), and tt, where the model AC deck's operating point stops at
+1 GHz with ngspice's 'Timestep too small' in xdut.xin.xqp1. The same copy
+of the layout at commit d08f63a gave -15.3 dBm at tt (``signoff sim
+signoff/divider.toml model --corner tt``), a value but no failure. The
+fault stands in signoff/pending. A faulted divider that does not divide should give the
 row a failing figure rather than an error; that change is not made yet.
 
 5.6 Start-up and release

@@ -71,8 +71,9 @@ slow corners (design notes 8) and the model's edges away from typical
 (datasheet section 5). Of the two planted faults the level shift's
 collector on vcc is caught; the feedback resistor drawn short is not
 judged, because in its copy the model testbench's own transistor run at
-slow_hot no longer divides and the row gives no value (CI at commit
-19e05b0, design notes 5.5). Those rows and that fault stand in
+slow_hot no longer divides and its AC deck's operating point fails at tt,
+so the row gives no value at those corners (CI at commit 11456fd, design
+notes 5.5). Those rows and that fault stand in
 `signoff/pending` with the core's four current paths still over the limit,
 the draw of seed 3113 and the two crossings of section 2.2.
 

@@ -478,6 +478,13 @@ specification's rows keep 2.5 dB and 10%.
   extracted netlist is flat, so the mixer's inner nets are xmix_ep, xmix_en
   and xmix_tail inside the core, not xmix.ep. The probes, and the junction
   table of the measurement scripts with their tests, use the flat names.
+- The collector via pads of the lower and load pairs (Metal2, 1.63 um wide)
+  kept 0.23 um from the npn13G2 cell's emitter pad (1.85 um wide) over a
+  1.63 um run, where M2.e (SG13G2 Layout Rules, section 5.17) asks 0.24 um
+  beside lines wider than 0.39 um: six places. The kit's KLayout deck, as
+  signoff runs it and with its maximal rules, reported none of them. The
+  via arrays now sit 0.02 um further out, 0.25 um from the emitter pad
+  (commit b8bfe73).
 
 4.7 Current density of the drawn core
 -------------------------------------
@@ -922,8 +929,9 @@ pads, the fault's copy gives no value at two corners: slow_hot as above
 1 GHz with ngspice's 'Timestep too small' in xdut.xin.xqp1. The same copy
 of the layout at commit d08f63a gave -15.3 dBm at tt (``signoff sim
 signoff/divider.toml model --corner tt``), a value but no failure. The
-fault stands in signoff/pending. A faulted divider that does not divide should give the
-row a failing figure rather than an error; that change is not made yet.
+fault stands in signoff/pending. A faulted divider that does not divide
+should give the row a failing figure rather than an error; that change is
+not made yet.
 
 5.6 Start-up and release
 ------------------------
